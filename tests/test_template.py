@@ -1,0 +1,90 @@
+import os
+
+import pytest
+
+from whips.errors import WhipsError
+from whips.template import HEADER, RULES, build_template, load_template, lvt_row, write_template
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(scope="module")
+def template():
+    return build_template(PDK_ROOT, "sky130A")
+
+
+def test_kit_geometry(template):
+    site = template["site"]
+    rows = template["rows"]
+    stripes = template["stripes"]
+    rails = template["rails"]
+    rules = template["rules"]
+
+    assert (site["name"], site["width"], site["height"]) == ("unithd", 0.46, 2.72)
+    assert rows["lvtn_y1"] <= rules["lvtn_max_top"]
+    finger = round(rows["lvt_nfet_y1"] - rows["lvt_nfet_y0"], 4)
+    assert rules["lvt_finger_min"] <= finger <= rules["lvt_finger_max"]
+
+    # Stripes clear of the power pads and inside the cell
+    assert round(stripes["vssv_y0"] - rails["power_pad_half"], 4) >= rules["met2_space"]
+    assert round(site["height"] - rails["power_pad_half"] - stripes["vddv_y1"], 4) >= rules["met2_space"]
+    assert 0 < stripes["vssv_y0"] < stripes["vssv_y1"] < stripes["vddv_y0"] < stripes["vddv_y1"] < site["height"]
+
+
+def test_kit_measured_values(template):
+    expected = {
+        "rails": {"met1_half": 0.24, "li1_half": 0.085, "mcon_x0": 0.23, "mcon_pitch": 0.46, "power_pad_half": 0.24},
+        "tracks": {"x0": 0.23, "x_pitch": 0.46, "y0": 0.17, "y_pitch": 0.34},
+        "wells": {"nwell_y0": 1.305, "nwell_y1": 2.91, "nwell_overhang": 0.19},
+        "implants": {
+            "nsdm_y0": -0.19, "nsdm_y1": 1.015, "psdm_y0": 1.355,
+            "psdm_y1": 2.91, "hvtp_y0": 1.25, "hvtp_y1": 2.72,
+        },
+        "rows": {
+            "nfet_y0": 0.235, "nfet_y1": 0.885, "pfet_y0": 1.485, "pfet_y1": 2.485,
+            "lvt_nfet_y0": 0.235, "lvt_nfet_y1": 0.685, "lvtn_y1": 0.865,
+        },
+        "stripes": {"vssv_y0": 0.38, "vssv_y1": 0.64, "vddv_y0": 2.08, "vddv_y1": 2.34, "end_inset": 0.07},
+    }
+    for table, values in expected.items():
+        assert template[table] == values, table
+    assert len(template["sources"]) == 5
+    assert template["rules"] == RULES
+
+
+def test_missing_kit():
+    with pytest.raises(WhipsError, match="nokit"):
+        build_template(PDK_ROOT, "nokit")
+
+
+def test_round_trip(template, tmp_path):
+    first = tmp_path / "first.toml"
+    second = tmp_path / "second.toml"
+    write_template(template, first)
+    write_template(template, second)
+
+    assert first.read_text().splitlines()[0] == HEADER
+    assert first.read_bytes() == second.read_bytes()
+    assert load_template(first) == template
+
+
+def test_missing_key(template, tmp_path):
+    path = tmp_path / "template.toml"
+    write_template(template, path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith("li1_half")))
+
+    with pytest.raises(WhipsError, match="rails.li1_half"):
+        load_template(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(WhipsError, match="absent.toml"):
+        load_template(tmp_path / "absent.toml")
+
+
+def test_lvt_row_limit():
+    # hvtp at 1.215 um leaves exactly the least lvt finger
+    assert lvt_row(1.215, 0.235) == (0.655, 0.835)
+    with pytest.raises(WhipsError, match="0.415"):
+        lvt_row(1.21, 0.235)

@@ -1,0 +1,1 @@
+"""WHIPS: leakage-gated sequential cells for SKY130."""

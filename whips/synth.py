@@ -1,0 +1,207 @@
+"""`whips synth`: schematic to drawn cell."""
+
+from pathlib import Path
+import tomllib
+
+from whips import magic
+from whips.cdl import read_subckt
+from whips.errors import WhipsError
+from whips.layout import Rect, box, build, units
+from whips.place import fold, pair, place
+from whips.route import Terminal, route
+from whips.template import load_template
+
+POWER = {"VPWR": ("power", "power"), "VGND": ("ground", "ground"),
+         "VPB": ("power", "power"), "VNB": ("ground", "ground")}
+STRIPES = {"VSSV": "vssv", "VDDV": "vddv"}
+
+
+def read_cell(root, name):
+    folder = Path(root) / "cells" / name
+    if not folder.is_dir():
+        raise WhipsError("synth", f"unknown cell {name}: no folder {folder}")
+    path = folder / f"{name}.toml"
+    if not path.is_file():
+        raise WhipsError("synth", f"cell {name} has no {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WhipsError("synth", f"{path}: {error}")
+    subckt = read_subckt(folder / f"{name}.cdl", name)
+    pins = data.get("pins", {})
+    for port in subckt.ports:
+        if port not in POWER and port not in pins:
+            raise WhipsError("synth", f"{path}: port {port} of the schematic has no [pins] entry")
+    for port in pins:
+        if port not in subckt.ports:
+            raise WhipsError("synth", f"{path}: pin {port} is not a port of the schematic")
+    for port in POWER:
+        if port not in subckt.ports:
+            raise WhipsError("synth", f"{name}: the schematic lacks the {port} port")
+    return subckt, data
+
+
+def _terminals(cell, subckt, geometry, template):
+    rules = geometry
+    step = cell.step
+    nets = {}
+
+    def add(terminal):
+        nets.setdefault(terminal.net, []).append(terminal)
+
+    for strip in cell.strips:
+        nodes = [("li1", strip.column, j) for j in strip.rows]
+        add(Terminal(f"strip{strip.column}_{strip.rows[0]}", strip.net, nodes, list(nodes)))
+    for gate in cell.gates:
+        node = ("poly", gate.column, cell.contact_row)
+        add(Terminal(f"gate{gate.column}", gate.net, [node], [node]))
+
+    # rails only where devices reach them
+    top = cell.rows - 1
+    for net, row in (("VGND", 0), ("VPWR", top)):
+        if net in nets:
+            nodes = [(layer, c, row) for layer in ("li1", "met1") for c in range(1, cell.columns)]
+            add(Terminal("rail", net, nodes))
+
+    stripes = template["stripes"]
+    inset = units(stripes["end_inset"])
+    for net, key in STRIPES.items():
+        if net not in subckt.ports:
+            continue
+        y0, y1 = units(stripes[key + "_y0"]), units(stripes[key + "_y1"])
+        row = cell.row_y.index((y0 + y1) // 2)
+        half = rules["via1_magic"] // 2
+        vias = [("met1", c, row) for c in range(1, cell.columns) if c * step - half >= inset and c * step + half <= cell.width - inset]
+        add(Terminal("stripe", net, vias=vias))
+
+    # signal pins on li1 track points
+    track_x0 = units(template["tracks"]["x0"])
+    track_pitch = units(template["tracks"]["x_pitch"])
+    for port in subckt.ports:
+        if port in POWER or port in STRIPES:
+            continue
+        nodes = [("li1", c, j) for c in range(1, cell.columns) for j in range(1, top)
+                 if (c * step - track_x0) % track_pitch == 0]
+        add(Terminal("pin", port, nodes))
+    return nets
+
+
+def synthesize(root, name, work_limit=None):
+    root = Path(root)
+    template = load_template(root / "tech" / "template.toml")
+    subckt, data = read_cell(root, name)
+
+    fingers = fold(subckt.devices, template)
+    placement = place(pair(fingers))
+    cell = build(name, placement, template)
+    from whips.layout import Geometry
+    geometry = Geometry(template)
+    rules = geometry.rules
+
+    width, height = cell.width, cell.height
+    rails = template["rails"]
+    met1_half, li1_half = units(rails["met1_half"]), units(rails["li1_half"])
+    fixed = []
+    for net, y in (("VGND", 0), ("VPWR", height)):
+        fixed.append((Rect("locali", 0, y - li1_half, width, y + li1_half), net))
+        fixed.append((Rect("metal1", 0, y - met1_half, width, y + met1_half), net))
+    cell.shapes.extend(fixed)
+
+    nets = _terminals(cell, subckt, rules, template)
+    routed = route(cell, rules, nets) if work_limit is None else route(cell, rules, nets, work_limit)
+
+    # rails, wells and stripes
+    shapes = [rect for rect, _ in cell.shapes]
+    shapes += [rect for rect, _ in routed.shapes]
+    pitch, x0 = units(rails["mcon_pitch"]), units(rails["mcon_x0"])
+    for y in (0, height):
+        x = x0
+        while x + rules["mcon_size"] // 2 <= width:
+            shapes.append(box("viali", x, y, rules["mcon_size"], rules["mcon_size"]))
+            x += pitch
+    wells = template["wells"]
+    overhang = units(wells["nwell_overhang"])
+    nwell = Rect("nwell", -overhang, units(wells["nwell_y0"]), width + overhang, units(wells["nwell_y1"]))
+    shapes.append(nwell)
+    implants = template["implants"]
+    pwell = Rect("pwell", units(0.21), units(0.105), width - units(0.21), units(implants["nsdm_y1"]))
+    shapes.append(pwell)
+    stripes = template["stripes"]
+    inset = units(stripes["end_inset"])
+    stripe_rects = {}
+    for net, key in STRIPES.items():
+        if net in subckt.ports:
+            rect = Rect("metal2", inset, units(stripes[key + "_y0"]), width - inset, units(stripes[key + "_y1"]))
+            stripe_rects[net] = rect
+            shapes.append(rect)
+
+    # port labels, numbered in the schematic's order so LEF and CDL agree
+    labels = []
+    pins = data.get("pins", {})
+    for index, port in enumerate(subckt.ports, start=1):
+        if port in ("VGND", "VPWR"):
+            y = 0 if port == "VGND" else height
+            where, layer = (0, y - met1_half, width, y + met1_half), "metal1"
+            direction, use = "bidirectional", POWER[port][1]
+        elif port == "VPB":
+            where, layer = (nwell.x0 + overhang, nwell.y0 + 20, nwell.x0 + overhang + 34, nwell.y0 + 54), "nwell"
+            direction, use = "bidirectional", "power"
+        elif port == "VNB":
+            where, layer = (pwell.x0, pwell.y0, pwell.x0 + 34, pwell.y0 + 34), "pwell"
+            direction, use = "bidirectional", "ground"
+        elif port in stripe_rects:
+            rect = stripe_rects[port]
+            where, layer = (rect.x0, rect.y0, rect.x1, rect.y1), "metal2"
+            direction, use = pins[port].get("direction", "inout"), "signal"
+        else:
+            rect = routed.pins.get(port)
+            if rect is None:
+                raise WhipsError("route", f"pin {port} got no track point")
+            where, layer = (rect.x0, rect.y0, rect.x1, rect.y1), "locali"
+            direction, use = pins[port]["direction"], "signal"
+        labels.append({"name": port, "box": where, "layer": layer, "index": index,
+                       "class": direction, "use": use})
+
+    hints = {"MASKHINTS_NSDM": (0, units(implants["nsdm_y0"]), width, units(implants["nsdm_y1"])),
+             "MASKHINTS_PSDM": (0, units(implants["psdm_y0"]), width, units(implants["psdm_y1"]))}
+    hints.update(_hvtp_hints(shapes, width, implants, rules))
+    if cell.lvt_gates:
+        # lvtn runs down to the rail so that rows flipped about VGND merge it
+        enclosure = rules["lvtn_gate_enclosure"]
+        x_low = min(r.x0 for r in cell.lvt_gates) - enclosure
+        x_high = max(r.x1 for r in cell.lvt_gates) + enclosure
+        hints["MASKHINTS_LVTN"] = (x_low, 0, x_high, units(template["rows"]["lvtn_y1"]))
+    properties = {
+        "FIXED_BBOX": f"0 0 {width} {height}",
+        "LEFclass": "CORE",
+        "LEFsite": template["site"]["name"],
+        "LEFsymmetry": "X Y",
+    }
+    for key, boxes in hints.items():
+        properties[key] = " ".join(str(v) for v in (boxes if isinstance(boxes[0], int) else sum(boxes, ())))
+
+    outputs = {"mag": root / "build" / "mag" / f"{name}.mag",
+               "gds": root / "build" / "gds" / f"{name}.gds",
+               "lef": root / "build" / "lef" / f"{name}.lef"}
+    text = magic.script(name, shapes, labels, properties,
+                        {kind: "{" + kind + "}" for kind in outputs})
+    header = f"# Generated by whips synth {name} (Magic lef write on the drawn cell). Do not edit."
+    magic.run(name, text, outputs, header)
+    return {"cell": cell, "placement": placement, "route": routed, "outputs": outputs, "width": width}
+
+
+def _hvtp_hints(shapes, width, implants, rules):
+    """hvtp across the cell as the kit draws it, kept clear of any standard-vt pfet gate."""
+    y0, y1 = units(implants["hvtp_y0"]), units(implants["hvtp_y1"])
+    gates = [rect for rect in shapes if rect.layer == "pfet"]
+    if not gates:
+        return {"MASKHINTS_HVTP": (0, y0, width, y1)}
+    space = rules["hvtp_pfet_space"]
+    left = min(rect.x0 for rect in gates) - space
+    right = max(rect.x1 for rect in gates) + space
+    boxes = []
+    if left >= rules["hvtp_width"]:
+        boxes.append((0, y0, left, y1))
+    if width - right >= rules["hvtp_width"]:
+        boxes.append((right, y0, width, y1))
+    return {"MASKHINTS_HVTP": tuple(boxes)} if boxes else {}
