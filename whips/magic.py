@@ -22,8 +22,7 @@ def script(cell, shapes, labels, properties, outputs):
     lines = [
         "drc off",
         "snap internal",
-        "gds datestamp 0",
-        f"cellname rename (UNNAMED) {cell}",
+                f"cellname rename (UNNAMED) {cell}",
         f"load {cell} -force",
     ]
     by_layer = {}
@@ -89,6 +88,7 @@ def run(cell, text, destinations, header):
         for kind, path in names.items():
             if not path.is_file() or path.stat().st_size == 0:
                 raise WhipsError("magic", f"Magic wrote no {kind} for {cell}")
+        fix_gds_dates(names["gds"])
         lef = names["lef"]
         lef.write_text(header + "\n" + lef.read_text())
         for kind, path in names.items():
@@ -101,3 +101,25 @@ def script_with_outputs(text, names):
     for kind, path in names.items():
         text = text.replace("{" + kind + "}", str(path.name))
     return text
+
+
+FIXED_DATE = (2000, 1, 1, 0, 0, 0)
+
+
+def fix_gds_dates(path):
+    """Give every library and structure header one fixed date.
+
+    Magic stamps the GDS with the time of the run, so two builds of the same
+    cell would differ; the rebuilt views must equal the committed ones.
+    """
+    data = bytearray(Path(path).read_bytes())
+    stamp = b"".join(value.to_bytes(2, "big") for value in FIXED_DATE * 2)
+    offset = 0
+    while offset + 4 <= len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            break
+        if data[offset + 2] in (0x01, 0x05) and length == 28:
+            data[offset + 4:offset + 28] = stamp
+        offset += length
+    Path(path).write_bytes(bytes(data))

@@ -191,8 +191,6 @@ def route(cell, rules, nets, work_limit=ROUTE_WORK_LIMIT):
                     key = (net, "via1", node, sink)
                     edges[key] = model.NewBoolVar(f"v_{net}_{node}")
                     model.AddImplication(edges[key], use[net, node])
-            if not terminal.nodes and not terminal.vias:
-                raise WhipsError("route", f"terminal {terminal.name} of {net} has no grid access")
 
     # flow per net from its first terminal
     for net in names:
@@ -224,9 +222,10 @@ def route(cell, rules, nets, work_limit=ROUTE_WORK_LIMIT):
                 model.Add(total == 1)
             else:
                 model.Add(total == 0)
+        # a terminal with no legal access leaves the model infeasible, which the solve reports
         for sink in sinks:
             if sink not in balance:
-                raise WhipsError("route", f"terminal {sink[2]} of {net} cannot reach the grid")
+                model.AddBoolOr([])
 
     # spacing between nodes of different nets
     pads_of = {}

@@ -1,0 +1,129 @@
+Design review
+=============
+
+This table holds the twelve findings of the plan's review ("Design review of the
+architecture"). Each row gives the failing case, the severity the review gave it, the fix
+as adopted in the architecture and the locked specification, and what covers it in this
+repository now. A row that names a pending key is open until that part is built and the
+key leaves signoff's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 34 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The first ss clock-to-Q limits were only 1.58 to 1.78 times the tt limits, while the
+       kit's Liberty slows by 1.9 to 2.0. A cell that used all of its tt room would miss ss.
+     - high
+     - The ss limits are 1.8 times tt (tspcpf 320 ps, plat 590 ps, plret 650 ps) in the
+       ``*_clkq_*_ss`` rows. With our models the kit's dfxtp_1 schematic slows by 1.58
+       (219 to 347 ps), so the kit's Liberty ratio comes from older models.
+     - pending rows ``whips:spec:tspcpf_*``, ``whips:spec:plat_*``,
+       ``whips:spec:plret_1_*``
+   * - 2
+     - With the clock stopped low, one node of the TSPC output stage has no DC path and
+       floats to mid-rail. The Q inverter then draws microamps at idle, the leakage ratio
+       passes whatever the switches do, and a gated flop loses its word.
+     - high
+     - Weak hvt keepers on every dynamic node, and the rows tspcpf_1_stopped_clock and
+       tspcpf_2_stopped_clock (1 ms with CLK low, then high). A settled operating point
+       fails when a storage node is more than 10 % of VDD from a rail (architecture,
+       "Test block").
+     - pending rows ``whips:spec:tspcpf_*``, ``whips:spec:block_*``
+   * - 3
+     - When EN drops for a single cycle, the stated rules let LCLK and SLP rise on the same
+       edge, or let the gap clear the input flops. No row checked the order.
+     - high
+     - zcg_1 follows the table in the architecture's "Clock gate and sleep sequence"
+       section. Sleep needs EN low at two edges, and EN low at only one edge cancels it.
+       Spec row gate_sequence.
+     - pending rows ``whips:spec:gate_sequence``, ``plan:cell:whips__zcg_1``
+   * - 4
+     - The drain-to-body current in the leakage table came to exactly VDD times 1e-12 S,
+       which is ngspice's default gmin across each junction. At tt it was most of the
+       total, so the tt figures and the planted fault sat below the solver's tolerance.
+     - high
+     - Confirmed by running the probes again. gmin = 1e-15 and abstol = 1e-15 are locked
+       for every simulation in the specification's ``[spice]`` options, and the
+       architecture's "Leakage in SKY130" section was redone with new tables.
+     - The locked ``[spice]`` options, which signoff applies to every simulation it runs,
+       and the shared probe decks (``make offcurrent``, ``make zigzag``). Our own leakage
+       figures come with the switch bench in the next issue, pending rows
+       ``whips:liberty:run`` and ``whips:logic:whips__zsw*``.
+   * - 5
+     - The first pulse after wakeup wrote the forced chain output into the retention
+       latches, so OUT lost the word it held, and the word in flight at sleep entry never
+       reached OUT.
+     - medium
+     - zcg_1 drives PEN, which gives the output latches one more pulse after LCLK stops and
+       none until the input flops have launched a real word. Spec row block_words.
+     - pending rows ``whips:spec:block_*``, ``plan:cell:whips__zcg_1``
+   * - 6
+     - Over the kit's index ranges (CLK slews up to 5 ns at ss, loads up to 162 fF) pgen_1
+       gives no pulse and characterisation stops. The 1.5 ns max_transition copied from the
+       kit's header lets the router drive it there.
+     - high
+     - Each cell's TOML gives its own ranges, and a pulse-sensitive input is never ramped
+       slower than a fraction of the least pulse width. The same limits go into the Liberty
+       as max_transition and max_capacitance (architecture, "Characterisation").
+     - pending rows ``plan:cell:whips__pgen_1``, ``plan:command:whips_char``
+   * - 7
+     - An lvt footer folded to the kit's 0.65 um nfet height puts lvtn 0.185 um from the
+       kit's hvtp, which starts at y = 1.25 um. lvtn.9 needs 0.38 um, so DRC fails against
+       the taps and at every abutment.
+     - high
+     - The template has a short lvt nfet row whose lvtn ends at 0.87 um or lower (0.865 um
+       from the kit today), which gives fingers of 0.42 to 0.45 um. zswn_4 draws no hvtp
+       (architecture, "Row template").
+     - drc and abutment on whips__zswn_4 in the ``signoff run`` of 2026-12-20, and the
+       template's derivation in tests/test_template.py (``test_kit_geometry`` checks
+       lvtn_y1 <= 0.87 um, ``test_lvt_row_limit`` the limit case of ``lvt_row``)
+   * - 8
+     - On a clean routed block, ``whips leak block`` fails on the port and clock buffers
+       that the flow inserts, because they sit on the real rails with no exemption.
+     - medium
+     - DONT_BUFFER_PORTS = 1. The check reads the final netlist, and kit cells added by the
+       flow are listed by role with a reason. A kit cell on a zigzag path net fails
+       (architecture, "Leakage-path check").
+     - pending rows ``plan:command:whips_leak``, ``plan:command:make_block``,
+       ``whips:routed:run``
+   * - 9
+     - The CI budget added up to 62.5 minutes on two cores, and characterisation was
+       counted at a third to a tenth of its real number of runs.
+     - high
+     - ff_100C_1v95 carries specification rows only, and signoff accepts a corner with no
+       Liberty and notes it. Everything after the installs must fit in 100 core-minutes.
+       Constraint tables are three by three with warm-started searches, and kit cells run
+       at datasheet points only (architecture, "Sign-off and CI").
+     - the measured stages in "CI budget"
+   * - 10
+     - All four paths switch together through switches sized at one tenth, so the footer
+       acts like a nand2 stack and the header worse than a nor2 stack. Paths slow by 50 to
+       70 % and no row would see it.
+     - high
+     - Spec row block_active_penalty, at most 1.2 at tt and ss. The switch count also
+       follows the width that switches through the rail at one edge.
+     - pending row ``whips:spec:block_*``
+   * - 11
+     - From tt to ss a latch's least P width grows 2.25 times but the inverter chain's
+       pulse only 1.73 times. With the tt pulse capped at 160 ps, no realistic latch keeps
+       a 1.25 margin at ss.
+     - medium
+     - The upper pulse width bounds are 220 ps at tt, 450 ps at ss and 170 ps at ff. Hold
+       is left to timing analysis with the Liberty.
+     - pending rows ``whips:spec:pgen_1_*``, ``whips:spec:plat_*``,
+       ``whips:spec:plret_1_*``
+   * - 12
+     - The probe's ff idle current did not fit the device table, and the ff block limit of
+       0.5 let the planted zinvh fault pass by a factor of 2 to 5.
+     - medium
+     - The probes were run again with gmin fixed, and the idle figure now fits. Spec row
+       zpath_sleep_leakage_ff at 0.15 (probe 0.066 clean, 0.205 with the fault), with a
+       fault entry that ties the zinvh patch to it.
+     - pending rows ``whips:spec:zpath_sleep_leakage_ff``,
+       ``plan:fault:zinvh_nfet_source_vgnd``

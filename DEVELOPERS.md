@@ -1,0 +1,28 @@
+# Working on WHIPS
+
+## The locked specification
+
+`signoff/whips.limits.toml` is a copy of the locked specification and must equal it.
+Refresh it from the project's root, never from CI:
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+`signoff lock` compares the two, and `signoff run` does so as its lock check.
+
+## Before a push
+
+Run CI as it runs, on a clean clone with an empty HOME and the shared folder beside it:
+
+    ci=$(mktemp -d) && cp -r ../shared $ci/ && git clone . $ci/main && cd $ci/main && HOME=$(mktemp -d) CI=true bash .ci/run
+
+Measure the budget with the run pinned to two cores (`taskset -c 0,1`) and keep
+doc/ci_budget.rst current.
+
+## Rules of thumb
+
+- A cell's CDL, Verilog model and TOML are written by hand. Its layout, GDS and LEF come
+  from `whips synth` and are never edited.
+- Committed generated files say so in their first line, and `make views` refreshes them.
+- Every unmet figure and every part of the plan that is not built yet stands in
+  `signoff/pending` with a plain reason. A row under which nothing fails must go.
+- Solver runs use a fixed seed, one worker and a work limit by count, never by seconds.

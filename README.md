@@ -1,0 +1,50 @@
+# WHIPS
+
+WHIPS is a small library of leakage-gated sequential cells for SKY130 that sits beside
+sky130_fd_sc_hd. It follows the zigzag super cut-off scheme: in sleep every gated node
+sits at a state known in advance, the transistor that is off in that state has its source
+on a virtual rail (VDDV for a pfet, VSSV for an nfet), and a header and a footer cut the
+virtual rails off. The on transistors keep every node on the real rails, so nothing has to
+be restored at wakeup.
+
+The cells use the kit's unithd site (0.46 um by 2.72 um), abut the kit's cells in its rows
+and rely on sky130_fd_sc_hd__tapvpwrvgnd_1 for well taps. VDDV and VSSV run on met2
+stripes inside each cell and are signal pins that the block's router joins.
+
+## Cells
+
+| cell | function | size (um) | state |
+|---|---|---|---|
+| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 2.76 x 2.72 | drawn |
+| whips__zswp_4 | header switch, four pfet_01v8 fingers of 1 um at L = 0.25 um from VPWR to VDDV, on while SLP is low | 3.68 x 2.72 | drawn |
+
+The flops, pulsed latches, zigzag inverters and the clock gate are not drawn yet. What is
+missing is listed, with its reason, in `signoff/pending`.
+
+## Setting up
+
+The build needs the SKY130 kit under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout and
+Python 3.11. Install the package with `python3 -m pip install -e ".[test]"`, then:
+
+    make          # builds the library from source: template check, every cell drawn into build/
+    make check    # the unit tests and signoff run signoff/whips.toml
+
+`make views` copies the freshly drawn LEF into `lef/` after a change that moves it.
+
+## Sign-off
+
+The project is signed off with `signoff`, the machine's sign-off command, which the project
+needs but does not contain. `make check` runs `signoff run signoff/whips.toml`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
+every failing item stands in `signoff/pending` with its reason, and nothing is released
+while that list holds a row.
+
+## Layout generator
+
+`whips template` measures the row template (site, rails, track grid, well and implant
+edges, the diffusion rows and the virtual-rail stripes) from the kit's own cells and writes
+`tech/template.toml`. `whips synth CELL` reads `cells/CELL/CELL.cdl`, folds and places the
+transistors with CP-SAT, routes them with a second CP-SAT model on the template's grid and
+has Magic write `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef`. Both
+solves use a fixed seed, one worker and a deterministic work limit, so the same source
+gives the same layout on every machine.
