@@ -2,10 +2,12 @@
 PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
 CELLS = whips__zswn_4 whips__zswp_4
+LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
+TIMED = /usr/bin/time -f "stage $@: %e s wall, %U s user, %S s sys"
 
-.PHONY: all template-check synth views check test signoff clean
+.PHONY: all template-check synth extract char liberty views check test signoff clean
 
-all: template-check synth
+all: template-check synth extract char liberty
 
 # the committed template must be what the kit gives today
 template-check:
@@ -17,23 +19,33 @@ synth: $(CELLS:%=build/gds/%.gds)
 
 define synth_rule
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).cdl cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
-	$$(WHIPS) synth $(1)
+	$$(TIMED) $$(WHIPS) synth $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call synth_rule,$(cell))))
 
+extract: synth
+	$(TIMED) signoff extract signoff/whips.toml $(CELLS)
+
+char: extract
+	$(TIMED) $(WHIPS) char $(CELLS) $(LIB_CORNERS:%=--corner %)
+
+liberty: char
+	$(foreach corner,$(LIB_CORNERS),$(WHIPS) liberty $(CELLS) --corner $(corner) --output build/lib/whips__$(corner).lib &&) true
+
 # refresh the committed views from build/ after a change that moves them
-views: synth
+views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIB_CORNERS:%=build/lib/whips__%.lib) lib/
 
 signoff: all
-	signoff run signoff/whips.toml
+	$(TIMED) signoff run signoff/whips.toml
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 check: all
-	signoff run signoff/whips.toml
-	$(PYTHON) -m pytest -q tests
+	$(TIMED) signoff run signoff/whips.toml
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

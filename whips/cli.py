@@ -50,5 +50,53 @@ def synth(cell, root):
                f"{result['width'] / 200:.2f} um wide; place {placement.status}, route {result['route'].status}")
 
 
+@main.command()
+@click.argument("cells", nargs=-1, required=True)
+@click.option("--corner", "corners", multiple=True, required=True, help="corner name from the specification")
+@click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
+def char(cells, corners, root):
+    """Characterise CELLS on their extracted netlists at each CORNER."""
+    from whips.char import characterise
+    try:
+        for corner in corners:
+            for cell in cells:
+                result = characterise(Path(root), cell, corner)
+                figures = ", ".join(f"{k} {v:.4g}" for k, v in sorted(result["figures"].items()))
+                click.echo(f"{cell} {corner}: {figures}")
+    except WhipsError as error:
+        _fail(error)
+
+
+@main.command()
+@click.argument("cells", nargs=-1, required=True)
+@click.option("--corner", required=True, help="corner name from the specification")
+@click.option("--output", required=True, type=click.Path(dir_okay=False))
+@click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
+def liberty(cells, corner, output, root):
+    """Write the Liberty library of CELLS at CORNER from their characterisation."""
+    from whips.liberty import write
+    try:
+        write(Path(root), corner, cells, output)
+    except WhipsError as error:
+        _fail(error)
+    click.echo(f"wrote {output}")
+
+
+@main.command()
+@click.option("--run", "run_name", required=True, help="the sign-off run the figures come from, as the sheet names it")
+@click.option("--output", default="doc/datasheets/switch_cells.md", type=click.Path(dir_okay=False))
+@click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
+def datasheet(run_name, output, root):
+    """Write the switch cells' datasheet from the last sign-off run."""
+    from whips.datasheet import switch_sheet
+    try:
+        text = switch_sheet(Path(root), run_name)
+    except WhipsError as error:
+        _fail(error)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    click.echo(f"wrote {output}")
+
+
 if __name__ == "__main__":
     main()

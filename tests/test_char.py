@@ -1,0 +1,41 @@
+import pytest
+
+from whips.char import check_limits
+from whips.datasheet import worst
+from whips.errors import WhipsError
+
+LIMITS = {"capacitance_pf": [0.0005, 0.05], "leakage_nw": [0.0, 100.0]}
+
+
+def test_figures_inside_their_ranges_pass():
+    check_limits("cell", {"control_rise_pf": 0.05, "leakage_off_nw": 100.0, "leakage_on_nw": 0.0}, LIMITS)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("control_rise_pf", 0.0500001),
+    ("rail_fall_pf", 0.0004999),
+    ("leakage_off_nw", 100.0001),
+    ("leakage_on_nw", -1e-9),
+])
+def test_figure_just_past_a_limit_fails(name, value):
+    with pytest.raises(WhipsError) as error:
+        check_limits("cell", {name: value}, LIMITS)
+    assert name in str(error.value)
+
+
+def test_missing_range_fails():
+    with pytest.raises(WhipsError):
+        check_limits("cell", {"control_rise_pf": 0.001}, {"leakage_nw": [0, 1]})
+
+
+def test_worst_corner_in_both_orders():
+    assert worst({"ss_100C_1v60": 840.0, "tt_025C_1v80": 491.0}) == ("ss_100C_1v60", 840.0)
+    assert worst({"tt_025C_1v80": 491.0, "ss_100C_1v60": 840.0}) == ("ss_100C_1v60", 840.0)
+    assert worst({"ff_100C_1v95": 813.0, "tt_025C_1v80": 3.7}, "max") == ("ff_100C_1v95", 813.0)
+    assert worst({"tt_025C_1v80": 3.7, "ff_100C_1v95": 813.0}, "min") == ("tt_025C_1v80", 3.7)
+    assert worst({"ff_100C_1v95": 813.0, "tt_025C_1v80": 3.7}, "min") == ("tt_025C_1v80", 3.7)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(WhipsError):
+        worst({})

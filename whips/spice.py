@@ -1,0 +1,124 @@
+"""ngspice sessions: the deck header, one batch run, and the figures it prints."""
+
+import math
+import os
+from pathlib import Path
+import re
+import subprocess
+import tomllib
+
+from whips.errors import WhipsError
+
+LIMITS = Path("signoff") / "whips.limits.toml"
+NGSPICE_RUN_LIMIT = 600
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+
+
+def specification(root):
+    path = Path(root) / LIMITS
+    if not path.is_file():
+        raise WhipsError("spice", f"no specification {path}")
+    return tomllib.loads(path.read_text())
+
+
+def corner(root, name):
+    spec = specification(root)
+    for entry in spec.get("corner", []):
+        if entry["name"] == name:
+            return entry
+    known = ", ".join(entry["name"] for entry in spec.get("corner", []))
+    raise WhipsError("spice", f"unknown corner {name} (the specification has {known})")
+
+
+def options(root):
+    text = specification(root).get("spice", {}).get("options")
+    if not text:
+        raise WhipsError("spice", "the specification gives no [spice] options")
+    return text
+
+
+def header(root, entry, title):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise WhipsError("spice", "PDK_ROOT is not set")
+    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise WhipsError("spice", f"no device models {models}")
+    return "\n".join([f"* {title}", *model_section(models, entry["process"]),
+                      f".temp {entry['temp']}", f".option {options(root)}", ""])
+
+
+def model_section(models, process):
+    """The kit's .lib section for PROCESS, with its includes made absolute."""
+    lines = []
+    inside = False
+    for line in models.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            return lines
+        if inside and words:
+            if words[0] == ".include":
+                lines.append(f'.include "{models.parent / words[1].strip(chr(34))}"')
+            elif not words[0].startswith("*"):
+                lines.append(line)
+    raise WhipsError("spice", f"{models} has no complete .lib section {process}")
+
+
+def start_up():
+    """The kit's ngspice start-up lines (HSPICE compatibility for its models) and one thread."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise WhipsError("spice", "PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise WhipsError("spice", f"no ngspice start-up file {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+def run(deck, folder, expected):
+    """Run DECK in FOLDER and return the EXPECTED figures it printed as 'name = value'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(start_up())
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_RUN_LIMIT, stdin=subprocess.DEVNULL, env=environment)
+    except FileNotFoundError:
+        raise WhipsError("spice", "ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise WhipsError("spice", f"ngspice did not finish {path} within {NGSPICE_RUN_LIMIT} s")
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise WhipsError("spice", f"ngspice failed on {path} (exit {result.returncode}), see {folder / 'ngspice.log'}")
+    return parse(log, expected)
+
+
+def parse(log, expected):
+    """Figures printed as 'name = value'; a missing, repeated or garbled one fails naming it."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in expected:
+            continue
+        name, text = match.groups()
+        if name in figures:
+            raise WhipsError("spice", f"figure {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise WhipsError("spice", f"figure {name} is not a number: {line.strip()}")
+        if not math.isfinite(value):
+            raise WhipsError("spice", f"figure {name} is not finite: {line.strip()}")
+        figures[name] = value
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise WhipsError("spice", f"ngspice printed no figure {missing[0]}")
+    return figures
