@@ -51,10 +51,12 @@ key leaves signoff's pending list.
      - Confirmed by running the probes again. gmin = 1e-15 and abstol = 1e-15 are locked
        for every simulation in the specification's ``[spice]`` options, and the
        architecture's "Leakage in SKY130" section was redone with new tables.
-     - The locked ``[spice]`` options, which signoff applies to every simulation it runs,
-       and the shared probe decks (``make offcurrent``, ``make zigzag``). Our own leakage
-       figures come with the switch bench in the next issue, pending rows
-       ``whips:liberty:run`` and ``whips:logic:whips__zsw*``.
+     - The locked ``[spice]`` options, which signoff applies to every simulation it runs and
+       ``whips char`` reads for its own runs, and the shared probe decks (``make offcurrent``,
+       ``make zigzag``). The switch bench rows ``zswn_4_off_current_*`` and
+       ``zswp_4_off_current_*`` bound our own off currents at every corner, and
+       tests/test_switch_figures.py sets the Liberty leakage beside a second run. The
+       zigzag-path figures wait for ``whips:spec:zpath_sleep_leakage_ff``.
    * - 5
      - The first pulse after wakeup wrote the forced chain output into the retention
        latches, so OUT lost the word it held, and the word in flight at sleep entry never
