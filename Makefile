@@ -3,7 +3,7 @@ PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
 CELLS = whips__zswn_4 whips__zswp_4
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
-TIMED = /usr/bin/time -f "stage $@: %e s wall, %U s user, %S s sys"
+timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
 .PHONY: all template-check synth extract char liberty views check test signoff clean
 
@@ -12,22 +12,22 @@ all: template-check synth extract char liberty
 # the committed template must be what the kit gives today
 template-check:
 	@mkdir -p build
-	$(WHIPS) template --output build/template.toml
+	$(call timed,template) $(WHIPS) template --output build/template.toml
 	cmp build/template.toml tech/template.toml
 
 synth: $(CELLS:%=build/gds/%.gds)
 
 define synth_rule
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).cdl cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
-	$$(TIMED) $$(WHIPS) synth $(1)
+	$$(call timed,synth $(1)) $$(WHIPS) synth $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call synth_rule,$(cell))))
 
 extract: synth
-	$(TIMED) signoff extract signoff/whips.toml $(CELLS)
+	$(call timed,extract) signoff extract signoff/whips.toml $(CELLS)
 
 char: extract
-	$(TIMED) $(WHIPS) char $(CELLS) $(LIB_CORNERS:%=--corner %)
+	$(call timed,char) $(WHIPS) char $(CELLS) $(LIB_CORNERS:%=--corner %)
 
 liberty: char
 	$(foreach corner,$(LIB_CORNERS),$(WHIPS) liberty $(CELLS) --corner $(corner) --output build/lib/whips__$(corner).lib &&) true
@@ -38,14 +38,14 @@ views: all
 	cp $(LIB_CORNERS:%=build/lib/whips__%.lib) lib/
 
 signoff: all
-	$(TIMED) signoff run signoff/whips.toml
+	$(call timed,signoff) signoff run signoff/whips.toml
 
 test:
-	$(TIMED) $(PYTHON) -m pytest -q tests
+	$(call timed,unit tests) $(PYTHON) -m pytest -q tests
 
 check: all
-	$(TIMED) signoff run signoff/whips.toml
-	$(TIMED) $(PYTHON) -m pytest -q tests
+	$(call timed,signoff) signoff run signoff/whips.toml
+	$(call timed,unit tests) $(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
