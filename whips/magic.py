@@ -1,12 +1,12 @@
 """Magic Tcl for a drawn cell, and the batch run that writes its views."""
 
-import os
 from pathlib import Path
 import shutil
 import subprocess
 import tempfile
 
 from whips.errors import WhipsError
+from whips.kit import kit_file
 
 # wells and wires before contacts, since paint over a contact replaces it
 PAINT_ORDER = [
@@ -60,12 +60,7 @@ def script(cell, shapes, labels, properties, outputs):
 
 def run(cell, text, destinations, header):
     """Run TEXT in batch Magic and move the views into place only if all came out."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise WhipsError("magic", "PDK_ROOT is not set")
-    rc = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise WhipsError("magic", f"no Magic start-up file {rc}")
+    rc = kit_file("magic", "libs.tech/magic/sky130A.magicrc", "Magic start-up file")
     if shutil.which("magic") is None:
         raise WhipsError("magic", "magic is not on PATH")
 

@@ -8,6 +8,7 @@ import subprocess
 import tomllib
 
 from whips.errors import WhipsError
+from whips.kit import kit_file
 
 LIMITS = Path("signoff") / "whips.limits.toml"
 NGSPICE_RUN_LIMIT = 600
@@ -38,12 +39,7 @@ def options(root):
 
 
 def header(root, entry, title):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise WhipsError("spice", "PDK_ROOT is not set")
-    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise WhipsError("spice", f"no device models {models}")
+    models = kit_file("spice", "libs.tech/combined/sky130.lib.spice", "device models")
     return "\n".join([f"* {title}", *model_section(models, entry["process"]),
                       f".temp {entry['temp']}", f".option {options(root)}", ""])
 
@@ -69,12 +65,7 @@ def model_section(models, process):
 
 def start_up():
     """The kit's ngspice start-up lines (HSPICE compatibility for its models) and one thread."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise WhipsError("spice", "PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    if not path.is_file():
-        raise WhipsError("spice", f"no ngspice start-up file {path}")
+    path = kit_file("spice", "libs.tech/ngspice/spinit", "ngspice start-up file")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
     return "\n".join(lines + ["set num_threads=1"]) + "\n"
 

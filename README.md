@@ -13,10 +13,16 @@ stripes inside each cell and are signal pins that the block's router joins.
 
 ## Cells
 
-| cell | function | size (um) | state |
-|---|---|---|---|
-| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 2.76 x 2.72 | drawn |
-| whips__zswp_4 | header switch, four pfet_01v8 fingers of 1 um at L = 0.25 um from VPWR to VDDV, on while SLP is low | 3.68 x 2.72 | drawn |
+| cell | function | size (um) | on resistance, worst corner | off current, ff_100C_1v95 |
+|---|---|---|---|---|
+| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 2.76 x 2.72 | 840 ohm at ss_100C_1v60 | 813 pA |
+| whips__zswp_4 | header switch, four pfet_01v8 fingers of 1 um at L = 0.25 um from VPWR to VDDV, on while SLP is low | 3.68 x 2.72 | 1940 ohm at ss_100C_1v60 | 31 pA |
+
+The figures come from the switch bench in the CI run of commit 1f8af87 on 2026-12-20, on
+the extracted netlists. The datasheet (`doc/datasheets/switch_cells.md`) gives every
+corner and the pin capacitances, and `doc/switch_cells.rst` explains the limits.
+Liberty is in `lib/whips__tt_025C_1v80.lib` and `lib/whips__ss_100C_1v60.lib`. The
+ff_100C_1v95 corner carries specification rows only.
 
 The flops, pulsed latches, zigzag inverters and the clock gate are not drawn yet. What is
 missing is listed, with its reason, in `signoff/pending`.
@@ -26,10 +32,11 @@ missing is listed, with its reason, in `signoff/pending`.
 The build needs the SKY130 kit under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout and
 Python 3.11. Install the package with `python3 -m pip install -e ".[test]"`, then:
 
-    make          # builds the library from source: template check, every cell drawn into build/
+    make          # builds the library from source into build/: template check, layout, extraction, Liberty
     make check    # the unit tests and signoff run signoff/whips.toml
 
-`make views` copies the freshly drawn LEF into `lef/` after a change that moves it.
+`make views` copies the freshly built LEF and Liberty into `lef/` and `lib/` after a
+change that moves them. Sign-off compares the committed views with the ones just built.
 
 ## Sign-off
 
@@ -48,3 +55,7 @@ transistors with CP-SAT, routes them with a second CP-SAT model on the template'
 has Magic write `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef`. Both
 solves use a fixed seed, one worker and a deterministic work limit, so the same source
 gives the same layout on every machine.
+
+`whips char CELL --corner C` characterises a cell on the netlist that `signoff extract`
+writes, with the kit's models and start-up settings, one thread and the specification's
+simulator options, and `whips liberty` writes the library of a corner from those runs.
