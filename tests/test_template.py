@@ -88,3 +88,27 @@ def test_lvt_row_limit():
     assert lvt_row(1.215, 0.235) == (0.655, 0.835)
     with pytest.raises(WhipsError, match="0.415"):
         lvt_row(1.21, 0.235)
+
+
+def test_implant_bands_pick_in_either_order():
+    from whips.template import implant_bands
+    nsdm = {"a": [(0, -190, 460, 1015)], "b": [(0, -150, 460, 1100)]}
+    psdm = {"a": [(0, 1355, 460, 2910)], "b": [(0, 1420, 460, 2850)]}
+    expected = {"nsdm_y0": -190, "nsdm_y1": 1015, "psdm_y0": 1355, "psdm_y1": 2910}
+    assert implant_bands(nsdm, psdm, ["a", "b"]) == expected
+    swapped = implant_bands(dict(reversed(nsdm.items())), dict(reversed(psdm.items())), ["b", "a"])
+    assert swapped == expected
+
+
+def test_diffusion_rows_pick_in_either_order():
+    from whips.template import diffusion_rows
+    diffs = {"a": [(0, 235, 400, 885), (0, 1485, 400, 2485)], "b": [(0, 300, 400, 900), (0, 1695, 400, 2400)]}
+    expected = {"nfet_y0": 235, "nfet_y1": 900, "pfet_y0": 1485, "pfet_y1": 2485}
+    assert diffusion_rows(diffs, 1305) == expected
+    assert diffusion_rows(dict(reversed(diffs.items())), 1305) == expected
+
+
+def test_diffusion_across_the_nwell_edge_fails():
+    from whips.template import diffusion_rows
+    with pytest.raises(WhipsError):
+        diffusion_rows({"a": [(0, 1200, 400, 1400)]}, 1305)

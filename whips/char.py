@@ -10,6 +10,7 @@ from pathlib import Path
 
 from whips import spice
 from whips.errors import WhipsError
+from whips.liberty import SWITCH_FIGURES
 from whips.synth import read_cell
 
 RAMP_20_80_PS = 50.0       # input ramp between 20 % and 80 % of the supply
@@ -92,8 +93,6 @@ def switch_deck(root, cell, subckt, data, entry):
     return "\n".join(lines)
 
 
-SWITCH_FIGURES = ("leakage_on_nw", "leakage_off_nw", "control_rise_pf", "control_fall_pf",
-                  "rail_rise_pf", "rail_fall_pf")
 
 
 def check_limits(cell, figures, limits):

@@ -79,7 +79,14 @@ PG_PINS = [
 ]
 
 
+SWITCH_FIGURES = ("leakage_on_nw", "leakage_off_nw", "control_rise_pf", "control_fall_pf",
+                  "rail_rise_pf", "rail_fall_pf")
+
+
 def switch_cell(cell, figures, data, area):
+    for name in SWITCH_FIGURES:
+        if not isinstance(figures.get(name), (int, float)):
+            raise WhipsError("liberty", f"{cell}: the characterisation has no figure {name}")
     switch = data["switch"]
     control, rail = switch["control"], switch["rail"]
     off_when = control if int(switch["on"]) == 0 else f"!{control}"

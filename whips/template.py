@@ -287,6 +287,41 @@ def _common(values, what):
     return found.pop()
 
 
+def implant_bands(nsdm, psdm, logic_cells):
+    """Implant band edges (nm) from each cell's nsdm and psdm boxes.
+
+    nsdm takes the least top of the logic cells and psdm their lowest bottom, so our
+    psdm band also covers what Magic grows round a full-height pfet row.
+    """
+    return {
+        "nsdm_y0": min(box[1] for boxes in nsdm.values() for box in boxes),
+        "nsdm_y1": min(max(box[3] for box in nsdm[cell]) for cell in logic_cells),
+        "psdm_y0": min(min(box[1] for box in psdm[cell]) for cell in logic_cells),
+        "psdm_y1": max(box[3] for boxes in psdm.values() for box in boxes),
+    }
+
+
+def diffusion_rows(diffs, nwell_y0):
+    """Widest nfet and pfet diffusion rows (nm) over the cells' diff boxes."""
+    nfets, pfets = [], []
+    for cell, boxes in diffs.items():
+        for box in boxes:
+            if box[3] <= nwell_y0:
+                nfets.append(box)
+            elif box[1] >= nwell_y0:
+                pfets.append(box)
+            else:
+                raise _fail(f"a diff shape of {cell} crosses the nwell edge at y = {_um(nwell_y0)} um")
+    if not nfets or not pfets:
+        raise _fail("the logic cells need both nfet and pfet diffusion to give the rows")
+    return {
+        "nfet_y0": min(box[1] for box in nfets),
+        "nfet_y1": max(box[3] for box in nfets),
+        "pfet_y0": min(box[1] for box in pfets),
+        "pfet_y1": max(box[3] for box in pfets),
+    }
+
+
 def build_template(pdk_root: str | Path, pdk: str = "sky130A") -> dict:
     kit_folder = Path(pdk_root) / pdk
     if not kit_folder.is_dir():
@@ -358,11 +393,7 @@ def build_template(pdk_root: str | Path, pdk: str = "sky130A") -> dict:
     # Implants
     nsdm = {cell: kit.boxes(cell, "nsdm") for cell in SOURCE_CELLS}
     psdm = {cell: kit.boxes(cell, "psdm") for cell in SOURCE_CELLS}
-    nsdm_y0 = min(box[1] for boxes in nsdm.values() for box in boxes)
-    nsdm_y1 = min(max(box[3] for box in nsdm[cell]) for cell in LOGIC_CELLS)
-    # lowest psdm bottom, so our band also covers the psdm that Magic grows round a full-height pfet row
-    psdm_y0 = min(min(box[1] for box in psdm[cell]) for cell in LOGIC_CELLS)
-    psdm_y1 = max(box[3] for boxes in psdm.values() for box in boxes)
+    bands = implant_bands(nsdm, psdm, LOGIC_CELLS)
 
     hvtp = {cell: kit.single_box(cell, "hvtp") for cell in SOURCE_CELLS}
     for cell, (left, _, right, _) in hvtp.items():
@@ -372,18 +403,8 @@ def build_template(pdk_root: str | Path, pdk: str = "sky130A") -> dict:
     hvtp_y1 = _common({cell: box[3] for cell, box in hvtp.items()}, "the hvtp top")
 
     # Diffusion rows
-    nfets, pfets = [], []
-    for cell in LOGIC_CELLS:
-        for box in kit.boxes(cell, "diff"):
-            if box[3] <= nwell_y0:
-                nfets.append(box)
-            elif box[1] >= nwell_y0:
-                pfets.append(box)
-            else:
-                raise _fail(f"a diff shape of {cell} crosses the nwell edge at y = {_um(nwell_y0)} um")
-    if not nfets or not pfets:
-        raise _fail("the logic cells need both nfet and pfet diffusion to give the rows")
-    nfet_y0 = min(box[1] for box in nfets)
+    rows = diffusion_rows({cell: kit.boxes(cell, "diff") for cell in LOGIC_CELLS}, nwell_y0)
+    nfet_y0 = rows["nfet_y0"]
     lvt_nfet_y1, lvtn_y1 = lvt_row(_um(hvtp_y0), _um(nfet_y0))
 
     stripes = power_stripes(_um(height), _um(rails["met1"]), _um(track_y0), _um(track_y_pitch))
@@ -412,18 +433,18 @@ def build_template(pdk_root: str | Path, pdk: str = "sky130A") -> dict:
             "nwell_overhang": _um(nwell_overhang),
         },
         "implants": {
-            "nsdm_y0": _um(nsdm_y0),
-            "nsdm_y1": _um(nsdm_y1),
-            "psdm_y0": _um(psdm_y0),
-            "psdm_y1": _um(psdm_y1),
+            "nsdm_y0": _um(bands["nsdm_y0"]),
+            "nsdm_y1": _um(bands["nsdm_y1"]),
+            "psdm_y0": _um(bands["psdm_y0"]),
+            "psdm_y1": _um(bands["psdm_y1"]),
             "hvtp_y0": _um(hvtp_y0),
             "hvtp_y1": _um(hvtp_y1),
         },
         "rows": {
-            "nfet_y0": _um(nfet_y0),
-            "nfet_y1": _um(max(box[3] for box in nfets)),
-            "pfet_y0": _um(min(box[1] for box in pfets)),
-            "pfet_y1": _um(max(box[3] for box in pfets)),
+            "nfet_y0": _um(rows["nfet_y0"]),
+            "nfet_y1": _um(rows["nfet_y1"]),
+            "pfet_y0": _um(rows["pfet_y0"]),
+            "pfet_y1": _um(rows["pfet_y1"]),
             "lvt_nfet_y0": _um(nfet_y0),
             "lvt_nfet_y1": lvt_nfet_y1,
             "lvtn_y1": lvtn_y1,
