@@ -1,5 +1,8 @@
-module whips__zswn_4 (SLP_B, VSSV, VPWR, VGND, VPB, VNB);
+// Footer switch: VSSV follows VGND while SLP_B is high and floats in sleep
+module whips__zswn_4 (SLP_B, VGND, VNB, VPB, VPWR, VSSV);
   input SLP_B;
+  inout VGND, VNB, VPB, VPWR;
   inout VSSV;
-  inout VPWR, VGND, VPB, VNB;
+
+  bufif1 (VSSV, VGND, SLP_B);
 endmodule
