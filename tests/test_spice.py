@@ -48,3 +48,10 @@ def test_model_section_is_the_kits_own():
     assert not any("parameters_fet_tt.spice" in line for line in lines)
     with pytest.raises(WhipsError):
         model_section(models, "nokit")
+
+
+def test_ngspice_error_line_fails_even_with_figures():
+    log = "Error: no such vector vrail#branch\nrail_rise_pf = 1e-3\n"
+    with pytest.raises(WhipsError) as error:
+        parse(log, ["rail_rise_pf"])
+    assert "no such vector" in str(error.value)

@@ -22,7 +22,7 @@ def script(cell, shapes, labels, properties, outputs):
     lines = [
         "drc off",
         "snap internal",
-                f"cellname rename (UNNAMED) {cell}",
+        f"cellname rename (UNNAMED) {cell}",
         f"load {cell} -force",
     ]
     by_layer = {}

@@ -13,6 +13,7 @@ from whips.kit import kit_file
 LIMITS = Path("signoff") / "whips.limits.toml"
 NGSPICE_RUN_LIMIT = 600
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*error\b|\berror:", re.I)
 
 
 def specification(root):
@@ -96,6 +97,8 @@ def parse(log, expected):
     """Figures printed as 'name = value'; a missing, repeated or garbled one fails naming it."""
     figures = {}
     for line in log.splitlines():
+        if ERROR.search(line):
+            raise WhipsError("spice", f"ngspice reported an error: {line.strip()}")
         match = FIGURE.match(line)
         if not match or match.group(1) not in expected:
             continue
