@@ -38,16 +38,21 @@ def template(pdk_root, pdk, output):
 @main.command()
 @click.argument("cell")
 @click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
-def synth(cell, root):
-    """Draw CELL from cells/CELL/CELL.cdl into build/ (mag, gds, lef)."""
+@click.option("--cells", default=None, type=click.Path(file_okay=False), help="folder of cell sources (default ROOT/cells)")
+@click.option("--build", "build_dir", default=None, type=click.Path(file_okay=False), help="output folder (default ROOT/build)")
+def synth(cell, root, cells, build_dir):
+    """Draw CELL from CELLS/CELL/CELL.cdl into BUILD (mag, gds, lef)."""
     from whips.synth import synthesize
     try:
-        result = synthesize(Path(root), cell)
+        result = synthesize(Path(root), cell, cells, build_dir)
     except WhipsError as error:
         _fail(error)
     placement = result["placement"]
+    routed = result["route"]
     click.echo(f"{cell}: {len(placement.columns)} columns, {sum(placement.breaks)} diffusion breaks, "
-               f"{result['width'] / 200:.2f} um wide; place {placement.status}, route {result['route'].status}")
+               f"{result['width'] / 200:.2f} um wide ({result['extra_sites']} sites added for routing); "
+               f"place {placement.status}, route {routed.status} after {routed.rounds} rounds "
+               f"from {routed.pool} trees")
 
 
 @main.command()

@@ -12,6 +12,8 @@ from whips.errors import WhipsError
 
 UNIT = 200  # grid units per micron
 
+SHARED, OPEN, BREAK = "shared", "open", "break"
+
 
 def units(value):
     return int(round(value * UNIT))
@@ -34,6 +36,9 @@ class Rect:
     def overlaps(self, other):
         return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
 
+    def on(self, layer):
+        return Rect(layer, self.x0, self.y0, self.x1, self.y1)
+
 
 def box(layer, x, y, width, height):
     return Rect(layer, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
@@ -49,10 +54,38 @@ class Strip:
 
 
 @dataclass
+class Contact:
+    """A poly contact of one gate at one level."""
+    column: int
+    licon: Rect
+    poly: Rect           # poly pad round the licon
+    li1: Rect            # li1 pad over the licon
+    rows: tuple          # li1 track rows whose grid node the pad touches
+
+
+@dataclass
+class Level:
+    """One height at which every gate of a group may take its poly contacts."""
+    name: str
+    y: int
+    contacts: list       # Contact per gate of the group
+    strap: Rect | None   # poly joining the group's gates at this height
+
+
+@dataclass
 class Gate:
     net: str
-    column: int          # routing column of its poly contact
+    column: int          # routing column of its poly contacts
     shape: Rect          # the gate's poly line
+    legal: list = field(default_factory=list)   # (level name, y, Contact)
+
+
+@dataclass
+class Group:
+    """Gates of one net side by side on shared diffusion, contacted as one."""
+    net: str
+    gates: list
+    levels: list = field(default_factory=list)
 
 
 @dataclass
@@ -64,22 +97,25 @@ class Cell:
     rows: int
     step: int
     row_y: list
-    contact_row: int
-    contact_y: int
     shapes: list = field(default_factory=list)     # (Rect, net or None)
     strips: list = field(default_factory=list)
     gates: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
     lvt_gates: list = field(default_factory=list)
+    diffusion: list = field(default_factory=list)  # (Rect, polarity)
+    psdm: list = field(default_factory=list)
+    gaps: list = field(default_factory=list)
 
     def column_x(self, column):
         return column * self.step
 
 
 class Geometry:
-    """Template values in grid units."""
+    """Template values in grid units, and the heights a poly contact may take."""
 
     def __init__(self, template):
-        rules = {k: units(v) if isinstance(v, float) else v for k, v in template["rules"].items()}
+        rules = {k: units(v) if isinstance(v, float) and not k.endswith("_area") else v
+                 for k, v in template["rules"].items()}
         self.rules = rules
         self.template = template
         self.site = units(template["site"]["width"])
@@ -97,33 +133,58 @@ class Geometry:
         self.nfet = (units(rows["nfet_y0"]), units(rows["nfet_y1"]))
         self.lvt = (units(rows["lvt_nfet_y0"]), units(rows["lvt_nfet_y1"]))
         self.pfet = (units(rows["pfet_y0"]), units(rows["pfet_y1"]))
+        self.psdm_band = (units(template["implants"]["psdm_y0"]), units(template["implants"]["psdm_y1"]))
         self.diff_end = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
         self.licon_reach = rules["licon_size"] // 2 + rules["diff_licon_enclosure_end"]
-        self.contact_row = self._contact_row()
+        self._levels()
 
-    def _contact_row(self):
-        """Track row of the poly contacts, and their centre, which may sit a little off it.
+    def _levels(self):
+        """Heights of the poly contacts: one between full rows, and a low and a high one
+        that adjacent gates of narrow devices take in turn.
 
-        A poly contact must keep poly_licon_diff_space from the nfet row and the
-        larger poly_licon_pdiff_space from the pfet row. With the kit's row heights
-        that leaves a band a few nm wide just below a track row, so the contact
-        is drawn in the band and its li1 pad still covers the track row's node.
+        The middle one keeps licon.14 from full-height rows and licon.9 from the
+        kit's psdm band. The low one keeps li1 spacing from an nfet strip on the
+        next column, and the high one sits far enough above it that two poly pads
+        0.46 um apart keep poly spacing. Devices whose diffusion comes closer than
+        licon.14 to a low or high contact, or a pfet too wide for the raised psdm,
+        leave that height to the middle one.
         """
-        half = self.rules["licon_size"] // 2
-        low = self.nfet[1] + self.rules["poly_licon_diff_space"] + half
-        high = self.pfet[0] - self.rules["poly_licon_pdiff_space"] - half
-        if low > high:
+        r = self.rules
+        half = r["licon_size"] // 2
+        pad_half = half + r["li1_licon_enclosure_end"]
+        low_bound = self.nfet[1] + r["poly_licon_diff_space"] + half
+        high_bound = min(self.pfet[0] - r["poly_licon_pdiff_space"] - half,
+                         self.psdm_band[0] - r["poly_licon_psdm_space"] - half)
+        if low_bound > high_bound:
             raise WhipsError("layout", "no room for poly contacts between the diffusion rows")
-        reach = self.rules["li1_licon_enclosure_end"]
-        best = None
-        for index, y in enumerate(self.row_y):
-            centre = min(max(y, low), high)
-            if abs(centre - y) <= reach and (best is None or abs(centre - y) < abs(best[1] - self.row_y[best[0]])):
-                best = (index, centre)
-        if best is None:
-            raise WhipsError("layout", "no track row reaches the poly contact band")
-        self.contact_y = best[1]
-        return best[0]
+        middle = high_bound
+
+        strip_rows = [y for y in self.row_y if y - self.licon_reach >= self.nfet[0]]
+        if not strip_rows:
+            raise WhipsError("layout", "no track row fits a contact in the nfet row")
+        strip_top = strip_rows[0] + pad_half
+        beside = self.step - r["li1_width"]
+        low = strip_top + math.ceil(math.sqrt(r["li1_space"] ** 2 - beside ** 2)) + pad_half
+        pad_width = r["licon_size"] + 2 * r["poly_licon_enclosure"]
+        pad_height = r["licon_size"] + 2 * r["poly_licon_enclosure_end"]
+        across = 2 * self.step - pad_width
+        rise = math.ceil(math.sqrt(max(r["poly_space"] ** 2 - across ** 2, 0)))
+        high = low + pad_height + rise
+        self.levels = {"low": low, "middle": middle, "high": high}
+        self.pad = (pad_width, pad_height)
+        self.li1_pad = (r["li1_width"], r["licon_size"] + 2 * r["li1_licon_enclosure_end"])
+        # psdm is raised to this height wherever no wide pfet needs it lower
+        self.psdm_raised = high + half + r["poly_licon_psdm_space"]
+
+    def narrow(self, finger):
+        """True where a finger leaves room for the low (nfet) or high (pfet) contact."""
+        r = self.rules
+        half = r["licon_size"] // 2
+        low, high = self.diff_rows(finger)
+        if finger.polarity == "n":
+            return high <= self.levels["low"] - r["poly_licon_diff_space"] - half
+        return (low >= self.levels["high"] + r["poly_licon_pdiff_space"] + half
+                and low - r["psdm_diff_enclosure"] >= self.psdm_raised)
 
     def gate_steps(self, length):
         """Columns from one diffusion contact to the next across a gate of this length."""
@@ -148,67 +209,300 @@ class Geometry:
         return high - units(finger.w), high
 
 
-def build(name, placement, template):
+def column_narrow(geo, column):
+    return all(geo.narrow(finger) for finger in column.fingers.values())
+
+
+@dataclass(frozen=True)
+class Gap:
+    """How the n and p rows run on between two columns, and the steps added between them."""
+    n: str
+    p: str
+    extra: int
+
+    def row(self, polarity):
+        return self.n if polarity == "n" else self.p
+
+
+def build(name, placement, template, extra_sites=0):
+    """Draw the devices of PLACEMENT with EXTRA_SITES more sites at the right.
+
+    A gap grows by a step wherever two diffusions of a row would come closer than
+    their spacing, or two gates of different nets two steps apart find no pair of
+    contact heights that keeps their poly pads apart.
+    """
     geo = Geometry(template)
+    gaps = list(placement.gaps)
+    for _ in range(8 * len(gaps) + 1):
+        cell = _draw(name, placement.columns, gaps, geo, extra_sites)
+        short = sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo)))
+        if not short:
+            return cell
+        for index in short:
+            gap = gaps[index]
+            gaps[index] = Gap(gap.n, gap.p, gap.extra + 1)
+    raise WhipsError("layout", "diffusion or poly contacts still collide after widening the gaps")
+
+
+def _draw(name, columns, gaps, geo, extra_sites):
     rules = geo.rules
     step = geo.step
 
-    # contact and gate columns
-    contact = geo.first_contact()
-    slots = []
-    for index, column in enumerate(placement.columns):
+    # contact columns: each column's span, and where each shared row takes its contact
+    starts = []
+    left = geo.first_contact()
+    for index, column in enumerate(columns):
         span = geo.gate_steps(column.l)
-        slots.append((contact, span))
-        contact += span
-        if index < len(placement.breaks) and placement.breaks[index]:
-            contact += geo.break_steps()
-    last = contact
+        starts.append((left, span))
+        if index < len(gaps):
+            left += span + gaps[index].extra
+    # a shared row's contact sits beside the taller finger, else beside a column too wide to stagger
+    shared_at = []
+    for index, gap in enumerate(gaps):
+        right = starts[index][0] + starts[index][1]
+        following = starts[index + 1][0]
+        places = {}
+        for polarity in ("n", "p"):
+            if gap.row(polarity) != SHARED or following == right:
+                places[polarity] = right
+                continue
+            a = columns[index].fingers[polarity].w
+            b = columns[index + 1].fingers[polarity].w
+            if a != b:
+                places[polarity] = right if a > b else following
+            elif column_narrow(geo, columns[index]) and not column_narrow(geo, columns[index + 1]):
+                places[polarity] = following
+            else:
+                places[polarity] = right
+        shared_at.append(places)
+    last = starts[-1][0] + starts[-1][1]
     width_needed = last * step + geo.diff_end + rules["diff_edge_margin"]
-    sites = math.ceil(width_needed / geo.site)
+    sites = math.ceil(width_needed / geo.site) + extra_sites
     width = sites * geo.site
-    cell = Cell(name, width, geo.height, width // step, len(geo.row_y), step, geo.row_y, geo.contact_row, geo.contact_y)
-    contact_y = geo.contact_y
-    half_licon = rules["licon_size"] // 2
+    cell = Cell(name, width, geo.height, width // step, len(geo.row_y), step, geo.row_y, gaps=list(gaps))
 
-    # diffusion, gates and the terminals they leave
+    # diffusion and device terminals
     terminals = {}
-    for column, (left, span) in zip(placement.columns, slots):
-        gate_x = (2 * left + span) * step // 2
+    gate_columns = []
+    for index, (column, (start, span)) in enumerate(zip(columns, starts)):
+        gate_x = (2 * start + span) * step // 2
         gate_half = units(column.l) // 2
-        poly_low, poly_high = contact_y - rules["poly_width"] // 2, contact_y + rules["poly_width"] // 2
+        rows = []
         for polarity, finger in column.fingers.items():
             low, high = geo.diff_rows(finger)
+            shared_left = index > 0 and gaps[index - 1].row(polarity) == SHARED
+            shared_right = index < len(gaps) and gaps[index].row(polarity) == SHARED
+            left_contact = shared_at[index - 1][polarity] if shared_left else start
+            right_contact = shared_at[index][polarity] if shared_right else start + span
             diff = "ndiff" if polarity == "n" else "pdiff"
-            x0, x1 = left * step - geo.diff_end, (left + span) * step + geo.diff_end
-            cell.shapes.append((Rect(diff, x0, low, x1, high), None))
-            cell.shapes.append((Rect(finger.magic_type, gate_x - gate_half, low, gate_x + gate_half, high), None))
+            x0 = min(left_contact, start) * step - geo.diff_end
+            x1 = max(right_contact, start + span) * step + geo.diff_end
+            rect = Rect(diff, x0, low, x1, high)
+            cell.shapes.append((rect, None))
+            cell.diffusion.append((rect, polarity, index))
+            fet = Rect(finger.magic_type, gate_x - gate_half, low, gate_x + gate_half, high)
+            cell.shapes.append((fet, None))
             if finger.magic_type == "nfetlvt":
-                cell.lvt_gates.append(Rect("nfetlvt", gate_x - gate_half, low, gate_x + gate_half, high))
-            poly_low = min(poly_low, low - rules["poly_endcap"])
-            poly_high = max(poly_high, high + rules["poly_endcap"])
-            for col, net in ((left, finger.left), (left + span, finger.right)):
-                terminals.setdefault((col, polarity), []).append((net, low, high))
-        poly = Rect("poly", gate_x - gate_half, poly_low, gate_x + gate_half, poly_high)
-        cell.shapes.append((poly, column.gate))
-        cell.gates.append(Gate(column.gate, left + 1, poly))
+                cell.lvt_gates.append(fet)
+            rows.append((low, high))
+            for col, net in ((left_contact, finger.left), (right_contact, finger.right)):
+                terminals.setdefault((col, polarity), []).append((net, low, high, x0, x1))
+        gate_columns.append((column.gate, start + span // 2, gate_x, gate_half, rows))
 
+    # contacts and li1 strips
+    enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
     for (col, polarity), members in sorted(terminals.items()):
-        nets = {net for net, _, _ in members}
+        nets = {net for net, *_ in members}
         if len(nets) != 1:
             raise WhipsError("layout", f"column {col} joins nets {sorted(nets)} in one diffusion")
         net = nets.pop()
-        low = max(m[1] for m in members)
-        high = min(m[2] for m in members)
+        x = col * step
+        under = [m for m in members if m[3] <= x - enclosure and m[4] >= x + enclosure]
+        if not under:
+            raise WhipsError("layout", f"no diffusion encloses the contact at column {col}")
+        low = max(m[1] for m in under)
+        high = min(m[2] for m in under)
         rows = [j for j, y in enumerate(geo.row_y) if y - geo.licon_reach >= low and y + geo.licon_reach <= high]
         if not rows:
             raise WhipsError("layout", f"the diffusion at column {col} is too narrow for a contact on a track row")
-        x = col * step
         for j in rows:
             diffc = "ndiffc" if polarity == "n" else "pdiffc"
             cell.shapes.append((box(diffc, x, geo.row_y[j], rules["licon_size"], rules["licon_size"]), net))
-        reach = half_licon + rules["li1_licon_enclosure_end"]
+        reach = rules["licon_size"] // 2 + rules["li1_licon_enclosure_end"]
         strip = Rect("locali", x - rules["li1_width"] // 2, geo.row_y[rows[0]] - reach,
                      x + rules["li1_width"] // 2, geo.row_y[rows[-1]] + reach)
         cell.strips.append(Strip(net, col, rows, strip))
         cell.shapes.append((strip, net))
+
+    cell.psdm = _psdm(cell, geo)
+
+    # gates, their groups and the heights their contacts may take
+    for net, col, gate_x, gate_half, rows in gate_columns:
+        levels = _legal_levels(cell, geo, col)
+        low = min(r[0] for r in rows) - rules["poly_endcap"]
+        high = max(r[1] for r in rows) + rules["poly_endcap"]
+        for _, y, _ in levels:
+            low = min(low, y)
+            high = max(high, y)
+        poly = Rect("poly", gate_x - gate_half, low, gate_x + gate_half, high)
+        cell.shapes.append((poly, net))
+        cell.gates.append(Gate(net, col, poly, levels))
+    cell.groups = _groups(cell, geo)
     return cell
+
+
+def _close_diffusions(cell, geo):
+    """Gaps after which a row's next diffusion starts closer than diff spacing to the last one."""
+    widen = []
+    for polarity in ("n", "p"):
+        row = sorted(((rect, index) for rect, p, index in cell.diffusion if p == polarity),
+                     key=lambda item: item[1])
+        for (a, first), (b, second) in zip(row, row[1:]):
+            joined = all(cell.gaps[i].row(polarity) == SHARED for i in range(first, second)) and second == first + 1
+            if not joined and b.x0 - a.x1 < geo.rules["diff_space"]:
+                widen.append(second - 1)
+    return widen
+
+
+def _contact(geo, col, y):
+    r = geo.rules
+    x = col * geo.step
+    licon = box("polycont", x, y, r["licon_size"], r["licon_size"])
+    poly = box("poly", x, y, *geo.pad)
+    li1 = box("locali", x, y, *geo.li1_pad)
+    half = r["li1_width"] // 2
+    rows = tuple(j for j, row in enumerate(geo.row_y)
+                 if Rect("locali", x - half, row - half, x + half, row + half).gap(li1) == 0)
+    return Contact(col, licon, poly, li1, rows)
+
+
+def _legal_levels(cell, geo, col):
+    """Levels (name, Contact) at which a poly contact of the gate at COL clears diffusion and psdm."""
+    r = geo.rules
+    found = []
+    for name, y in geo.levels.items():
+        contact = _contact(geo, col, y)
+        if not contact.rows:
+            continue
+        ok = True
+        for rect, polarity, _ in cell.diffusion:
+            space = r["poly_licon_diff_space"] if polarity == "n" else r["poly_licon_pdiff_space"]
+            if contact.licon.gap(rect) < space or contact.poly.gap(rect) < r["poly_diff_space"]:
+                ok = False
+        for rect in cell.psdm:
+            if contact.licon.gap(rect) < r["poly_licon_psdm_space"]:
+                ok = False
+        for rect, _ in cell.shapes:
+            if rect.layer in ("ndiffc", "pdiffc") and contact.licon.gap(rect) < r["licon_space"]:
+                ok = False
+        if ok:
+            found.append((name, y, contact))
+    return found
+
+
+def _near(geo, a, b):
+    """True where poly pads of gates A and B at one height would break poly spacing."""
+    return (b.column - a.column) * geo.step < geo.pad[0] + geo.rules["poly_space"]
+
+
+def _groups(cell, geo):
+    """Neighbouring gates of one net, close enough that their contacts join, with the levels all may take."""
+    groups = []
+    for gate in cell.gates:
+        if groups and groups[-1].gates[-1].net == gate.net and _near(geo, groups[-1].gates[-1], gate):
+            groups[-1].gates.append(gate)
+        else:
+            groups.append(Group(gate.net, [gate]))
+    for group in groups:
+        names = None
+        for gate in group.gates:
+            mine = {name for name, _, _ in gate.legal}
+            names = mine if names is None else names & mine
+        for name in geo.levels:
+            if name not in names:
+                continue
+            y = geo.levels[name]
+            contacts = [next(c for n, _, c in gate.legal if n == name) for gate in group.gates]
+            strap = None
+            if len(group.gates) > 1:
+                half = geo.rules["poly_width"] // 2
+                strap = Rect("poly", group.gates[0].shape.x0, y - half, group.gates[-1].shape.x1, y + half)
+            group.levels.append(Level(name, y, contacts, strap))
+        if not group.levels:
+            raise WhipsError("layout", f"the gates of {group.net} at column {group.gates[0].column} "
+                                       "share no legal poly contact height")
+    return groups
+
+
+def _crowded_gaps(cell, geo):
+    """Gaps between near gates of different nets whose contacts cannot be staggered."""
+    space = geo.rules["poly_space"]
+    crowded = []
+    previous = None        # (group, level names still possible)
+    gate_index = {id(gate): i for i, gate in enumerate(cell.gates)}
+    for group in cell.groups:
+        possible = {level.name: level for level in group.levels}
+        if previous is not None and _near(geo, previous[0].gates[-1], group.gates[0]):
+            before, names = previous
+            keep = {}
+            for name, level in possible.items():
+                for other in before.levels:
+                    if other.name in names and other.contacts[-1].poly.gap(level.contacts[0].poly) >= space:
+                        keep[name] = level
+                        break
+            if keep:
+                possible = keep
+            else:
+                crowded.append(gate_index[id(group.gates[0])] - 1)
+        previous = (group, set(possible))
+    return crowded
+
+
+def _psdm(cell, geo):
+    """psdm as the kit draws it: its band, raised over narrow pfets so that high contacts keep licon.9."""
+    r = geo.rules
+    enclosure = r["psdm_diff_enclosure"]
+    least = r["implant_width"]
+    raised = geo.psdm_raised
+    band_low, band_top = geo.psdm_band
+    narrow, wide = [], []
+    for rect, polarity, _ in cell.diffusion:
+        if polarity == "p":
+            span = [rect.x0 - enclosure, rect.x1 + enclosure]
+            (narrow if rect.y0 - enclosure >= raised else wide).append(span)
+
+    # raised spans over narrow pfets, joined across gaps too narrow for psdm, cut back from wide ones
+    pieces = []
+    for span in sorted(narrow):
+        if pieces and span[0] - pieces[-1][1] < least:
+            pieces[-1][1] = max(pieces[-1][1], span[1])
+        else:
+            pieces.append(list(span))
+    for x0, x1 in wide:
+        cut = []
+        for piece in pieces:
+            if x1 <= piece[0] or x0 >= piece[1]:
+                cut.append(piece)
+                continue
+            if piece[0] < x0:
+                cut.append([piece[0], x0])
+            if x1 < piece[1]:
+                cut.append([x1, piece[1]])
+        pieces = cut
+    pieces = [[max(a, 0), min(b, cell.width)] for a, b in pieces]
+    for piece in pieces:
+        if piece[0] < least and not any(x0 < least for x0, _ in wide):
+            piece[0] = 0
+        if cell.width - piece[1] < least and not any(x1 > cell.width - least for _, x1 in wide):
+            piece[1] = cell.width
+    pieces = [p for p in pieces if p[1] - p[0] >= least]
+
+    if not pieces:
+        return [Rect("psdm", 0, band_low, cell.width, band_top)]
+    shapes = [Rect("psdm", 0, raised, cell.width, band_top)]
+    edge = 0
+    for x0, x1 in pieces + [[cell.width, cell.width]]:
+        if x0 > edge:
+            shapes.append(Rect("psdm", edge, band_low, x0, raised))
+        edge = x1
+    return shapes

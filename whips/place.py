@@ -6,10 +6,11 @@ import math
 from ortools.sat.python import cp_model
 
 from whips.errors import WhipsError
+from whips.layout import BREAK, OPEN, SHARED, Gap, Geometry, column_narrow
 
 SEED = 1
 PLACE_WORK_LIMIT = 20.0
-BREAK_WEIGHT = 1000
+RAILS = {"VGND", "VPWR", "VNB", "VPB", "VDDV", "VSSV"}
 
 
 @dataclass
@@ -40,8 +41,13 @@ class Column:
 @dataclass
 class Placement:
     columns: list          # in order, each finger oriented left to right
-    breaks: list           # breaks[i]: diffusion break between columns i and i+1
+    gaps: list             # gaps[i]: how the diffusion runs from column i to i+1
     status: str
+    density: int = 0       # most signal nets crossing one gap
+
+    @property
+    def breaks(self):
+        return [BREAK in (gap.n, gap.p) for gap in self.gaps]
 
 
 def row_height(template, polarity, magic_type):
@@ -101,66 +107,119 @@ def needs_break(left, right):
     return False
 
 
+def gap_between(left, right, geometry):
+    """How each diffusion row runs on from LEFT to RIGHT, and the steps the gap adds.
+
+    A row is shared where both columns have a finger there and the ends carry one
+    net, broken where they carry two, and open where only one column or neither
+    has a finger there. Gates of two nets on shared diffusion sit one step further
+    apart unless both columns are narrow enough to stagger their poly contacts.
+    """
+    rows = {}
+    for polarity in ("n", "p"):
+        a = left.fingers.get(polarity)
+        b = right.fingers.get(polarity)
+        if a is None or b is None:
+            rows[polarity] = OPEN
+        elif a.right == b.left:
+            rows[polarity] = SHARED
+        else:
+            rows[polarity] = BREAK
+    # a shared row of two heights keeps the taller diffusion a gate length from the other gate
+    uneven = any(rows[p] == SHARED and left.fingers[p].w != right.fingers[p].w for p in rows)
+    if BREAK in rows.values():
+        extra = geometry.break_steps()
+    elif uneven or (left.gate != right.gate and not (column_narrow(geometry, left) and column_narrow(geometry, right))):
+        extra = 1
+    else:
+        extra = 0
+    return Gap(rows["n"], rows["p"], extra)
+
+
+def _orientations(column):
+    """Each distinct way to flip the column's fingers, as oriented columns."""
+    found = []
+    seen = set()
+    choices = [(p, f) for p, f in column.fingers.items()]
+    for flips in range(1 << len(choices)):
+        oriented = {}
+        for bit, (polarity, finger) in enumerate(choices):
+            left, right = _ends(finger, bool(flips >> bit & 1))
+            oriented[polarity] = Finger(finger.device, finger.polarity, finger.magic_type, finger.gate,
+                                        left, right, finger.w, finger.l)
+        key = tuple(sorted((p, f.left, f.right) for p, f in oriented.items()))
+        if key not in seen:
+            seen.add(key)
+            found.append(Column(column.gate, column.l, oriented))
+    return found
+
+
 def _ends(finger, flipped):
     return (finger.right, finger.left) if flipped else (finger.left, finger.right)
 
 
-def place(columns, work_limit=PLACE_WORK_LIMIT):
-    """Order the columns and flip the fingers for the fewest diffusion breaks, then the shortest nets."""
+def _signal_nets(column):
+    return column.nets() - RAILS
+
+
+def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
+    """Order and flip the columns for the least width, then the shortest nets.
+
+    Each column enters the model once per distinct flip of its fingers, and a
+    circuit through a start node visits exactly one flip of every column. The
+    first solve proves the least width (the steps the gaps add). The second
+    keeps that width and minimises the sum of each signal net's span over the
+    columns, which is what the router has to carry along the cell.
+    """
     count = len(columns)
     if count == 0:
         raise WhipsError("place", "no transistors to place")
+    geometry = Geometry(template)
     model = cp_model.CpModel()
 
-    flip = {(k, p): model.NewBoolVar(f"flip_{k}_{p}") for k, column in enumerate(columns) for p in column.fingers}
-    position = [model.NewIntVar(0, count - 1, f"pos_{k}") for k in range(count)]
-    model.AddAllDifferent(position)
-
-    # order as a path through a dummy node 0
+    nodes = [(k, oriented) for k, column in enumerate(columns) for oriented in _orientations(column)]
     arcs = []
-    follows = {}
-    for k in range(count):
-        start = model.NewBoolVar(f"start_{k}")
-        end = model.NewBoolVar(f"end_{k}")
-        arcs.append((0, k + 1, start))
-        arcs.append((k + 1, 0, end))
+    visit = {}
+    starts = {}
+    arc_of = {}
+    position = [model.NewIntVar(0, count - 1, f"position_{k}") for k in range(count)]
+    model.AddAllDifferent(position)
+    for index, (k, oriented) in enumerate(nodes, start=1):
+        start = model.NewBoolVar(f"start_{index}")
+        end = model.NewBoolVar(f"end_{index}")
+        skip = model.NewBoolVar(f"skip_{index}")
+        arcs += [(0, index, start), (index, 0, end), (index, index, skip)]
+        starts[index] = start
+        visit.setdefault(k, []).append(skip.Not())
         model.Add(position[k] == 0).OnlyEnforceIf(start)
-        model.Add(position[k] == count - 1).OnlyEnforceIf(end)
-        for j in range(count):
-            if j != k:
-                literal = model.NewBoolVar(f"next_{k}_{j}")
-                follows[k, j] = literal
-                arcs.append((k + 1, j + 1, literal))
-                model.Add(position[j] == position[k] + 1).OnlyEnforceIf(literal)
-    if count == 1:
-        arcs.append((1, 1, model.NewBoolVar("alone")))
+    widths = []
+    between = {}
+    for a, (k, left) in enumerate(nodes, start=1):
+        for b, (j, right) in enumerate(nodes, start=1):
+            if k == j:
+                continue
+            literal = model.NewBoolVar(f"next_{a}_{b}")
+            arcs.append((a, b, literal))
+            gap = gap_between(left, right, geometry)
+            arc_of[a, b] = (literal, gap)
+            if gap.extra:
+                widths.append(gap.extra * literal)
+            between.setdefault((k, j), []).append(literal)
+    for (k, j), literals in between.items():
+        follows = model.NewBoolVar(f"follows_{k}_{j}")
+        model.Add(sum(literals) == follows)
+        model.Add(position[j] == position[k] + 1).OnlyEnforceIf(follows)
+    for k in range(count):
+        model.AddExactlyOne(visit[k])
     model.AddCircuit(arcs)
+    if count > 1:
+        # a placement read backwards is as good, so keep the one with the first column on the left
+        model.Add(position[0] < position[count - 1])
 
-    # a break wherever a row's diffusion cannot run on from one column to the next
-    breaks = []
-    for (k, j), literal in follows.items():
-        broken = model.NewBoolVar(f"break_{k}_{j}")
-        breaks.append(broken)
-        for polarity in ("n", "p"):
-            left = columns[k].fingers.get(polarity)
-            right = columns[j].fingers.get(polarity)
-            if left is None and right is None:
-                continue
-            if left is None or right is None:
-                model.AddImplication(literal, broken)
-                continue
-            for flip_left in (False, True):
-                for flip_right in (False, True):
-                    if _ends(left, flip_left)[1] == _ends(right, flip_right)[0]:
-                        continue
-                    model.AddBoolOr([literal.Not(),
-                                     flip[k, polarity].Not() if flip_left else flip[k, polarity],
-                                     flip[j, polarity].Not() if flip_right else flip[j, polarity],
-                                     broken])
-
-    # wiring estimate: the span of each net over the columns
+    # nets crossing each gap between placed columns, which the router carries along the cell
     spans = []
-    for net in sorted(set().union(*(c.nets() for c in columns))):
+    crossing = {g: [] for g in range(count - 1)}
+    for net in sorted(set().union(*(_signal_nets(c) for c in columns))):
         members = [position[k] for k, column in enumerate(columns) if net in column.nets()]
         if len(members) < 2:
             continue
@@ -169,27 +228,54 @@ def place(columns, work_limit=PLACE_WORK_LIMIT):
         model.AddMinEquality(low, members)
         model.AddMaxEquality(high, members)
         spans.append(high - low)
+        for g in crossing:
+            after = model.NewBoolVar(f"{net}_starts_by_{g}")
+            before = model.NewBoolVar(f"{net}_ends_after_{g}")
+            model.Add(low <= g).OnlyEnforceIf(after)
+            model.Add(low > g).OnlyEnforceIf(after.Not())
+            model.Add(high > g).OnlyEnforceIf(before)
+            model.Add(high <= g).OnlyEnforceIf(before.Not())
+            crosses = model.NewBoolVar(f"{net}_crosses_{g}")
+            model.AddBoolAnd([after, before]).OnlyEnforceIf(crosses)
+            model.AddBoolOr([after.Not(), before.Not()]).OnlyEnforceIf(crosses.Not())
+            crossing[g].append(crosses)
+    density = model.NewIntVar(0, len(spans), "density")
+    for members in crossing.values():
+        model.Add(sum(members) <= density)
+    if max_density is not None:
+        model.Add(density <= max_density)
 
-    model.Minimize(BREAK_WEIGHT * sum(breaks) + sum(spans))
+    # least width first, then the fewest nets across any gap, then the shortest nets
+    solver = None
+    for stage, goal in (("width", sum(widths)), ("density", density), ("wiring", sum(spans))):
+        if solver is not None:
+            model.ClearHints()
+            for literal, _ in arc_of.values():
+                model.AddHint(literal, solver.Value(literal))
+        model.Minimize(goal)
+        solver, status = _solve(model, work_limit)
+        name = solver.StatusName(status)
+        if status == cp_model.INFEASIBLE and max_density is not None:
+            return None
+        if status != cp_model.OPTIMAL:
+            raise WhipsError("place", f"{stage}: solver status {name}, no proven placement")
+        model.Add(goal <= int(round(solver.ObjectiveValue())))
 
+    successor = {a: b for (a, b), (literal, _) in arc_of.items() if solver.Value(literal)}
+    first = next(a for a, literal in starts.items() if solver.Value(literal))
+    order = [first]
+    while order[-1] in successor:
+        order.append(successor[order[-1]])
+    if len(order) != count:
+        raise WhipsError("place", f"the placement visits {len(order)} of {count} columns")
+    placed = [nodes[a - 1][1] for a in order]
+    gaps = [arc_of[a, b][1] for a, b in zip(order, order[1:])]
+    return Placement(placed, gaps, name, solver.Value(density))
+
+
+def _solve(model, work_limit):
     solver = cp_model.CpSolver()
     solver.parameters.random_seed = SEED
     solver.parameters.num_workers = 1
     solver.parameters.max_deterministic_time = work_limit
-    status = solver.Solve(model)
-    name = solver.StatusName(status)
-    if status != cp_model.OPTIMAL:
-        raise WhipsError("place", f"solver status {name}, no proven placement")
-
-    order = sorted(range(count), key=lambda k: solver.Value(position[k]))
-    placed = []
-    for k in order:
-        column = columns[k]
-        oriented = {}
-        for polarity, finger in column.fingers.items():
-            left, right = _ends(finger, solver.Value(flip[k, polarity]))
-            oriented[polarity] = Finger(finger.device, finger.polarity, finger.magic_type, finger.gate,
-                                        left, right, finger.w, finger.l)
-        placed.append(Column(column.gate, column.l, oriented))
-    gaps = [needs_break(a, b) for a, b in zip(placed, placed[1:])]
-    return Placement(placed, gaps, name)
+    return solver, solver.Solve(model)

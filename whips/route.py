@@ -1,32 +1,45 @@
-"""Grid router for one cell: every net a connected tree, solved with CP-SAT.
+"""Grid router for one cell.
 
-The grid has li1 and met1 nodes on every column and track row, poly nodes on
-the gates' contact row, and via edges (licon, mcon, via1) between them. Each
-net carries a flow from its first terminal to the others, so a net is connected
-exactly when its flow can be routed. Spacing that the grid pitch does not keep
-is written as pairwise exclusions between nodes, measured on the shapes each
-node draws as a wire and as a via landing pad.
+The grid has li1 and met1 nodes on every column and track row, a poly node for
+each gate group at each contact height it may take, and edges for wires and
+cuts (mcon, polycont, via1) between them. Every edge and node is a resource
+that draws known shapes, and two resources of different nets conflict where
+those shapes break a spacing rule. Negotiated routing (rip-up and reroute with
+growing congestion costs) grows one tree per net and keeps every tree it makes.
+CP-SAT then picks one tree per net from that pool, no two in conflict, at the
+least total cost, and must prove it optimal.
 """
 
 from dataclasses import dataclass, field
+import heapq
 import itertools
 
 from ortools.sat.python import cp_model
 
 from whips.errors import WhipsError
 from whips.layout import Rect, box
+from whips.verify import close_gaps, require_clean
 
 SEED = 1
-ROUTE_WORK_LIMIT = 60.0
+SELECT_WORK_LIMIT = 20.0
+ROUNDS = 60
 
-COST = {"li1_h": 3, "li1_v": 3, "met1_h": 4, "met1_v": 4, "mcon": 6, "via1": 8, "polycont": 6, "poly": 4, "access": 0}
+BASE = {"li1": 1, "met1": 2, "poly": 0, "li1_h": 2, "li1_v": 3, "met1_h": 4, "met1_v": 5,
+        "mcon": 8, "polycont": 3, "strap": 1, "via1": 8, "pinpad": 0}
+CUTS = {"mcon": "mcon_space", "via1": "via1_space", "licon": "licon_space"}
+SPACE = {"li1": "li1_space", "met1": "met1_space", "poly": "poly_space"}
+HISTORY_STEP = 1.0
+PRESENT_START = 0.5
+PRESENT_GROWTH = 1.5
+PRESENT_CAP = 100.0
+SELECT_EVERY = 5
 
 
 @dataclass
 class Terminal:
     name: str
     net: str
-    nodes: list = field(default_factory=list)   # grid nodes it touches
+    nodes: list = field(default_factory=list)   # grid nodes that reach it
     forced: list = field(default_factory=list)  # nodes its own metal covers
     vias: list = field(default_factory=list)    # met1 nodes that reach it through via1
 
@@ -36,311 +49,472 @@ class Route:
     shapes: list       # (Rect, net)
     pins: dict         # net -> li1 Rect on a track point
     status: str
+    rounds: int
+    pool: int
 
 
 class Grid:
-    def __init__(self, cell, rules, via_rows):
+    """Nodes, edges and the shapes each of them draws."""
+
+    def __init__(self, cell, rules):
         self.cell = cell
         self.rules = rules
-        self.nodes = []
-        self.shape = {}     # node -> base Rect
-        self.pads = {}      # node -> {via kind: Rect}
-        self.edges = []     # (kind, u, v)
+        self.shapes = {}      # resource -> [Rect]
+        self.adjacent = {}    # node -> [(edge resource, node)]
         step, ys = cell.step, cell.row_y
         li1, met1 = rules["li1_width"], rules["met1_width"]
-        licon = rules["licon_size"]
-        mcon_pad = (rules["mcon_size"] + 2 * rules["met1_mcon_enclosure_end"],
-                    rules["mcon_size"] + 2 * rules["met1_mcon_enclosure"])
-        via_pad = (rules["via1_size"] + 2 * rules["met1_via1_enclosure_end"],
-                   rules["via1_size"] + 2 * rules["met1_via1_enclosure"])
-        poly_pad = (licon + 2 * rules["poly_licon_enclosure"], licon + 2 * rules["poly_licon_enclosure_end"])
-        li1_pad = (li1, licon + 2 * rules["li1_licon_enclosure_end"])
-
+        self.mcon_pad = (rules["mcon_size"] + 2 * rules["met1_mcon_enclosure_end"],
+                         rules["mcon_size"] + 2 * rules["met1_mcon_enclosure"])
+        self.via_pad = (rules["via1_size"] + 2 * rules["met1_via1_enclosure_end"],
+                        rules["via1_size"] + 2 * rules["met1_via1_enclosure"])
         columns = range(1, cell.columns)
         for layer, width in (("li1", li1), ("met1", met1)):
+            half = width // 2
             for c in columns:
                 for j in range(cell.rows):
-                    node = (layer, c, j)
-                    self.nodes.append(node)
-                    self.shape[node] = box(layer, c * step, ys[j], width, width)
-                    self.pads[node] = {}
-                    if layer == "met1":
-                        self.pads[node]["mcon"] = box(layer, c * step, ys[j], *mcon_pad)
-                        if j in via_rows:
-                            self.pads[node]["via1"] = box(layer, c * step, ys[j], *via_pad)
+                    self._node((layer, c, j), [box(layer, c * step, ys[j], width, width)])
             for c in columns:
                 for j in range(cell.rows):
                     if c + 1 < cell.columns:
-                        self.edges.append((layer + "_h", (layer, c, j), (layer, c + 1, j)))
+                        rect = Rect(layer, c * step - half, ys[j] - half, (c + 1) * step + half, ys[j] + half)
+                        self._edge((layer + "_h", c, j), (layer, c, j), (layer, c + 1, j), [rect])
                     if j + 1 < cell.rows:
-                        self.edges.append((layer + "_v", (layer, c, j), (layer, c, j + 1)))
+                        rect = Rect(layer, c * step - half, ys[j] - half, c * step + half, ys[j + 1] + half)
+                        self._edge((layer + "_v", c, j), (layer, c, j), (layer, c, j + 1), [rect])
         for c in columns:
             for j in range(cell.rows):
-                self.edges.append(("mcon", ("li1", c, j), ("met1", c, j)))
+                x, y = c * step, ys[j]
+                self._edge(("mcon", c, j), ("li1", c, j), ("met1", c, j),
+                           [box("mcon", x, y, rules["mcon_size"], rules["mcon_size"]),
+                            box("met1", x, y, *self.mcon_pad)])
 
-        # poly contacts on each gate, straps between neighbouring gates
-        row = cell.contact_row
-        gate_nodes = []
-        for gate in cell.gates:
-            node = ("poly", gate.column, row)
-            self.nodes.append(node)
-            self.shape[node] = gate.shape
-            self.pads[node] = {"polycont": box("poly", gate.column * step, cell.contact_y, *poly_pad)}
-            self.pads[("li1", gate.column, row)]["polycont"] = box("li1", gate.column * step, cell.contact_y, *li1_pad)
-            self.edges.append(("polycont", node, ("li1", gate.column, row)))
-            gate_nodes.append(node)
-        for a, b in zip(gate_nodes, gate_nodes[1:]):
-            self.edges.append(("poly", a, b))
-        self.via_pad = via_pad
+        # gate groups: one poly node per height, a polycont edge per gate and li1 row its pad touches
+        for index, group in enumerate(cell.groups):
+            for level in group.levels:
+                node = ("poly", index, level.name)
+                self._node(node, [level.strap] if level.strap else [])
+                for contact in level.contacts:
+                    for j in contact.rows:
+                        if contact.column < 1 or contact.column >= cell.columns:
+                            continue
+                        self._edge(("polycont", index, level.name, contact.column, j), node,
+                                   ("li1", contact.column, j),
+                                   [contact.licon.on("licon"), contact.poly.on("poly"), contact.li1.on("li1")])
 
-    def edge_rect(self, kind, u, v):
+    def _node(self, node, shapes):
+        self.shapes[node] = shapes
+        self.adjacent.setdefault(node, [])
+
+    def _edge(self, key, u, v, shapes):
+        self.shapes[key] = shapes
+        self.adjacent[u].append((key, v))
+        self.adjacent[v].append((key, u))
+
+    def via(self, node):
         step, ys = self.cell.step, self.cell.row_y
-        if kind in ("li1_h", "li1_v", "met1_h", "met1_v"):
-            layer = kind.split("_")[0]
-            half = self.rules[layer + "_width"] // 2
-            x0, x1 = sorted((u[1] * step, v[1] * step))
-            y0, y1 = sorted((ys[u[2]], ys[v[2]]))
-            return Rect(layer, x0 - half, y0 - half, x1 + half, y1 + half)
-        if kind == "poly":
-            half = self.rules["poly_width"] // 2
-            y = self.cell.contact_y
-            return Rect("poly", u[1] * step, y - half, v[1] * step, y + half)
-        raise ValueError(kind)
+        x, y = node[1] * step, ys[node[2]]
+        return ("via1", node[1], node[2]), [box("via1", x, y, self.rules["via1_size"], self.rules["via1_size"]),
+                                            box("met1", x, y, *self.via_pad)]
+
+    def pin_pad(self, node):
+        step, ys = self.cell.step, self.cell.row_y
+        return ("pinpad", node[1], node[2]), [box("met1", node[1] * step, ys[node[2]], *self.mcon_pad)]
+
+
+def _kind(resource):
+    return resource[0] if resource[0] in ("li1", "met1", "poly") else resource[0]
 
 
 def _spacing(rules, layer):
-    return {"li1": rules["li1_space"], "met1": rules["met1_space"], "poly": rules["poly_space"]}[layer]
+    if layer in SPACE:
+        return rules[SPACE[layer]]
+    return rules[CUTS[layer]]
 
 
-def route(cell, rules, nets, work_limit=ROUTE_WORK_LIMIT):
+def _conflicts(grid, rules):
+    """Pairs of resources whose shapes break spacing on one layer; cuts conflict within a net too."""
+    buckets = {}
+    reach = 3 * grid.cell.step
+    for resource, shapes in grid.shapes.items():
+        for rect in shapes:
+            key = (rect.layer, rect.x0 // reach, rect.y0 // reach)
+            buckets.setdefault(key, []).append((resource, rect))
+    conflicts = {resource: set() for resource in grid.shapes}
+    cut_conflicts = {resource: set() for resource in grid.shapes}
+    for (layer, bx, by), members in buckets.items():
+        space = _spacing(rules, layer)
+        near = []
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                near.extend(buckets.get((layer, bx + dx, by + dy), ()))
+        for resource, rect in members:
+            for other, other_rect in near:
+                if other == resource:
+                    continue
+                if rect.gap(other_rect) < space:
+                    conflicts[resource].add(other)
+                    if layer in CUTS:
+                        cut_conflicts[resource].add(other)
+    return conflicts, cut_conflicts
+
+
+def _blocked(grid, rules, fixed):
+    """Resources each net may not use because of fixed shapes of other nets (None: every net)."""
+    blocked = {}
+    for resource, shapes in grid.shapes.items():
+        for rect in shapes:
+            for shape, owner in fixed:
+                if shape.layer != rect.layer:
+                    continue
+                if rect.gap(shape) >= _spacing(rules, rect.layer):
+                    continue
+                if rect.layer in CUTS:
+                    blocked.setdefault(resource, set()).add(None)
+                else:
+                    blocked.setdefault(resource, set()).add(owner)
+    return blocked
+
+
+class Router:
+    def __init__(self, cell, rules, nets):
+        self.cell = cell
+        self.rules = rules
+        self.nets = nets
+        self.names = sorted(nets)
+        self.grid = Grid(cell, rules)
+        self.fixed = self._fixed()
+        for net in self.names:
+            for terminal in nets[net]:
+                for node in terminal.vias:
+                    key, shapes = self.grid.via(node)
+                    self.grid.shapes[key] = shapes
+                for node in terminal.nodes if terminal.name == "pin" else ():
+                    key, shapes = self.grid.pin_pad(node)
+                    self.grid.shapes[key] = shapes
+        self.conflicts, self.cut_conflicts = _conflicts(self.grid, rules)
+        self.blocked = _blocked(self.grid, rules, self.fixed)
+        self.owner = {}
+        for (net, node) in self._reserved():
+            self.owner[node] = net
+
+    def _fixed(self):
+        layers = {"locali": "li1", "metal1": "met1", "poly": "poly", "ndiffc": "licon", "pdiffc": "licon",
+                  "viali": "mcon"}
+        fixed = []
+        for rect, net in self.cell.shapes:
+            if rect.layer in layers:
+                fixed.append((rect.on(layers[rect.layer]), net))
+        return fixed
+
+    def _reserved(self):
+        for net in self.names:
+            for terminal in self.nets[net]:
+                for node in terminal.forced:
+                    yield net, node
+
+    def allowed(self, resource, net):
+        owners = self.blocked.get(resource)
+        if owners and (None in owners or any(owner != net for owner in owners)):
+            return False
+        if resource[0] == "poly":
+            return self.cell.groups[resource[1]].net == net
+        return True
+
+    # one net's tree
+    def grow(self, net, cost):
+        terminals = self.nets[net]
+        for terminal in terminals:
+            for node in terminal.forced:
+                if not self.allowed(node, net):
+                    raise WhipsError("route", f"terminal {terminal.name} of {net} sits on a node another net needs")
+        order = sorted(range(len(terminals)),
+                       key=lambda i: (-len(terminals[i].forced), terminals[i].name == "pin", i))
+        first = terminals[order[0]]
+        used = set(first.forced)
+        pins = {}
+        sources = {node: (0.0, ()) for node in first.forced}
+        if not first.forced:
+            # a terminal with no metal of its own: the search may start from any of its nodes
+            self._enter(first, net, used, sources, cost)
+            if not sources:
+                raise WhipsError("route", f"{net}: terminal {first.name} has no node it may use")
+        elif first.name in ("rail", "stripe"):
+            self._enter(first, net, used, sources, cost)
+        remaining = [terminals[i] for i in order[1:]]
+        while remaining:
+            found = self._search(net, sources, used, remaining, cost)
+            if found is None:
+                names = ", ".join(t.name for t in remaining)
+                raise WhipsError("route", f"{net} cannot reach terminal {names} from its other terminals")
+            terminal, path_nodes, path_resources, end = found
+            remaining.remove(terminal)
+            used.update(path_resources)
+            used.update(terminal.forced)
+            if terminal.name == "pin":
+                key, _ = self.grid.pin_pad(end)
+                used.add(key)
+                pins[net] = end
+            for node in itertools.chain(path_nodes, terminal.forced):
+                sources[node] = (0.0, ())
+            if terminal.name in ("rail", "stripe"):
+                # the rail or stripe itself joins every point along it
+                self._enter(terminal, net, used, sources, cost)
+        if len(terminals) == 1 and first.name == "pin":
+            raise WhipsError("route", f"pin {net} connects to no device")
+        return frozenset(self._tidy(used)), pins.get(net)
+
+    def _enter(self, terminal, net, used, sources, cost):
+        """Offer each node of TERMINAL as a start for the next search, with what entering there draws."""
+        for node in terminal.nodes:
+            if node in sources or not self.allowed(node, net) or self.owner.get(node, net) != net:
+                continue
+            sources[node] = (0.0 if node in used else cost(node, net), ())
+        for node in terminal.vias:
+            via, _ = self.grid.via(node)
+            if node in sources or not self.allowed(node, net) or not self.allowed(via, net):
+                continue
+            if self.owner.get(node, net) != net:
+                continue
+            price = (0.0 if node in used else cost(node, net)) + (0.0 if via in used else cost(via, net))
+            sources[node] = (price, (via,))
+
+    def _search(self, net, sources, used, remaining, cost):
+        targets = {}
+        for terminal in remaining:
+            for node in terminal.nodes + terminal.forced:
+                targets.setdefault(node, []).append((terminal, None))
+            for node in terminal.vias:
+                targets.setdefault(node, []).append((terminal, self.grid.via(node)[0]))
+        cuts = [r for r in used if r[0] in ("mcon", "via1", "polycont")]
+        heap = []
+        best = {}
+        back = {}
+        counter = itertools.count()
+        for node in sorted(sources, key=str):
+            best[node] = sources[node][0]
+            heapq.heappush(heap, (sources[node][0], next(counter), node))
+        while heap:
+            distance, _, node = heapq.heappop(heap)
+            if distance > best.get(node, float("inf")):
+                continue
+            if node in targets:
+                choices = []
+                for terminal, via in targets[node]:
+                    extra = 0.0
+                    if via is not None:
+                        if not self.allowed(via, net) or self._cut_clash(via, cuts, back, node):
+                            continue
+                        extra = cost(via, net)
+                    if terminal.name == "pin":
+                        pad, _ = self.grid.pin_pad(node)
+                        if not self.allowed(pad, net):
+                            continue
+                        extra += cost(pad, net)
+                    choices.append((extra, terminal.name, terminal, via))
+                if choices:
+                    extra, _, terminal, via = min(choices, key=lambda c: (c[0], c[1]))
+                    nodes, resources = self._path(node, back, sources)
+                    if via is not None:
+                        resources.append(via)
+                    return terminal, nodes, resources, node
+            for edge, neighbour in self.grid.adjacent[node]:
+                if not self.allowed(edge, net) or not self.allowed(neighbour, net):
+                    continue
+                owner = self.owner.get(neighbour)
+                if owner is not None and owner != net:
+                    continue
+                if edge[0] in ("mcon", "polycont") and self._cut_clash(edge, cuts, back, node):
+                    continue
+                step = (0.0 if edge in used else cost(edge, net)) + (0.0 if neighbour in used else cost(neighbour, net))
+                total = distance + step
+                if total < best.get(neighbour, float("inf")):
+                    best[neighbour] = total
+                    back[neighbour] = (node, edge)
+                    heapq.heappush(heap, (total, next(counter), neighbour))
+        return None
+
+    def _cut_clash(self, cut, cuts, back, node):
+        clashes = self.cut_conflicts[cut]
+        if any(other in clashes for other in cuts):
+            return True
+        while node in back:
+            node, edge = back[node]
+            if edge in clashes:
+                return True
+        return False
+
+    @staticmethod
+    def _path(node, back, sources):
+        nodes, resources = [node], [node]
+        while node in back:
+            node, edge = back[node]
+            nodes.append(node)
+            resources += [edge, node]
+        resources += list(sources[node][1])
+        return nodes, resources
+
+    def _tidy(self, used):
+        """Join same-net wires that sit one column apart on a row, as the drawn metal merges them anyway."""
+        used = set(used)
+        for layer in ("li1", "met1"):
+            for resource in list(used):
+                if resource[0] != layer:
+                    continue
+                _, c, j = resource
+                if (layer, c + 1, j) in used:
+                    used.add((layer + "_h", c, j))
+        return used
+
+    # negotiation and selection
+    def solve(self, rounds=ROUNDS, work_limit=SELECT_WORK_LIMIT):
+        history = {}
+        present = PRESENT_START
+        occupancy = {}       # resource -> {net: trees resources touching or conflicting with it}
+        trees = {}
+        pins = {}
+        pool = {net: {} for net in self.names}
+        order = sorted(self.names, key=lambda n: (-len(self.nets[n]), n))
+        routable = [net for net in order if len(self.nets[net]) > 1 or any(t.name == "pin" for t in self.nets[net])]
+
+        def cost(resource, net):
+            base = BASE[_kind(resource)] + history.get(resource, 0.0)
+            owners = occupancy.get(resource)
+            rivals = len(owners) - (net in owners) if owners else 0
+            return base * (1.0 + present * rivals)
+
+        def occupy(net, tree, sign):
+            # each resource counts the nets whose trees touch it or conflict with it
+            for resource in tree:
+                for other in itertools.chain((resource,), self.conflicts.get(resource, ())):
+                    owners = occupancy.setdefault(other, {})
+                    owners[net] = owners.get(net, 0) + sign
+                    if owners[net] == 0:
+                        del owners[net]
+
+        for round_index in range(1, rounds + 1):
+            for net in routable:
+                if net in trees:
+                    occupy(net, trees[net], -1)
+                trees[net], pins[net] = self.grow(net, cost)
+                occupy(net, trees[net], +1)
+                pool[net].setdefault(trees[net], pins[net])
+            clashes = self._clashes(trees)
+            if not clashes or round_index % SELECT_EVERY == 0:
+                # the pool may hold a clean combination before any one round is clean
+                picked = self._select(pool, routable, work_limit)
+                if picked is not None:
+                    return picked[0], picked[1], round_index, sum(len(p) for p in pool.values())
+            for resource in clashes:
+                history[resource] = history.get(resource, 0.0) + HISTORY_STEP
+            present = min(present * PRESENT_GROWTH, PRESENT_CAP)
+        pairs = sorted({tuple(sorted(found[:2])) for found in self._clash_pairs(trees)})
+        listing = ", ".join(f"{a}/{b}" for a, b in pairs[:6])
+        raise WhipsError("route", f"no routing without conflicts after {rounds} rounds; nets still in "
+                                  f"conflict: {listing}")
+
+    def _clash_pairs(self, trees):
+        owner = {}
+        for net, tree in trees.items():
+            for resource in tree:
+                owner.setdefault(resource, set()).add(net)
+        for net, tree in trees.items():
+            for resource in tree:
+                for other in itertools.chain((resource,), self.conflicts.get(resource, ())):
+                    for rival in owner.get(other, ()):
+                        if rival != net:
+                            yield net, rival, resource, other
+
+    def _clashes(self, trees):
+        found = set()
+        for *_, resource, other in self._clash_pairs(trees):
+            found.update((resource, other))
+        return found
+
+    def _select(self, pool, routable, work_limit):
+        model = cp_model.CpModel()
+        choice = {}
+        reach = {}
+        for net in routable:
+            literals = []
+            for index, tree in enumerate(sorted(pool[net], key=lambda t: (self._base(t), sorted(map(str, t))))):
+                literal = model.NewBoolVar(f"{net}_{index}")
+                choice[net, index] = (literal, tree)
+                literals.append(literal)
+                reach[net, index] = set(tree).union(*(self.conflicts.get(r, ()) for r in tree))
+            model.AddExactlyOne(literals)
+        holders = {}
+        for key, (_, tree) in choice.items():
+            for resource in tree:
+                holders.setdefault(resource, []).append(key)
+        pairs = set()
+        for key in sorted(choice):
+            for resource in reach[key]:
+                for other in holders.get(resource, ()):
+                    if other[0] != key[0]:
+                        pairs.add((min(key, other), max(key, other)))
+        for a, b in sorted(pairs):
+            model.AddBoolOr([choice[a][0].Not(), choice[b][0].Not()])
+        model.Minimize(sum(int(round(10 * self._base(tree))) * literal for literal, tree in choice.values()))
+        solver = cp_model.CpSolver()
+        solver.parameters.random_seed = SEED
+        solver.parameters.num_workers = 1
+        solver.parameters.max_deterministic_time = work_limit
+        status = solver.Solve(model)
+        name = solver.StatusName(status)
+        if status == cp_model.INFEASIBLE:
+            return None
+        if status != cp_model.OPTIMAL:
+            raise WhipsError("route", f"tree selection: solver status {name}, no proven routing")
+        chosen = {}
+        for (net, index), (literal, tree) in choice.items():
+            if solver.Value(literal):
+                chosen[net] = (tree, pool[net][tree])
+        return chosen, name
+
+    @staticmethod
+    def _base(tree):
+        return sum(BASE[_kind(r)] for r in tree)
+
+
+def route(cell, rules, nets, rounds=ROUNDS, work_limit=SELECT_WORK_LIMIT):
     """Route NETS, a dict net -> list of Terminal, on the cell's grid.
 
     Terminals named 'pin' are pin requirements: the net must reach one of
     their nodes, which are li1 nodes on the kit's track points.
     """
-    via_rows = _via_rows(nets)
-    grid = Grid(cell, rules, via_rows)
-    model = cp_model.CpModel()
-    names = sorted(nets)
-    node_set = set(grid.nodes)
-
-    # fixed shapes and the nodes they claim
-    fixed = [(rect, net) for rect, net in cell.shapes if rect.layer in ("locali", "metal1", "poly") and net]
-    layer_of = {"locali": "li1", "metal1": "met1", "poly": "poly"}
-    reserved = {}       # node -> net allowed to use it
-    pad_blocked = {}    # (node, via kind) -> net allowed
-    for node in grid.nodes:
-        base = grid.shape[node]
-        for rect, owner in fixed:
-            layer = layer_of[rect.layer]
-            if layer != node[0]:
-                continue
-            space = _spacing(rules, layer)
-            if node[0] == "poly" and rect is base:
-                reserved[node] = owner
-                continue
-            if base.gap(rect) < space:
-                if reserved.get(node, owner) != owner:
-                    reserved[node] = None
-                else:
-                    reserved[node] = owner
-            for kind, pad in grid.pads[node].items():
-                if pad.gap(rect) < space:
-                    key = (node, kind)
-                    pad_blocked[key] = owner if pad_blocked.get(key, owner) == owner else None
-
-    use = {}
-    for node in grid.nodes:
-        allowed = reserved.get(node, "*")
-        for net in names:
-            if allowed == "*" or allowed == net:
-                use[net, node] = model.NewBoolVar(f"use_{net}_{node}")
-        model.AddAtMostOne([use[net, node] for net in names if (net, node) in use])
-
-    # edges, with via1 edges to the stripes added per net
-    edges = {}
-    for kind, u, v in grid.edges:
-        for net in names:
-            if (net, u) in use and (net, v) in use:
-                if kind in ("mcon", "polycont"):
-                    pad_node = v if kind == "mcon" else u
-                    if pad_blocked.get((pad_node, kind), net) != net:
-                        continue
-                    if kind == "polycont" and pad_blocked.get((v, kind), net) != net:
-                        continue
-                edges[net, kind, u, v] = model.NewBoolVar(f"e_{net}_{kind}_{u}_{v}")
-                model.AddImplication(edges[net, kind, u, v], use[net, u])
-                model.AddImplication(edges[net, kind, u, v], use[net, v])
-
-    # terminals as super nodes
-    supply = {}
-    access = {}
-    for net in names:
-        for terminal in nets[net]:
-            sink = ("term", net, terminal.name)
-            for node in terminal.forced:
-                if (net, node) not in use:
-                    raise WhipsError("route", f"terminal {terminal.name} of {net} sits on a node taken by another net")
-                model.Add(use[net, node] == 1)
-            for node in terminal.nodes:
-                if (net, node) in use:
-                    access[net, sink, node] = model.NewBoolVar(f"a_{net}_{terminal.name}_{node}")
-                    model.AddImplication(access[net, sink, node], use[net, node])
-            for node in terminal.vias:
-                if (net, node) in use and pad_blocked.get((node, "via1"), net) == net:
-                    key = (net, "via1", node, sink)
-                    edges[key] = model.NewBoolVar(f"v_{net}_{node}")
-                    model.AddImplication(edges[key], use[net, node])
-
-    # flow per net from its first terminal
-    for net in names:
-        terminals = nets[net]
-        count = len(terminals)
-        if count < 2:
-            continue
-        arcs = []
-        for (n, kind, u, v), literal in edges.items():
-            if n == net:
-                arcs.append((u, v, literal))
-        for (n, sink, node), literal in access.items():
-            if n == net:
-                arcs.append((sink, node, literal))
-        balance = {}
-        for u, v, literal in arcs:
-            forward = model.NewIntVar(0, count - 1, "")
-            backward = model.NewIntVar(0, count - 1, "")
-            model.Add(forward <= (count - 1) * literal)
-            model.Add(backward <= (count - 1) * literal)
-            balance.setdefault(u, []).extend([(-1, forward), (1, backward)])
-            balance.setdefault(v, []).extend([(1, forward), (-1, backward)])
-        sinks = [("term", net, t.name) for t in terminals]
-        for point, flows in balance.items():
-            total = sum(sign * flow for sign, flow in flows)
-            if point == sinks[0]:
-                model.Add(total == -(count - 1))
-            elif point in sinks:
-                model.Add(total == 1)
-            else:
-                model.Add(total == 0)
-        # a terminal with no legal access leaves the model infeasible, which the solve reports
-        for sink in sinks:
-            if sink not in balance:
-                model.AddBoolOr([])
-
-    # spacing between nodes of different nets
-    pads_of = {}
-    for (net, kind, u, v), literal in edges.items():
-        if kind == "mcon":
-            pads_of.setdefault((v, kind), {}).setdefault(net, []).append(literal)
-        elif kind == "polycont":
-            pads_of.setdefault((u, kind), {}).setdefault(net, []).append(literal)
-            pads_of.setdefault((v, kind), {}).setdefault(net, []).append(literal)
-        elif kind == "via1":
-            pads_of.setdefault((u, kind), {}).setdefault(net, []).append(literal)
-    step = cell.step
-    by_layer = {}
-    for node in grid.nodes:
-        by_layer.setdefault(node[0], []).append(node)
-    for layer, members in by_layer.items():
-        space = _spacing(rules, layer)
-        reach = 3 * step
-        for a, b in itertools.combinations(members, 2):
-            if abs(a[1] - b[1]) * step > reach or abs(cell.row_y[a[2]] - cell.row_y[b[2]]) > reach:
-                continue
-            for (kind_a, rect_a), (kind_b, rect_b) in itertools.product(
-                    _node_shapes(grid, a), _node_shapes(grid, b)):
-                if rect_a.gap(rect_b) < space:
-                    _exclude(model, names, use, pads_of, a, kind_a, b, kind_b)
-                    _exclude(model, names, use, pads_of, b, kind_b, a, kind_a)
-
-    cost = []
-    for (net, kind, u, v), literal in edges.items():
-        cost.append(COST.get(kind, 4) * literal)
-    for literal in use.values():
-        cost.append(literal)
-    model.Minimize(sum(cost))
-
-    solver = cp_model.CpSolver()
-    solver.parameters.random_seed = SEED
-    solver.parameters.num_workers = 1
-    solver.parameters.max_deterministic_time = work_limit
-    solver.parameters.linearization_level = 2
-    status = solver.Solve(model)
-    name = solver.StatusName(status)
-    if status != cp_model.OPTIMAL:
-        raise WhipsError("route", f"solver status {name}, no proven routing")
-
-    return _shapes(cell, rules, grid, nets, names, use, edges, access, solver, name)
-
-
-def _via_rows(nets):
-    rows = set()
-    for terminals in nets.values():
-        for terminal in terminals:
-            rows.update(node[2] for node in terminal.vias)
-    return rows
-
-
-def _node_shapes(grid, node):
-    return [("base", grid.shape[node])] + list(grid.pads[node].items())
-
-
-def _usage(use, pads_of, net, node, kind):
-    if kind == "base":
-        return [use[net, node]] if (net, node) in use else []
-    return pads_of.get((node, kind), {}).get(net, [])
-
-
-def _exclude(model, names, use, pads_of, a, kind_a, b, kind_b):
-    """Forbid shape KIND_A at node A together with shape KIND_B of another net at node B."""
-    for net in names:
-        mine = _usage(use, pads_of, net, a, kind_a)
-        if not mine:
-            continue
-        others = [lit for other in names if other != net for lit in _usage(use, pads_of, other, b, kind_b)]
-        if not others:
-            continue
-        if kind_a == "base":
-            model.Add(mine[0] + sum(others) <= 1)
-        else:
-            for literal in mine:
-                model.Add(literal + sum(others) <= 1)
-
-
-def _shapes(cell, rules, grid, nets, names, use, edges, access, solver, status):
-    step, ys = cell.step, cell.row_y
+    pins_wanted = [t for terminals in nets.values() for t in terminals if t.name == "pin"]
+    points = {node for t in pins_wanted for node in t.nodes}
+    if len(pins_wanted) > len(points):
+        raise WhipsError("route", f"{len(pins_wanted)} signal pins but only {len(points)} track points")
+    router = Router(cell, rules, nets)
+    chosen, status, rounds_used, pool = router.solve(rounds, work_limit)
     shapes = []
     pins = {}
-    for (net, node), literal in sorted(use.items(), key=lambda item: (item[0][0], item[0][1])):
-        if solver.Value(literal) and node[0] in ("li1", "met1"):
-            shapes.append((_magic(grid.shape[node]), net))
-    for (net, kind, u, v), literal in sorted(edges.items(), key=lambda item: (item[0][0], item[0][1], str(item[0][2]), str(item[0][3]))):
-        if not solver.Value(literal):
-            continue
-        if kind in ("li1_h", "li1_v", "met1_h", "met1_v", "poly"):
-            rect = grid.edge_rect(kind, u, v)
-            shapes.append((_magic(rect), net))
-        elif kind == "mcon":
-            x, y = u[1] * step, ys[u[2]]
-            shapes.append((box("metal1", x, y, grid.pads[v]["mcon"].x1 - grid.pads[v]["mcon"].x0,
-                               grid.pads[v]["mcon"].y1 - grid.pads[v]["mcon"].y0), net))
-            shapes.append((box("viali", x, y, rules["mcon_size"], rules["mcon_size"]), net))
-        elif kind == "polycont":
-            x, y = u[1] * step, cell.contact_y
-            pad = grid.pads[u]["polycont"]
-            shapes.append((box("poly", x, y, pad.x1 - pad.x0, pad.y1 - pad.y0), net))
-            lipad = grid.pads[v]["polycont"]
-            shapes.append((box("locali", x, y, lipad.x1 - lipad.x0, lipad.y1 - lipad.y0), net))
-            shapes.append((box("polycont", x, y, rules["licon_size"], rules["licon_size"]), net))
-        elif kind == "via1":
-            x, y = u[1] * step, ys[u[2]]
-            shapes.append((box("metal1", x, y, *grid.via_pad), net))
-            shapes.append((box("via1", x, y, rules["via1_magic"], rules["via1_magic"]), net))
-    for (net, sink, node), literal in sorted(access.items(), key=lambda item: (item[0][0], str(item[0][1]), item[0][2])):
-        if solver.Value(literal) and sink[2] == "pin" and net not in pins:
-            pins[net] = box("locali", node[1] * step, ys[node[2]], rules["li1_width"], rules["li1_width"])
-    return Route(shapes, pins, status)
+    step, ys = cell.step, cell.row_y
+    for net in sorted(chosen):
+        tree, pin = chosen[net]
+        for resource in sorted(tree, key=str):
+            if resource[0] == "pinpad":
+                continue
+            for rect in router.grid.shapes[resource]:
+                shapes.append((_magic(rect, rules), net))
+        if pin is not None:
+            pins[net] = box("locali", pin[1] * step, ys[pin[2]], rules["li1_width"], rules["li1_width"])
+
+    # fill each net's own slots, then hold the result to the rules the grid was built for
+    fixed = [(rect, net) for rect, net in cell.shapes if net]
+    shapes += close_gaps(shapes, fixed, rules)
+    connected = [net for net in sorted(nets) if len(nets[net]) > 1]
+    require_clean(shapes + fixed, rules, connected)
+    return Route(shapes, pins, status, rounds_used, pool)
 
 
-def _magic(rect):
-    return Rect({"li1": "locali", "met1": "metal1", "poly": "poly"}[rect.layer], rect.x0, rect.y0, rect.x1, rect.y1)
+MAGIC = {"li1": "locali", "met1": "metal1", "poly": "poly", "mcon": "viali", "licon": "polycont", "via1": "via1"}
+
+
+def _magic(rect, rules):
+    if rect.layer == "via1":
+        # Magic's via1 type carries its metal surround
+        size = rules["via1_magic"]
+        return box("via1", (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2, size, size)
+    return rect.on(MAGIC[rect.layer])

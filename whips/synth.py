@@ -6,7 +6,7 @@ import tomllib
 from whips import magic
 from whips.cdl import read_subckt
 from whips.errors import WhipsError
-from whips.layout import Rect, box, build, units
+from whips.layout import Geometry, Rect, box, build, units
 from whips.place import fold, pair, place
 from whips.route import Terminal, route
 from whips.template import load_template
@@ -14,10 +14,12 @@ from whips.template import load_template
 POWER = {"VPWR": ("power", "power"), "VGND": ("ground", "ground"),
          "VPB": ("power", "power"), "VNB": ("ground", "ground")}
 STRIPES = {"VSSV": "vssv", "VDDV": "vddv"}
+MAX_EXTRA_SITES = 2
+MAX_REPLACEMENTS = 2
 
 
-def read_cell(root, name):
-    folder = Path(root) / "cells" / name
+def read_cell(folder, name):
+    folder = Path(folder) / name
     if not folder.is_dir():
         raise WhipsError("synth", f"unknown cell {name}: no folder {folder}")
     path = folder / f"{name}.toml"
@@ -41,8 +43,7 @@ def read_cell(root, name):
     return subckt, data
 
 
-def _terminals(cell, subckt, geometry, template):
-    rules = geometry
+def _terminals(cell, subckt, rules, template):
     step = cell.step
     nets = {}
 
@@ -52,9 +53,9 @@ def _terminals(cell, subckt, geometry, template):
     for strip in cell.strips:
         nodes = [("li1", strip.column, j) for j in strip.rows]
         add(Terminal(f"strip{strip.column}_{strip.rows[0]}", strip.net, nodes, list(nodes)))
-    for gate in cell.gates:
-        node = ("poly", gate.column, cell.contact_row)
-        add(Terminal(f"gate{gate.column}", gate.net, [node], [node]))
+    for index, group in enumerate(cell.groups):
+        nodes = [("poly", index, level.name) for level in group.levels]
+        add(Terminal(f"gate{group.gates[0].column}", group.net, nodes))
 
     # rails only where devices reach them
     top = cell.rows - 1
@@ -71,7 +72,8 @@ def _terminals(cell, subckt, geometry, template):
         y0, y1 = units(stripes[key + "_y0"]), units(stripes[key + "_y1"])
         row = cell.row_y.index((y0 + y1) // 2)
         half = rules["via1_magic"] // 2
-        vias = [("met1", c, row) for c in range(1, cell.columns) if c * step - half >= inset and c * step + half <= cell.width - inset]
+        vias = [("met1", c, row) for c in range(1, cell.columns)
+                if c * step - half >= inset and c * step + half <= cell.width - inset]
         add(Terminal("stripe", net, vias=vias))
 
     # signal pins on li1 track points
@@ -86,39 +88,88 @@ def _terminals(cell, subckt, geometry, template):
     return nets
 
 
-def synthesize(root, name, work_limit=None):
-    root = Path(root)
-    template = load_template(root / "tech" / "template.toml")
-    subckt, data = read_cell(root, name)
+def _rails(cell, template, rules):
+    """Rails, their li1 and the rail mcons, as the kit draws them."""
+    rails = template["rails"]
+    met1_half, li1_half = units(rails["met1_half"]), units(rails["li1_half"])
+    pitch, x0 = units(rails["mcon_pitch"]), units(rails["mcon_x0"])
+    shapes = []
+    for net, y in (("VGND", 0), ("VPWR", cell.height)):
+        shapes.append((Rect("locali", 0, y - li1_half, cell.width, y + li1_half), net))
+        shapes.append((Rect("metal1", 0, y - met1_half, cell.width, y + met1_half), net))
+        x = x0
+        while x + rules["mcon_size"] // 2 <= cell.width:
+            shapes.append((box("viali", x, y, rules["mcon_size"], rules["mcon_size"]), net))
+            x += pitch
+    return shapes
 
-    fingers = fold(subckt.devices, template)
-    placement = place(pair(fingers))
-    cell = build(name, placement, template)
-    from whips.layout import Geometry
+
+def _stripes(cell, template, subckt):
+    stripes = template["stripes"]
+    inset = units(stripes["end_inset"])
+    return [(Rect("metal2", inset, units(stripes[key + "_y0"]), cell.width - inset, units(stripes[key + "_y1"])), net)
+            for net, key in STRIPES.items() if net in subckt.ports]
+
+
+def route_cell(name, placement, template, subckt, rules, extra_sites):
+    cell = build(name, placement, template, extra_sites)
+    cell.shapes.extend(_rails(cell, template, rules))
+    cell.shapes.extend(_stripes(cell, template, subckt))
+    nets = _terminals(cell, subckt, rules, template)
+    return cell, route(cell, rules, nets)
+
+
+def _place_and_route(name, columns, template, subckt, rules):
+    """The narrowest placement that routes: fewer nets across each gap first, then more sites.
+
+    Every step is decided by proven solves and fixed counts, so each machine
+    takes the same steps and draws the same cell.
+    """
+    failures = []
+    placement = place(columns, template)
+    for _ in range(MAX_REPLACEMENTS + 1):
+        try:
+            cell, routed = route_cell(name, placement, template, subckt, rules, 0)
+            return placement, cell, routed, 0
+        except WhipsError as error:
+            if error.stage != "route":
+                raise
+            failures.append(f"{placement_width(placement, template)} um, {placement.density} nets across a gap: "
+                            f"{error.message}")
+        sparser = place(columns, template, max_density=placement.density - 1) if placement.density else None
+        if sparser is None:
+            break
+        placement = sparser
+    for extra_sites in range(1, MAX_EXTRA_SITES + 1):
+        try:
+            cell, routed = route_cell(name, placement, template, subckt, rules, extra_sites)
+            return placement, cell, routed, extra_sites
+        except WhipsError as error:
+            if error.stage != "route":
+                raise
+            failures.append(f"{placement_width(placement, template, extra_sites)} um: {error.message}")
+    raise WhipsError("route", f"{name} has no routing; " + "; ".join(failures))
+
+
+def synthesize(root, name, cells=None, build_dir=None):
+    """Draw NAME from CELLS/NAME (default cells/) into BUILD_DIR (default build/)."""
+    root = Path(root)
+    cells = root / "cells" if cells is None else Path(cells)
+    build_dir = root / "build" if build_dir is None else Path(build_dir)
+    template = load_template(root / "tech" / "template.toml")
+    subckt, data = read_cell(cells, name)
     geometry = Geometry(template)
     rules = geometry.rules
 
+    columns = pair(fold(subckt.devices, template))
+    placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules)
     width, height = cell.width, cell.height
     rails = template["rails"]
-    met1_half, li1_half = units(rails["met1_half"]), units(rails["li1_half"])
-    fixed = []
-    for net, y in (("VGND", 0), ("VPWR", height)):
-        fixed.append((Rect("locali", 0, y - li1_half, width, y + li1_half), net))
-        fixed.append((Rect("metal1", 0, y - met1_half, width, y + met1_half), net))
-    cell.shapes.extend(fixed)
+    met1_half = units(rails["met1_half"])
 
-    nets = _terminals(cell, subckt, rules, template)
-    routed = route(cell, rules, nets) if work_limit is None else route(cell, rules, nets, work_limit)
-
-    # rails, wells and stripes
+    # wells and stripes
     shapes = [rect for rect, _ in cell.shapes]
     shapes += [rect for rect, _ in routed.shapes]
-    pitch, x0 = units(rails["mcon_pitch"]), units(rails["mcon_x0"])
-    for y in (0, height):
-        x = x0
-        while x + rules["mcon_size"] // 2 <= width:
-            shapes.append(box("viali", x, y, rules["mcon_size"], rules["mcon_size"]))
-            x += pitch
     wells = template["wells"]
     overhang = units(wells["nwell_overhang"])
     nwell = Rect("nwell", -overhang, units(wells["nwell_y0"]), width + overhang, units(wells["nwell_y1"]))
@@ -126,14 +177,7 @@ def synthesize(root, name, work_limit=None):
     implants = template["implants"]
     pwell = Rect("pwell", units(0.21), units(0.105), width - units(0.21), units(implants["nsdm_y1"]))
     shapes.append(pwell)
-    stripes = template["stripes"]
-    inset = units(stripes["end_inset"])
-    stripe_rects = {}
-    for net, key in STRIPES.items():
-        if net in subckt.ports:
-            rect = Rect("metal2", inset, units(stripes[key + "_y0"]), width - inset, units(stripes[key + "_y1"]))
-            stripe_rects[net] = rect
-            shapes.append(rect)
+    stripe_rects = {net: rect for rect, net in _stripes(cell, template, subckt)}
 
     # port labels, numbered in the schematic's order so LEF and CDL agree
     labels = []
@@ -163,7 +207,7 @@ def synthesize(root, name, work_limit=None):
                        "class": direction, "use": use})
 
     hints = {"MASKHINTS_NSDM": (0, units(implants["nsdm_y0"]), width, units(implants["nsdm_y1"])),
-             "MASKHINTS_PSDM": (0, units(implants["psdm_y0"]), width, units(implants["psdm_y1"]))}
+             "MASKHINTS_PSDM": tuple((r.x0, r.y0, r.x1, r.y1) for r in cell.psdm)}
     hints.update(_hvtp_hints(shapes, width, implants, rules))
     if cell.lvt_gates:
         # lvtn runs down to the rail so that rows flipped about VGND merge it
@@ -180,14 +224,19 @@ def synthesize(root, name, work_limit=None):
     for key, boxes in hints.items():
         properties[key] = " ".join(str(v) for v in (boxes if isinstance(boxes[0], int) else sum(boxes, ())))
 
-    outputs = {"mag": root / "build" / "mag" / f"{name}.mag",
-               "gds": root / "build" / "gds" / f"{name}.gds",
-               "lef": root / "build" / "lef" / f"{name}.lef"}
+    outputs = {"mag": build_dir / "mag" / f"{name}.mag",
+               "gds": build_dir / "gds" / f"{name}.gds",
+               "lef": build_dir / "lef" / f"{name}.lef"}
     text = magic.script(name, shapes, labels, properties,
                         {kind: "{" + kind + "}" for kind in outputs})
     header = f"# Generated by whips synth {name} (Magic lef write on the drawn cell). Do not edit."
     magic.run(name, text, outputs, header)
-    return {"cell": cell, "placement": placement, "route": routed, "outputs": outputs, "width": width}
+    return {"cell": cell, "placement": placement, "route": routed, "outputs": outputs, "width": width,
+            "extra_sites": extra_sites}
+
+
+def placement_width(placement, template, extra_sites=0):
+    return build("width", placement, template, extra_sites).width / 200
 
 
 def _hvtp_hints(shapes, width, implants, rules):

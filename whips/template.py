@@ -78,6 +78,15 @@ RULES = {
     "lvt_finger_max": 0.45,
     "lvt_finger_min": 0.42,
     "npc_enclosure": 0.1,
+    "poly_diff_space": 0.075,
+    "poly_licon_psdm_space": 0.11,
+    "psdm_diff_enclosure": 0.125,
+    "implant_width": 0.38,
+    "licon_space": 0.17,
+    "mcon_space": 0.19,
+    "via1_space": 0.17,
+    "li1_min_area": 0.0561,
+    "met1_min_area": 0.083,
     "layout_grid": 0.005,
 }
 

@@ -1,0 +1,151 @@
+"""Geometry of a routed cell: closing same-net gaps, and the checks the router promises.
+
+Coordinates are the generator's 5 nm units. Each net's metal on a layer is a
+klayout Region, so spacing is measured as the kit's decks measure it
+(Euclidean, notches included).
+"""
+
+import math
+
+import klayout.db as kdb
+
+from whips.errors import WhipsError
+from whips.layout import Rect
+
+WIRES = {"locali": ("li1_space", "li1_width", "li1_min_area"),
+         "metal1": ("met1_space", "met1_width", "met1_min_area"),
+         "poly": ("poly_space", "poly_width", None)}
+CUTS = {"viali": ("mcon_space", "mcon_size"), "via1": ("via1_space", "via1_size"),
+        "polycont": ("licon_space", "licon_size")}
+# cut layer -> the two layers it joins
+JOINS = {"viali": ("locali", "metal1"), "polycont": ("poly", "locali"), "via1": ("metal1", "metal2")}
+UNIT_AREA = 200 * 200
+
+
+def _region(rects):
+    region = kdb.Region()
+    for rect in rects:
+        region.insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    region.merge()
+    return region
+
+
+def _by_net(shapes, layer):
+    found = {}
+    for rect, net in shapes:
+        if rect.layer == layer and net:
+            found.setdefault(net, []).append(rect)
+    return found
+
+
+def close_gaps(routed, fixed, rules):
+    """Metal that fills each net's own gaps and notches narrower than the layer's spacing.
+
+    Two wires of one net a column apart, or a wire beside the end of a contact
+    strip, leave a slot that no deck allows. Closing the net's metal (grow by
+    half the spacing, shrink back) fills every such slot with metal of that net.
+    """
+    fills = []
+    everything = routed + fixed
+    for layer in ("locali", "metal1"):
+        space = rules[WIRES[layer][0]]
+        half = math.ceil(space / 2)
+        for net, rects in sorted(_by_net(everything, layer).items()):
+            region = _region(rects)
+            closed = region.sized(half, half, 2).sized(-half, -half, 2)
+            extra = closed - region
+            for polygon in extra.each():
+                for part in polygon.decompose_trapezoids():
+                    box = part.bbox()
+                    fills.append((Rect(layer, box.left, box.bottom, box.right, box.top), net))
+    return fills
+
+
+def problems(shapes, rules, connected=()):
+    """Rule breaks in SHAPES, a list of (Rect, net), and nets of CONNECTED that fall apart."""
+    found = []
+    for layer, (space_rule, width_rule, area_rule) in WIRES.items():
+        space, width = rules[space_rule], rules[width_rule]
+        nets = {net: _region(rects) for net, rects in _by_net(shapes, layer).items()}
+        names = sorted(nets)
+        for index, net in enumerate(names):
+            region = nets[net]
+            for pair in region.space_check(space).each():
+                found.append(f"{layer} of {net} closer to itself than {space / 200} um at {_where(pair)}")
+            for pair in region.width_check(width).each():
+                found.append(f"{layer} of {net} narrower than {width / 200} um at {_where(pair)}")
+            if area_rule and layer != "poly":
+                least = rules[area_rule] * UNIT_AREA
+                for polygon in region.each():
+                    if polygon.area() < least - 1e-9:
+                        found.append(f"{layer} of {net} has an island of {polygon.area() / UNIT_AREA:.4f} um2 "
+                                     f"at {_point(polygon.bbox())}")
+            for other in names[index + 1:]:
+                if not (region & nets[other]).is_empty():
+                    found.append(f"{layer} shorts {net} to {other}")
+                for pair in region.separation_check(nets[other], space).each():
+                    found.append(f"{layer} of {net} and {other} closer than {space / 200} um at {_where(pair)}")
+    for layer, (space_rule, _) in CUTS.items():
+        space = rules[space_rule]
+        cuts = _region([rect for rect, _ in shapes if rect.layer == layer])
+        if layer == "via1":
+            # Magic's via1 type carries its metal surround; the cut is the via1 size
+            cuts = cuts.sized((rules["via1_size"] - rules["via1_magic"]) // 2)
+        if layer == "polycont":
+            diff = _region([rect for rect, _ in shapes if rect.layer in ("ndiffc", "pdiffc")])
+            for pair in cuts.separation_check(diff, space).each():
+                found.append(f"poly contact closer than {space / 200} um to a diffusion contact at {_where(pair)}")
+        for pair in cuts.space_check(space).each():
+            found.append(f"{layer} cuts closer than {space / 200} um at {_where(pair)}")
+    for net in connected:
+        pieces = pieces_of(shapes, net)
+        if pieces != 1:
+            found.append(f"{net} is in {pieces} pieces")
+    return found
+
+
+def pieces_of(shapes, net):
+    """Connected pieces of NET's metal, joining layers through the cuts that overlap both."""
+    kept = {"locali", "metal1", "metal2", "poly"} | set(JOINS)
+    mine = [rect for rect, owner in shapes if owner == net and rect.layer in kept]
+    parent = list(range(len(mine)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    for a in range(len(mine)):
+        for b in range(a + 1, len(mine)):
+            first, second = mine[a], mine[b]
+            layers = {first.layer, second.layer}
+            touching = first.gap(second) == 0 and (first.overlaps(second) or len(layers) == 1)
+            if not touching:
+                continue
+            if len(layers) == 1:
+                join(a, b)
+                continue
+            for cut, (low, high) in JOINS.items():
+                if cut in layers and (layers - {cut}) <= {low, high} and first.overlaps(second):
+                    join(a, b)
+    return len({find(i) for i in range(len(mine))})
+
+
+def _where(pair):
+    box = pair.bbox()
+    return _point(box)
+
+
+def _point(box):
+    return f"({(box.left + box.right) / 400:.3f}, {(box.bottom + box.top) / 400:.3f}) um"
+
+
+def require_clean(shapes, rules, connected, stage="route"):
+    found = problems(shapes, rules, connected)
+    if found:
+        more = f" and {len(found) - 3} more" if len(found) > 3 else ""
+        raise WhipsError(stage, "the routed cell breaks its own checks: " + "; ".join(found[:3]) + more)
