@@ -2,10 +2,11 @@
 PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
 CELLS = whips__zswn_4 whips__zswp_4
+CASES = chain nand2 latch tspc
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
-.PHONY: all template-check synth extract char liberty views check test signoff clean
+.PHONY: all template-check synth extract char liberty views cases check test signoff clean
 
 all: template-check synth extract char liberty
 
@@ -22,6 +23,15 @@ build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).cdl cells/$(1)/$(1).tom
 	$$(call timed,synth $(1)) $$(WHIPS) synth $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call synth_rule,$(cell))))
+
+# routing cases of the generator, drawn as cells of their own and judged by signoff/cases.toml
+cases: $(CASES:%=build/cases/gds/%.gds)
+
+define case_rule
+build/cases/gds/$(1).gds build/cases/lef/$(1).lef &: tests/cases/cells/$(1)/$(1).cdl tests/cases/cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
+	$$(call timed,synth $(1)) $$(WHIPS) synth $(1) --cells tests/cases/cells --build build/cases
+endef
+$(foreach case,$(CASES),$(eval $(call case_rule,$(case))))
 
 extract: synth
 	$(call timed,extract) signoff extract signoff/whips.toml $(CELLS)
@@ -43,8 +53,9 @@ signoff: all
 test:
 	$(call timed,unit tests) $(PYTHON) -m pytest -q tests
 
-check: all
+check: all cases
 	$(call timed,signoff) signoff run signoff/whips.toml
+	$(call timed,signoff cases) signoff run signoff/cases.toml --only drc,abutment,lvs,lef
 	$(call timed,unit tests) $(PYTHON) -m pytest -q tests
 
 clean:

@@ -26,7 +26,7 @@ def test_garbled_line_names_its_line():
 
 def test_missing_subcircuit_is_named():
     with pytest.raises(WhipsError) as error:
-        read_subckt(CASES / "chain.cdl", "nosuchcell")
+        read_subckt(CASES / "chain_lone.cdl", "nosuchcell")
     assert "no subcircuit named nosuchcell" in str(error.value)
 
 

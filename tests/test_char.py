@@ -1,6 +1,6 @@
 import pytest
 
-from whips.char import check_limits
+from whips.char import check_limits, leakage_floor, resolve_leakage
 from whips.datasheet import worst
 from whips.errors import WhipsError
 
@@ -39,3 +39,23 @@ def test_worst_corner_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(WhipsError):
         worst({})
+
+
+def test_leakage_floor_from_the_locked_options():
+    assert leakage_floor("gmin=1e-15 abstol=1e-15", 1.8, 6) == pytest.approx(1.08e-5)
+    assert leakage_floor("reltol=1e-4", 1.0, 1) == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("value, kept", [
+    (2e-5, 2e-5),          # above the floor: as measured
+    (0.9e-5, 1e-5),        # under it: the floor, an upper bound
+    (-0.99e-5, 1e-5),      # noise under zero: the floor
+])
+def test_leakage_at_the_solver_floor(value, kept):
+    assert resolve_leakage("cell", "leakage_on_nw", value, 1e-5) == pytest.approx(kept)
+
+
+def test_leakage_below_zero_beyond_the_floor_fails():
+    with pytest.raises(WhipsError) as error:
+        resolve_leakage("cell", "leakage_on_nw", -1.01e-5, 1e-5)
+    assert "leakage_on_nw" in str(error.value)

@@ -17,6 +17,7 @@ CORNER = "tt_025C_1v80"
 EPSILON_0 = 8.854e-12
 TOXE = 4.148e-9          # gate oxide of the 1.8 V devices in the kit's models
 OVERLAP = 2.392894381e-10  # cgso and cgdo of nfet_01v8_lvt, F per m of width
+NDIFF_CONTACT_OHM = 185.0  # Magic's extraction value for one ndiff licon in the kit's tech file
 
 
 def liberty_cell(corner, cell):
@@ -70,8 +71,11 @@ def test_footer_on_resistance_against_hand_calculation(tmp_path):
                           ["cell_ohm", "bare_ohm"])
     # sheet resistance of the channel from a 1 um by 0.15 um device, then R = Rsq L / W
     per_square = figures["bare_ohm"] * 1.0 / 0.15
-    hand = per_square * 0.15 / (4 * 0.45)
-    assert 0.75 < figures["cell_ohm"] / hand < 1.33
+    channel = per_square * 0.15 / (4 * 0.45)
+    # the extraction's 185 ohm per ndiff contact: one contact in each of the five diffusion
+    # regions, VGND on the three outer and middle ones and VSSV on the two between
+    contacts = NDIFF_CONTACT_OHM / 3 + NDIFF_CONTACT_OHM / 2
+    assert 0.75 < figures["cell_ohm"] / (channel + contacts) < 1.33
 
 
 def test_footer_gate_capacitance_against_gate_area():

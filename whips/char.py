@@ -7,6 +7,7 @@ transient give every figure, and each figure is printed as 'name = value'.
 
 import json
 from pathlib import Path
+import re
 
 from whips import spice
 from whips.errors import WhipsError
@@ -15,6 +16,7 @@ from whips.synth import read_cell
 
 RAMP_20_80_PS = 50.0       # input ramp between 20 % and 80 % of the supply
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+NGSPICE_ABSTOL = 1e-12     # ngspice's default, where the options give none
 
 
 def full_ramp_ns():
@@ -95,6 +97,26 @@ def switch_deck(root, cell, subckt, data, entry):
 
 
 
+def leakage_floor(option_text, vdd, ports):
+    """Least leakage (nW) an operating point resolves: the current tolerance on each driven port."""
+    match = re.search(r"\babstol\s*=\s*([0-9.eE+-]+)", option_text)
+    abstol = float(match.group(1)) if match else NGSPICE_ABSTOL
+    return abstol * vdd * ports * 1e9
+
+
+def resolve_leakage(cell, name, value, floor):
+    """A leakage below the solver's resolution is carried as that resolution, an upper bound.
+
+    The on state of a switch has no path for current, so its figure is solver
+    noise of a few fA either side of zero. Liberty gets the bound instead of
+    the noise; anything further below zero is a failed measurement.
+    """
+    if value < -floor:
+        raise WhipsError("char", f"{cell}: {name} = {value:.6g} is below zero by more than the "
+                                 f"solver's resolution of {floor:.3g} nW")
+    return max(value, floor)
+
+
 def check_limits(cell, figures, limits):
     """Every figure must lie inside the range the cell's TOML allows for its kind."""
     for name, value in figures.items():
@@ -108,13 +130,16 @@ def check_limits(cell, figures, limits):
 
 def characterise(root, cell, corner_name):
     root = Path(root)
-    subckt, data = read_cell(root, cell)
+    subckt, data = read_cell(Path(root) / "cells", cell)
     entry = spice.corner(root, corner_name)
     kind = data.get("cell", {}).get("kind")
     if kind != "switch":
         raise WhipsError("char", f"{cell}: no characterisation for cells of kind {kind!r} yet")
     folder = root / "build" / "char" / corner_name / cell
     figures = spice.run(switch_deck(root, cell, subckt, data, entry), folder, SWITCH_FIGURES)
+    floor = leakage_floor(spice.options(root), float(entry["vdd"]), len(subckt.ports))
+    for name in [n for n in figures if n.startswith("leakage_")]:
+        figures[name] = resolve_leakage(cell, name, figures[name], floor)
     check_limits(cell, figures, data.get("char", {}))
     result = {"cell": cell, "corner": corner_name, "vdd": entry["vdd"], "temp": entry["temp"],
               "kind": kind, "switch": data["switch"], "figures": figures}

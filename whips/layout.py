@@ -224,7 +224,7 @@ class Gap:
         return self.n if polarity == "n" else self.p
 
 
-def build(name, placement, template, extra_sites=0):
+def build(name, placement, template, extra_sites=0, dense=False):
     """Draw the devices of PLACEMENT with EXTRA_SITES more sites at the right.
 
     A gap grows by a step wherever two diffusions of a row would come closer than
@@ -234,7 +234,7 @@ def build(name, placement, template, extra_sites=0):
     geo = Geometry(template)
     gaps = list(placement.gaps)
     for _ in range(8 * len(gaps) + 1):
-        cell = _draw(name, placement.columns, gaps, geo, extra_sites)
+        cell = _draw(name, placement.columns, gaps, geo, extra_sites, dense)
         short = sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo)))
         if not short:
             return cell
@@ -244,7 +244,7 @@ def build(name, placement, template, extra_sites=0):
     raise WhipsError("layout", "diffusion or poly contacts still collide after widening the gaps")
 
 
-def _draw(name, columns, gaps, geo, extra_sites):
+def _draw(name, columns, gaps, geo, extra_sites, dense):
     rules = geo.rules
     step = geo.step
 
@@ -322,15 +322,25 @@ def _draw(name, columns, gaps, geo, extra_sites):
             raise WhipsError("layout", f"no diffusion encloses the contact at column {col}")
         low = max(m[1] for m in under)
         high = min(m[2] for m in under)
-        rows = [j for j, y in enumerate(geo.row_y) if y - geo.licon_reach >= low and y + geo.licon_reach <= high]
-        if not rows:
+        rail = "VGND" if polarity == "n" else "VPWR"
+        centres, capped = _contact_rows(geo, low, high, dense, polarity if net != rail else None)
+        if not centres:
             raise WhipsError("layout", f"the diffusion at column {col} is too narrow for a contact on a track row")
-        for j in rows:
+        for y in centres:
             diffc = "ndiffc" if polarity == "n" else "pdiffc"
-            cell.shapes.append((box(diffc, x, geo.row_y[j], rules["licon_size"], rules["licon_size"]), net))
+            cell.shapes.append((box(diffc, x, y, rules["licon_size"], rules["licon_size"]), net))
         reach = rules["licon_size"] // 2 + rules["li1_licon_enclosure_end"]
-        strip = Rect("locali", x - rules["li1_width"] // 2, geo.row_y[rows[0]] - reach,
-                     x + rules["li1_width"] // 2, geo.row_y[rows[-1]] + reach)
+        half = rules["li1_width"] // 2
+        bottom = centres[0] - (rules["licon_size"] // 2 if capped == "bottom" else reach)
+        top = centres[-1] + (rules["licon_size"] // 2 if capped == "top" else reach)
+        strip = Rect("locali", x - half, bottom, x + half, top)
+        if capped:
+            end = centres[-1] if capped == "top" else centres[0]
+            cap = rules["licon_size"] + 2 * rules["li1_licon_enclosure_end"]
+            cell.shapes.append((box("locali", x, end, cap, rules["licon_size"]), net))
+        rows = [j for j, y in enumerate(geo.row_y) if y - half >= strip.y0 and y + half <= strip.y1]
+        if not rows:
+            raise WhipsError("layout", f"the contact strip at column {col} covers no track row")
         cell.strips.append(Strip(net, col, rows, strip))
         cell.shapes.append((strip, net))
 
@@ -349,6 +359,45 @@ def _draw(name, columns, gaps, geo, extra_sites):
         cell.gates.append(Gate(net, col, poly, levels))
     cell.groups = _groups(cell, geo)
     return cell
+
+
+def _contact_rows(geo, low, high, dense, beside_rail):
+    """Heights of the diffusion contacts between LOW and HIGH, and which end's li1 is a side cap.
+
+    On the track rows by default. Packed contacts fit as many licons as the
+    diffusion holds, for cells whose contact resistance matters more than the
+    routing room their longer strips take (the power switches). Where the li1
+    over the end contact would come closer than li1 spacing to the rail of the
+    other net (BESIDE_RAIL names the row), that end takes its li1 enclosure on
+    the sides instead, as li.5 allows.
+    """
+    r = geo.rules
+    if not dense:
+        return [y for y in geo.row_y if y - geo.licon_reach >= low and y + geo.licon_reach <= high], None
+    half = r["licon_size"] // 2
+    pitch = r["licon_size"] + r["licon_space"]
+    first_low = low + r["diff_licon_enclosure_end"] + half
+    last_high = high - r["diff_licon_enclosure_end"] - half
+    rail_li1 = units(geo.template["rails"]["li1_half"])
+    capped = None
+    if beside_rail == "p":
+        last_high = min(last_high, geo.height - rail_li1 - r["li1_space"] - half)
+        capped = "top"
+    elif beside_rail == "n":
+        first_low = max(first_low, rail_li1 + r["li1_space"] + half)
+        capped = "bottom"
+    if last_high < first_low:
+        return [], None
+    count = (last_high - first_low) // pitch + 1
+    first = (first_low + last_high - (count - 1) * pitch) // 2
+    centres = [first + i * pitch for i in range(count)]
+    # a side cap is needed only where the usual end enclosure would reach the rail's spacing
+    reach = half + r["li1_licon_enclosure_end"]
+    if capped == "top" and centres[-1] + reach <= geo.height - rail_li1 - r["li1_space"]:
+        capped = None
+    if capped == "bottom" and centres[0] - reach >= rail_li1 + r["li1_space"]:
+        capped = None
+    return centres, capped
 
 
 def _close_diffusions(cell, geo):

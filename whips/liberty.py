@@ -147,7 +147,7 @@ def write(root, corner_name, cells, output):
             result = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise WhipsError("liberty", f"{path}: {error}")
-        _, data = read_cell(root, cell)
+        _, data = read_cell(Path(root) / "cells", cell)
         width, height = lef_size(root / "build" / "lef" / f"{cell}.lef", cell)
         if result.get("kind") != "switch":
             raise WhipsError("liberty", f"{cell}: no Liberty writer for kind {result.get('kind')!r} yet")

@@ -11,6 +11,7 @@ from whips.layout import BREAK, OPEN, SHARED, Gap, Geometry, column_narrow
 SEED = 1
 PLACE_WORK_LIMIT = 20.0
 RAILS = {"VGND", "VPWR", "VNB", "VPB", "VDDV", "VSSV"}
+SUPPLIES = {"VGND", "VPWR"}
 
 
 @dataclass
@@ -158,6 +159,22 @@ def _ends(finger, flipped):
     return (finger.right, finger.left) if flipped else (finger.left, finger.right)
 
 
+def _signal_ends(column, side, gap=None):
+    """Diffusion ends on SIDE of COLUMN that close a run and carry a signal net rather than a rail.
+
+    Rails on the outer ends of a run keep the drains of switches and outputs on shared,
+    smaller diffusion, where they add the least junction leakage and capacitance.
+    """
+    count = 0
+    for polarity, finger in column.fingers.items():
+        if gap is not None and gap.row(polarity) == SHARED:
+            continue
+        net = finger.left if side == "left" else finger.right
+        if net not in SUPPLIES:
+            count += 1
+    return count
+
+
 def _signal_nets(column):
     return column.nets() - RAILS
 
@@ -184,6 +201,7 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
     arc_of = {}
     position = [model.NewIntVar(0, count - 1, f"position_{k}") for k in range(count)]
     model.AddAllDifferent(position)
+    ends = []
     for index, (k, oriented) in enumerate(nodes, start=1):
         start = model.NewBoolVar(f"start_{index}")
         end = model.NewBoolVar(f"end_{index}")
@@ -192,6 +210,7 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
         starts[index] = start
         visit.setdefault(k, []).append(skip.Not())
         model.Add(position[k] == 0).OnlyEnforceIf(start)
+        ends.append(_signal_ends(oriented, "left") * start + _signal_ends(oriented, "right") * end)
     widths = []
     between = {}
     for a, (k, left) in enumerate(nodes, start=1):
@@ -205,6 +224,9 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
             if gap.extra:
                 widths.append(gap.extra * literal)
             between.setdefault((k, j), []).append(literal)
+            unshared = _signal_ends(left, "right", gap) + _signal_ends(right, "left", gap)
+            if unshared:
+                ends.append(unshared * literal)
     for (k, j), literals in between.items():
         follows = model.NewBoolVar(f"follows_{k}_{j}")
         model.Add(sum(literals) == follows)
@@ -245,21 +267,20 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
     if max_density is not None:
         model.Add(density <= max_density)
 
-    # least width first, then the fewest nets across any gap, then the shortest nets
-    solver = None
-    for stage, goal in (("width", sum(widths)), ("density", density), ("wiring", sum(spans))):
-        if solver is not None:
-            model.ClearHints()
-            for literal, _ in arc_of.values():
-                model.AddHint(literal, solver.Value(literal))
-        model.Minimize(goal)
-        solver, status = _solve(model, work_limit)
-        name = solver.StatusName(status)
-        if status == cp_model.INFEASIBLE and max_density is not None:
-            return None
-        if status != cp_model.OPTIMAL:
-            raise WhipsError("place", f"{stage}: solver status {name}, no proven placement")
-        model.Add(goal <= int(round(solver.ObjectiveValue())))
+    # least width first, then the fewest nets across any gap, then the shortest nets, then the
+    # fewest signal nets on the ends of diffusion runs: each weight exceeds all that comes after it
+    end_weight = 1
+    wiring_weight = 4 * count + 1
+    density_weight = wiring_weight * (len(spans) * max(count - 1, 1) + 1)
+    width_weight = density_weight * (len(spans) + 1)
+    model.Minimize(width_weight * sum(widths) + density_weight * density + wiring_weight * sum(spans)
+                   + end_weight * sum(ends))
+    solver, status = _solve(model, work_limit)
+    name = solver.StatusName(status)
+    if status == cp_model.INFEASIBLE and max_density is not None:
+        return None
+    if status != cp_model.OPTIMAL:
+        raise WhipsError("place", f"solver status {name}, no proven placement")
 
     successor = {a: b for (a, b), (literal, _) in arc_of.items() if solver.Value(literal)}
     first = next(a for a, literal in starts.items() if solver.Value(literal))

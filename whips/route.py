@@ -193,6 +193,7 @@ class Router:
                     self.grid.shapes[key] = shapes
         self.conflicts, self.cut_conflicts = _conflicts(self.grid, rules)
         self.blocked = _blocked(self.grid, rules, self.fixed)
+        self.links = {}
         self.owner = {}
         for (net, node) in self._reserved():
             self.owner[node] = net
@@ -317,13 +318,8 @@ class Router:
                     if via is not None:
                         resources.append(via)
                     return terminal, nodes, resources, node
-            for edge, neighbour in self.grid.adjacent[node]:
-                if not self.allowed(edge, net) or not self.allowed(neighbour, net):
-                    continue
-                owner = self.owner.get(neighbour)
-                if owner is not None and owner != net:
-                    continue
-                if edge[0] in ("mcon", "polycont") and self._cut_clash(edge, cuts, back, node):
+            for edge, neighbour, cut in self._links(net, node):
+                if cut and self._cut_clash(edge, cuts, back, node):
                     continue
                 step = (0.0 if edge in used else cost(edge, net)) + (0.0 if neighbour in used else cost(neighbour, net))
                 total = distance + step
@@ -332,6 +328,21 @@ class Router:
                     back[neighbour] = (node, edge)
                     heapq.heappush(heap, (total, next(counter), neighbour))
         return None
+
+    def _links(self, net, node):
+        """Edges out of NODE that NET may take, worked out once per net."""
+        links = self.links.setdefault(net, {})
+        found = links.get(node)
+        if found is None:
+            found = []
+            for edge, neighbour in self.grid.adjacent[node]:
+                if not self.allowed(edge, net) or not self.allowed(neighbour, net):
+                    continue
+                if self.owner.get(neighbour, net) != net:
+                    continue
+                found.append((edge, neighbour, edge[0] in ("mcon", "polycont")))
+            links[node] = found
+        return found
 
     def _cut_clash(self, cut, cuts, back, node):
         clashes = self.cut_conflicts[cut]
@@ -372,7 +383,7 @@ class Router:
         occupancy = {}       # resource -> {net: trees resources touching or conflicting with it}
         trees = {}
         pins = {}
-        pool = {net: {} for net in self.names}
+        pool = Pool(self.conflicts)
         order = sorted(self.names, key=lambda n: (-len(self.nets[n]), n))
         routable = [net for net in order if len(self.nets[net]) > 1 or any(t.name == "pin" for t in self.nets[net])]
 
@@ -397,13 +408,13 @@ class Router:
                     occupy(net, trees[net], -1)
                 trees[net], pins[net] = self.grow(net, cost)
                 occupy(net, trees[net], +1)
-                pool[net].setdefault(trees[net], pins[net])
+                pool.add(net, trees[net], pins[net], self._base(trees[net]))
             clashes = self._clashes(trees)
             if not clashes or round_index % SELECT_EVERY == 0:
                 # the pool may hold a clean combination before any one round is clean
-                picked = self._select(pool, routable, work_limit)
+                picked = pool.select(routable, work_limit)
                 if picked is not None:
-                    return picked[0], picked[1], round_index, sum(len(p) for p in pool.values())
+                    return picked[0], picked[1], round_index, len(pool.trees)
             for resource in clashes:
                 history[resource] = history.get(resource, 0.0) + HISTORY_STEP
             present = min(present * PRESENT_GROWTH, PRESENT_CAP)
@@ -430,31 +441,46 @@ class Router:
             found.update((resource, other))
         return found
 
-    def _select(self, pool, routable, work_limit):
+    @staticmethod
+    def _base(tree):
+        return sum(BASE[_kind(r)] for r in tree)
+
+
+class Pool:
+    """Every tree the negotiation made, and which pairs of them (of two nets) conflict."""
+
+    def __init__(self, conflicts):
+        self.conflicts = conflicts
+        self.trees = []          # (net, tree, pin, cost)
+        self.known = set()
+        self.holders = {}        # resource -> ids of trees that use it
+        self.pairs = set()
+
+    def add(self, net, tree, pin, cost):
+        if (net, tree) in self.known:
+            return
+        ident = len(self.trees)
+        reach = set(tree)
+        for resource in tree:
+            reach.update(self.conflicts.get(resource, ()))
+        for resource in reach:
+            for other in self.holders.get(resource, ()):
+                if self.trees[other][0] != net:
+                    self.pairs.add((other, ident))
+        for resource in tree:
+            self.holders.setdefault(resource, []).append(ident)
+        self.trees.append((net, tree, pin, cost))
+        self.known.add((net, tree))
+
+    def select(self, nets, work_limit):
+        """One tree per net, no two in conflict, least cost; None where the pool has no such choice."""
         model = cp_model.CpModel()
-        choice = {}
-        reach = {}
-        for net in routable:
-            literals = []
-            for index, tree in enumerate(sorted(pool[net], key=lambda t: (self._base(t), sorted(map(str, t))))):
-                literal = model.NewBoolVar(f"{net}_{index}")
-                choice[net, index] = (literal, tree)
-                literals.append(literal)
-                reach[net, index] = set(tree).union(*(self.conflicts.get(r, ()) for r in tree))
-            model.AddExactlyOne(literals)
-        holders = {}
-        for key, (_, tree) in choice.items():
-            for resource in tree:
-                holders.setdefault(resource, []).append(key)
-        pairs = set()
-        for key in sorted(choice):
-            for resource in reach[key]:
-                for other in holders.get(resource, ()):
-                    if other[0] != key[0]:
-                        pairs.add((min(key, other), max(key, other)))
-        for a, b in sorted(pairs):
-            model.AddBoolOr([choice[a][0].Not(), choice[b][0].Not()])
-        model.Minimize(sum(int(round(10 * self._base(tree))) * literal for literal, tree in choice.values()))
+        literals = [model.NewBoolVar(f"tree_{i}") for i in range(len(self.trees))]
+        for net in nets:
+            model.AddExactlyOne([literals[i] for i, entry in enumerate(self.trees) if entry[0] == net])
+        for a, b in sorted(self.pairs):
+            model.AddBoolOr([literals[a].Not(), literals[b].Not()])
+        model.Minimize(sum(int(round(10 * entry[3])) * literals[i] for i, entry in enumerate(self.trees)))
         solver = cp_model.CpSolver()
         solver.parameters.random_seed = SEED
         solver.parameters.num_workers = 1
@@ -466,14 +492,10 @@ class Router:
         if status != cp_model.OPTIMAL:
             raise WhipsError("route", f"tree selection: solver status {name}, no proven routing")
         chosen = {}
-        for (net, index), (literal, tree) in choice.items():
-            if solver.Value(literal):
-                chosen[net] = (tree, pool[net][tree])
+        for i, (net, tree, pin, _) in enumerate(self.trees):
+            if solver.Value(literals[i]):
+                chosen[net] = (tree, pin)
         return chosen, name
-
-    @staticmethod
-    def _base(tree):
-        return sum(BASE[_kind(r)] for r in tree)
 
 
 def route(cell, rules, nets, rounds=ROUNDS, work_limit=SELECT_WORK_LIMIT):

@@ -111,15 +111,15 @@ def _stripes(cell, template, subckt):
             for net, key in STRIPES.items() if net in subckt.ports]
 
 
-def route_cell(name, placement, template, subckt, rules, extra_sites):
-    cell = build(name, placement, template, extra_sites)
+def route_cell(name, placement, template, subckt, rules, extra_sites, dense=False):
+    cell = build(name, placement, template, extra_sites, dense)
     cell.shapes.extend(_rails(cell, template, rules))
     cell.shapes.extend(_stripes(cell, template, subckt))
     nets = _terminals(cell, subckt, rules, template)
     return cell, route(cell, rules, nets)
 
 
-def _place_and_route(name, columns, template, subckt, rules):
+def _place_and_route(name, columns, template, subckt, rules, dense):
     """The narrowest placement that routes: fewer nets across each gap first, then more sites.
 
     Every step is decided by proven solves and fixed counts, so each machine
@@ -129,7 +129,7 @@ def _place_and_route(name, columns, template, subckt, rules):
     placement = place(columns, template)
     for _ in range(MAX_REPLACEMENTS + 1):
         try:
-            cell, routed = route_cell(name, placement, template, subckt, rules, 0)
+            cell, routed = route_cell(name, placement, template, subckt, rules, 0, dense)
             return placement, cell, routed, 0
         except WhipsError as error:
             if error.stage != "route":
@@ -142,7 +142,7 @@ def _place_and_route(name, columns, template, subckt, rules):
         placement = sparser
     for extra_sites in range(1, MAX_EXTRA_SITES + 1):
         try:
-            cell, routed = route_cell(name, placement, template, subckt, rules, extra_sites)
+            cell, routed = route_cell(name, placement, template, subckt, rules, extra_sites, dense)
             return placement, cell, routed, extra_sites
         except WhipsError as error:
             if error.stage != "route":
@@ -162,7 +162,11 @@ def synthesize(root, name, cells=None, build_dir=None):
     rules = geometry.rules
 
     columns = pair(fold(subckt.devices, template))
-    placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules)
+    contacts = data.get("layout", {}).get("contacts", "tracks")
+    if contacts not in ("tracks", "dense"):
+        raise WhipsError("synth", f"{name}: [layout] contacts must be \"tracks\" or \"dense\", not {contacts!r}")
+    placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules,
+                                                            contacts == "dense")
     width, height = cell.width, cell.height
     rails = template["rails"]
     met1_half = units(rails["met1_half"])

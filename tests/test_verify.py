@@ -1,0 +1,84 @@
+import pytest
+
+from whips.layout import Rect, box
+from whips.template import load_template
+from whips.layout import Geometry
+from whips.verify import close_gaps, pieces_of, problems
+
+from pathlib import Path
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Geometry(load_template(ROOT / "tech" / "template.toml")).rules
+
+
+def li1(x0, y0, x1, y1):
+    return Rect("locali", x0, y0, x1, y1)
+
+
+@pytest.mark.parametrize("gap, clean", [(34, True), (33, False)])
+def test_li1_spacing_between_nets_just_at_and_past_the_rule(rules, gap, clean):
+    shapes = [(li1(0, 0, 34, 68), "A"), (li1(34 + gap, 0, 68 + gap, 68), "B")]
+    assert (problems(shapes, rules) == []) is clean
+
+
+@pytest.mark.parametrize("gap, clean", [(28, True), (27, False)])
+def test_met1_spacing_between_nets_just_at_and_past_the_rule(rules, gap, clean):
+    shapes = [(Rect("metal1", 0, 0, 28, 120), "A"), (Rect("metal1", 28 + gap, 0, 56 + gap, 120), "B")]
+    assert (problems(shapes, rules) == []) is clean
+
+
+def test_short_between_nets_is_found_in_both_orders(rules):
+    first, second = li1(0, 0, 34, 68), li1(20, 0, 54, 68)
+    for shapes in ([(first, "A"), (second, "B")], [(second, "B"), (first, "A")]):
+        assert any("shorts" in p for p in problems(shapes, rules))
+
+
+def test_same_net_slot_fails_until_closed(rules):
+    shapes = [(li1(0, 0, 34, 80), "A"), (li1(46, 0, 80, 80), "A")]
+    assert any("closer to itself" in p for p in problems(shapes, rules))
+    fills = close_gaps(shapes, [], rules)
+    assert fills and problems(shapes + fills, rules) == []
+
+
+def test_closing_never_fills_toward_another_net(rules):
+    shapes = [(li1(0, 0, 34, 80), "A"), (li1(46, 0, 80, 80), "A"), (li1(114, 0, 148, 80), "B")]
+    fills = close_gaps(shapes, [], rules)
+    assert all(net == "A" and rect.x1 <= 46 for rect, net in fills)
+
+
+@pytest.mark.parametrize("height, clean", [(58, True), (56, False)])
+def test_li1_island_area_just_at_and_past_the_rule(rules, height, clean):
+    # 0.17 um wide: 0.0561 um2 needs 0.33 um of length
+    shapes = [(li1(0, 0, 34, height + 8), "A")]
+    found = problems(shapes, rules)
+    assert (not any("island" in p for p in found)) is clean
+
+
+@pytest.mark.parametrize("gap, clean", [(38, True), (37, False)])
+def test_mcon_spacing_holds_within_one_net(rules, gap, clean):
+    cuts = [(box("viali", 17, 17, 34, 34), "A"), (box("viali", 17 + 34 + gap, 17, 34, 34), "A")]
+    pads = [(Rect("metal1", -10, -10, 44 + 34 + gap + 20, 44), "A"), (li1(0, 0, 68 + gap, 34), "A")]
+    found = problems(cuts + pads, rules)
+    assert (not any("viali cuts" in p for p in found)) is clean
+
+
+def test_pieces_join_only_through_a_cut(rules):
+    wire = li1(0, 0, 34, 100)
+    metal = Rect("metal1", 0, 60, 200, 100)
+    assert pieces_of([(wire, "A"), (metal, "A")], "A") == 2
+    cut = box("viali", 17, 80, 34, 34)
+    assert pieces_of([(wire, "A"), (metal, "A"), (cut, "A")], "A") == 1
+
+
+def test_touching_wires_are_one_piece_and_apart_ones_two(rules):
+    assert pieces_of([(li1(0, 0, 34, 34), "A"), (li1(34, 0, 68, 34), "A")], "A") == 1
+    assert pieces_of([(li1(0, 0, 34, 34), "A"), (li1(35, 0, 69, 34), "A")], "A") == 2
+
+
+def test_connected_check_names_a_broken_net(rules):
+    shapes = [(li1(0, 0, 34, 34), "A"), (li1(100, 0, 134, 34), "A")]
+    assert any("A is in 2 pieces" in p for p in problems(shapes, rules, connected=["A"]))
