@@ -73,7 +73,7 @@ key leaves signoff's pending list.
      - Each cell's TOML gives its own ranges, and a pulse-sensitive input is never ramped
        slower than a fraction of the least pulse width. The same limits go into the Liberty
        as max_transition and max_capacitance (architecture, "Characterisation").
-     - pending rows ``plan:cell:whips__pgen_1``, ``plan:command:whips_char``
+     - pending rows ``plan:cell:whips__pgen_1``, ``plan:command:whips_char_logic``
    * - 7
      - An lvt footer folded to the kit's 0.65 um nfet height puts lvtn 0.185 um from the
        kit's hvtp, which starts at y = 1.25 um. lvtn.9 needs 0.38 um, so DRC fails against
@@ -129,3 +129,73 @@ key leaves signoff's pending list.
        fault entry that ties the zinvh patch to it.
      - pending rows ``whips:spec:zpath_sleep_leakage_ff``,
        ``plan:fault:zinvh_nfet_source_vgnd``
+
+Second review
+-------------
+
+A second reading of the plan ("Cases from a second review of the plan") raised five
+cases. All five held for the plan as it stood, and the architecture and the locked
+specification now carry a fix for each. None of the parts they concern is built yet, so
+each stands in ``signoff/pending`` under a ``plan:review`` key as well as under the spec
+rows that will judge it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 34 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - Waking for one edge only: EN is high at one edge and low at the next, and that
+       next edge counted as the first with EN low. PEN went high, and the output latches
+       took the chain, which still carried the forced word, so OUT lost the word it held.
+     - high
+     - zcg_1 follows three rules: LCLK has an edge only where EN is high and SLP was
+       already low, PEN is high only after an edge at which LCLK ran, and SLP follows EN
+       over two edges. The sequence and word benches include wakeups of one and two
+       edges.
+     - pending rows ``plan:review:one_edge_wakeup``, ``whips:spec:gate_sequence``,
+       ``whips:spec:block_*``
+   * - 14
+     - A sleep of a few simulated cycles leaves the virtual rails inside their 5 % band,
+       so the wakeup row reads zero with any header, and neither the word bench nor the
+       study ever wakes from collapsed rails.
+     - high
+     - Wakeup, word and energy runs start from the settled sleep operating point, and a
+       zero wakeup counts only where the settled rail is inside its band. Short sleeps stay
+       as extra cases. ``tests/test_review.py`` shows the case with the drawn header and
+       32 hvt pull-ups on 50 fF at ff_100C_1v95: after 400 ns VDDV is at 98.7 % of VDD,
+       while the settled point is 89.4 %. At tt_025C_1v80 the settled point is 99.4 %,
+       so there a zero wakeup is a true result (local run of 2026-12-20).
+     - pending rows ``plan:review:settled_sleep_start``, ``whips:spec:block_*``
+   * - 15
+     - pgen_1 gated CLK with EN directly. EN rising while CLK is still high made a pulse
+       at an edge where EN was low, and EN falling while CLK is high cut a wanted pulse
+       short. No row moved EN in that phase, and the Liberty had no check on EN.
+     - high
+     - pgen_1 latches EN while CLK is low, as the kit's dlclkp_1 does, and its Liberty gives
+       EN setup and hold against rising CLK. Spec row pgen_1_enable_errors counts false
+       and cut pulses with EN moving in both phases.
+     - pending rows ``plan:review:pgen_1_enable_latch``, ``whips:spec:pgen_1_*``
+   * - 16
+     - The plan left open what feeds VDDV and VSSV in characterisation and in the pulse
+       bench. On ideal rails the Liberty would be up to 1.2 times optimistic against the
+       active-penalty row, and plret_1's pulse margin would read 1.25 where it is about
+       1.04.
+     - high
+     - Cells with VDDV or VSSV pins are characterised and benched with VDDV at 0.95 VDD and
+       VSSV at 0.05 VDD, the levels signoff's ``bias`` holds, and spec row block_rail_droop
+       keeps the block within that droop.
+     - pending rows ``plan:review:drooped_rails``, ``whips:spec:block_*``
+   * - 17
+     - The block gave one pgen_1, rated for four latch P pins and 5 fF, six P pins. The
+       flow would buffer P, whose unequal edge delays can eat a 1.25 margin on a 60 ps
+       pulse, while the margin rows are measured without the buffer.
+     - medium
+     - The fifth bit has its own pgen_1 on PEN, every P net is dont_touch for repair and
+       clock-tree steps, and spec row block_pulse_margin measures the width at each latch
+       P pin of the extracted block.
+     - pending rows ``plan:review:pgen_1_fanout``, ``whips:spec:block_*``

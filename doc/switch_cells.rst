@@ -36,17 +36,21 @@ header's pfet_01v8 gates cannot sit under hvtp, so its hvtp covers only the two 
 the cell, each piece 0.18 um clear of the nearest gate. Its gate pitch is three columns
 (0.69 um), because a 0.25 um gate does not fit between contacts on the 0.46 um pitch.
 
-Poly contacts sit at y = 1.165 um rather than on the 1.19 um track row. The kit's row
-heights leave only a 5 nm band between 0.19 um from the nfet row and 0.235 um from the
-pfet row (licon.14, and licon.9 with psdm.5a), and the contact's li1 pad still covers the
-track row.
+The rails sit on the outer diffusion and the virtual rail on the two inner regions,
+which keeps the rail's junction area, and with it the header's off current at
+ss_100C_1v60, small. With VDDV on the outer regions the header leaked 7.55 pA there
+against 5.05 pA. The header packs three licons into each 1 um finger (the cells' TOML
+asks for packed contacts) and the top one takes its li1 enclosure on the sides to keep
+li1 spacing from the VPWR rail. The footer's 0.45 um fingers hold one licon each. The
+gate contacts take the generator's contact heights ("Layout generator").
 
 Specification rows
 ------------------
 
 The switch bench (``benches/switch.sp``) measures on resistance with 50 mV across the
-switch and off current with the full supply across it, at every corner. The limits
-follow from the drawn width. A bare kit device at the same corner gives the on
+switch and off current with the full supply across it, at every corner, on the netlist
+that signoff extracts with resistance (``parasitics = "rc"``), so that contacts and
+wiring count. The limits follow from the drawn width. A bare kit device at the same corner gives the on
 resistance times width (884, 1512 and 833 ohm um for a 0.45 um lvt finger at tt, ss and
 ff, 5728, 7794 and 4942 ohm um for a 1 um pfet at L = 0.25 um). Divided by the drawn width
 and raised by 20 % for contacts and wiring, these give the limits. The off-current limits
@@ -55,12 +59,21 @@ SKY130") times the drawn width. The reasons are written beside each row in
 ``signoff/whips.toml``, and the measured figures are in the datasheet
 (``doc/datasheets/switch_cells.md``).
 
+The header meets its rows. The footer misses its on-resistance rows at every corner
+(694, 1044 and 666 ohm against 590, 1010 and 560 ohm at tt, ss and ff) and stands in
+``signoff/pending``. Its five diffusion regions each hold one licon, 185 ohm apiece in
+the kit's extraction, which adds about 150 ohm to the 491 ohm channel before any li1 or
+diffusion. The lvt row is 0.45 um tall (lvtn.9 against the kit's hvtp), so a second
+licon must sit beside the first, which needs a gate pitch of 0.77 um and a 4.6 um cell
+and would still leave about 600 ohm at tt.
+
 Cross-checks
 ------------
 
 Signoff's arcs check does not simulate the switch cells again, because the bench stands
 in for them, so ``tests/test_switch_figures.py`` sets each kind of Liberty figure beside
-a hand calculation or a second ngspice run. A local run of that test on 2026-12-20 gave:
+a hand calculation or a second ngspice run. A local run of that test on 2026-12-20, on
+the netlists extracted with resistance, gave:
 
 .. list-table::
    :header-rows: 1
@@ -70,30 +83,36 @@ a hand calculation or a second ngspice run. A local run of that test on 2026-12-
      - reference
      - ratio
    * - footer on resistance, tt
-     - 491.1 ohm
-     - 436.7 ohm by hand: 5240 ohm per square from a 1 um by 0.15 um device, times
-       L / W = 0.15 / 1.8
-     - 1.12
+     - 694.3 ohm
+     - 590.8 ohm by hand: 5240 ohm per square from a 1 um by 0.15 um device, times
+       L / W = 0.15 / 1.8 (436.7 ohm), plus three and two licons of 185 ohm in parallel on
+       the VGND and VSSV sides (154.2 ohm)
+     - 1.18
    * - SLP_B capacitance, tt
-     - 2.61 fF
+     - 2.59 fF
      - 3.11 fF by hand: 2.25 fF of gate (Cox from toxe = 4.148 nm, 1.8 um by 0.15 um)
        plus 0.86 fF of overlap (cgso and cgdo)
-     - 0.84
+     - 0.83
    * - off-state leakage, tt and ss, both cells
      - Liberty value
      - off current of a second run times VDD
-     - within 0.1 %
+     - within 0.8 % (the largest difference is the header's at tt)
    * - VSSV capacitance, switch off, tt
-     - 1.488 fF
-     - 1.464 fF small-signal at VDD/2 in a second run
+     - 1.490 fF
+     - 1.466 fF small-signal at VDD/2 in a second run
      - 1.02
    * - VDDV capacitance, switch off, tt
-     - 2.381 fF
-     - 2.332 fF small-signal at VDD/2 in a second run
+     - 2.484 fF
+     - 2.435 fF small-signal at VDD/2 in a second run
      - 1.02
 
 The test bounds are tight enough to catch a factor of 2 (0.75 to 1.33 for resistance and
 rail capacitance, 0.7 to 1.4 for gate capacitance, 5 % for leakage).
+
+With the switch on, neither cell has a path for current, and the operating point gives
+a few fA either side of zero. ``whips char`` carries such a leakage as the solver's
+resolution (abstol times VDD times the driven ports, 1.08e-5 nW at tt), an upper bound,
+and fails on anything further below zero.
 
 Every characterisation and bench run uses the kit's ngspice start-up settings
 (``ngbehavior=hsa``). Without them ngspice gave 5.66 pA instead of 5.05 pA for the

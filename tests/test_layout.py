@@ -3,8 +3,10 @@ from pathlib import Path
 import pytest
 
 from whips.layout import OPEN, SHARED, Gap, Geometry, build, units
-from whips.place import Column, Finger, Placement
+from whips.place import Placement
 from whips.template import load_template
+
+from test_place import column
 
 ROOT = Path(__file__).parent.parent
 
@@ -12,15 +14,6 @@ ROOT = Path(__file__).parent.parent
 @pytest.fixture(scope="module")
 def template():
     return load_template(ROOT / "tech" / "template.toml")
-
-
-def column(gate, n=None, p=None, wn=0.42, wp=0.42):
-    fingers = {}
-    if n:
-        fingers["n"] = Finger("XN", "n", "nfet", gate, n[0], n[1], wn, 0.15)
-    if p:
-        fingers["p"] = Finger("XP", "p", "pfethvt", gate, p[0], p[1], wp, 0.15)
-    return Column(gate, 0.15, fingers)
 
 
 def one(template, **widths):
@@ -84,6 +77,12 @@ def test_narrow_gates_of_two_nets_stay_two_steps_apart(template):
     cell = build("staggered", Placement(columns, [Gap(SHARED, SHARED, 0)], "OPTIMAL"), template)
     assert cell.gaps[0].extra == 0
     assert cell.gates[1].column - cell.gates[0].column == 2
+
+
+def test_fingers_of_two_widths_on_a_shared_row_get_a_step(template):
+    columns = [column("A", ("VGND", "Y"), ("VPWR", "Y"), wp=0.64), column("A", ("Y", "Z"), ("Y", "Z"))]
+    cell = build("uneven", Placement(columns, [Gap(SHARED, SHARED, 0)], "OPTIMAL"), template)
+    assert cell.gaps[0].extra == 1
 
 
 def test_diffusions_of_an_open_row_keep_their_spacing(template):

@@ -103,6 +103,16 @@ def test_garbled_cdl_fails_without_output(tmp_path):
     assert not any(path.exists() for path in outputs(root, "whips__zswn_4"))
 
 
+def test_unknown_contact_style_fails_without_output(tmp_path):
+    root = project(tmp_path)
+    toml = root / "cells/whips__zswn_4/whips__zswn_4.toml"
+    toml.write_text(toml.read_text().replace('contacts = "dense"', 'contacts = "nokit"'))
+    with pytest.raises(WhipsError) as error:
+        synthesize(root, "whips__zswn_4")
+    assert error.value.stage == "synth" and "loose" in str(error.value)
+    assert not any(path.exists() for path in outputs(root, "whips__zswn_4"))
+
+
 def test_net_split_by_a_blocked_column_fails_without_output(tmp_path, monkeypatch):
     root = project(tmp_path, ("chain",), CASES)
     stripes = whips.synth._stripes

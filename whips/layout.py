@@ -228,14 +228,16 @@ def build(name, placement, template, extra_sites=0, dense=False):
     """Draw the devices of PLACEMENT with EXTRA_SITES more sites at the right.
 
     A gap grows by a step wherever two diffusions of a row would come closer than
-    their spacing, or two gates of different nets two steps apart find no pair of
-    contact heights that keeps their poly pads apart.
+    their spacing, a shared row joins fingers of two widths with no step between
+    them, or two gates of different nets two steps apart find no pair of contact
+    heights that keeps their poly pads apart.
     """
     geo = Geometry(template)
     gaps = list(placement.gaps)
     for _ in range(8 * len(gaps) + 1):
         cell = _draw(name, placement.columns, gaps, geo, extra_sites, dense)
-        short = sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo)))
+        short = sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo))
+                       | set(_uneven_gaps(placement.columns, gaps)))
         if not short:
             return cell
         for index in short:
@@ -398,6 +400,20 @@ def _contact_rows(geo, low, high, dense, beside_rail):
     if capped == "bottom" and centres[0] - reach >= rail_li1 + r["li1_space"]:
         capped = None
     return centres, capped
+
+
+def _uneven_gaps(columns, gaps):
+    """Shared rows joining fingers of two widths with no step for the taller one's poly spacing."""
+    found = []
+    for index, gap in enumerate(gaps):
+        if gap.extra:
+            continue
+        for polarity in ("n", "p"):
+            if gap.row(polarity) == SHARED and \
+                    columns[index].fingers[polarity].w != columns[index + 1].fingers[polarity].w:
+                found.append(index)
+                break
+    return found
 
 
 def _close_diffusions(cell, geo):

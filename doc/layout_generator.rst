@@ -1,0 +1,180 @@
+Layout generator
+================
+
+``whips synth CELL`` draws a cell from its CDL in three steps. It folds and places the
+transistors in columns, draws the diffusion, gates and contacts on the template's
+0.23 um column grid, and routes every net on li1 and met1 over the kit's track rows.
+Magic then writes the .mag, GDS and LEF. Every solve uses seed 1, one worker and a
+work limit by count, so a given source gives the same layout on every machine.
+
+Why nothing larger than an inverter routed
+------------------------------------------
+
+Up to commit d094809 every cell of more than one gate column stopped with
+``route: solver status INFEASIBLE``. We read the infeasible model of the inverter chain
+(``tests/cases/cells/chain``) by making each terminal's flow demand optional and
+maximising the number of terminals reached. The solve reached every terminal but one:
+net Y could not reach the gate it drives. Dropping the exclusion between poly contact
+pads of different nets made the model feasible at once.
+
+The cause was geometric. All poly contacts sat on one height (y = 1.165 um), the only
+one the full-height diffusion rows leave between licon.14 and licon.9. A poly pad is
+0.27 um wide (licon plus 0.05 um of poly on each side), and gates that share a diffusion
+contact are 0.46 um apart, so the pads of two neighbouring gates were 0.19 um apart
+against 0.21 um of poly spacing. Any two adjacent gates of different nets blocked each
+other, which is every logic cell. The pad height itself was also 5 nm too close to the
+kit's psdm band (0.105 um against licon.9's 0.11 um), which no deck here checks.
+
+The old router had a second problem behind the first. It was one CP-SAT model with a
+flow per net and pairwise exclusions between every pair of nearby grid nodes. With the
+pad exclusion removed by hand, the 12-device latch ran 5 min 51 s and stopped at its
+work limit with a feasible but unproven routing, so it could not have served the flop.
+
+Poly contact heights
+--------------------
+
+A gate now takes its contact at one of three heights. The middle one keeps licon.14
+from full-height rows and licon.9 from the psdm band. The low and high ones are far
+enough apart that two pads 0.46 um apart keep poly spacing when one is low and the
+other high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - height
+     - y (um)
+     - legal where
+   * - low
+     - 1.00
+     - every nfet within reach is at most 0.49 um wide (licon.14), and the li1 pad keeps
+       0.17 um from an nfet contact strip on the next column
+   * - middle
+     - 1.16
+     - always
+   * - high
+     - 1.42
+     - every pfet within reach is at most 0.745 um wide (licon.14 plus psdm.5a), and psdm
+       is raised to 1.615 um over it (licon.9)
+
+Devices of the usual flop and latch sizes (nfets of 0.42 um, pfets of 0.42 to 0.64 um)
+take low and high contacts in turn, so their gates stay 0.46 um apart. Where two gates
+of different nets cannot be staggered (a full-height inverter, say), their gap grows by
+one column to 0.69 um, which keeps the pads 0.42 um apart at any height. Neighbouring
+gates of one net form a group that is contacted once and joined by a poly strap. psdm
+is raised over narrow pfets and kept on the kit's band over wide ones, with every piece
+at least 0.38 um wide.
+
+Placement
+---------
+
+Each device is folded into fingers no taller than its row, and an nfet and a pfet finger
+on the same gate net share a column. CP-SAT orders the columns and flips each finger,
+with every flip of a column as a node of one circuit. Between two columns each row is
+shared (the ends carry one net), broken (they carry two, 0.69 um more) or open (only
+one column has a finger there, and the next diffusion keeps its spacing). A shared row
+of two finger widths takes one step more, because the taller diffusion must stay 0.075 um
+from the other gate (poly.4) and still extend 0.25 um past its own.
+
+The objective is, in strict order: the least width, the fewest signal nets crossing any
+gap between columns (the horizontal tracks the router needs), the shortest nets, and
+the fewest signal nets on the ends of diffusion runs. The last term keeps VGND and VPWR
+on the outer diffusion, which in the switch cells keeps the virtual rail on the smaller,
+shared regions. The solve must prove its optimum.
+
+Routing
+-------
+
+The grid has li1 and met1 nodes on every column and track row, a poly node for each gate
+group at each height it may take, and edges for wires, mcon, polycont and via1. Every
+node and edge draws known shapes. Two resources of different nets conflict where their
+shapes break li1, met1 or poly spacing, and two cuts conflict within one net too. Fixed
+shapes (contact strips, rails, gate lines, the met2 stripes) bar the resources of other
+nets near them.
+
+Negotiated routing grows one tree per net (a shortest path from the tree to the nearest
+terminal, repeated), rips every net up each round, and raises the cost of resources in
+conflict, both for the round (by the number of other nets near them) and for good (a
+history cost). Every tree it makes is kept. Every fifth round, and whenever a round is
+clean, CP-SAT picks one tree per net from that pool, no two in conflict, at the least
+total cost, and must prove the choice optimal. The pool often holds a clean combination
+before any single round is clean.
+
+The chosen trees are then drawn, and each net's own slots and notches narrower than the
+layer's spacing are filled by closing its metal (grow by half the spacing, shrink back).
+Before anything is written, the cell is held to the rules the grid was built for: li1,
+met1 and poly spacing between and within nets, width, li1 and met1 island area, cut
+spacing, and every net in one piece through its cuts. A pin is an li1 node on a kit
+track point, and the met1 pad above it is kept free of other nets so that the block's
+router can drop an mcon there.
+
+When a cell does not route, the generator first places it again with fewer nets across
+its busiest gap (at most two times), then adds a site at a time (at most two). Each of
+these steps is decided by a proven solve and a fixed count, so every machine takes the
+same steps. The command fails, writing nothing, once they are used up.
+
+Contacts of the power switches
+------------------------------
+
+A cell's TOML may ask for ``contacts = "dense"`` under ``[layout]``. Its diffusion
+contacts are then packed as tightly as licon spacing allows instead of sitting on the
+track rows, and an end contact beside the other rail takes its li1 enclosure on the
+sides (li.5 allows either pair of sides) to keep li1 spacing from that rail. The header
+gets three contacts in each 1 um finger instead of two. The footer's 0.45 um lvt fingers
+hold one contact either way.
+
+Results
+-------
+
+The routing cases are in ``tests/cases/cells`` and are drawn in CI and judged by
+``signoff run signoff/cases.toml --only drc,abutment,lvs,lef``. All four passed all four
+checks in the CI run of the commit that added them. The widths and times below come
+from one local run on 2026-12-20, each ``whips synth`` pinned to one core
+(``taskset -c 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - devices
+     - width (um)
+     - kit cell of the same function
+     - synth time (s)
+   * - chain (two inverters)
+     - 4
+     - 2.30
+     - two inv_1, 2.76
+     - 1.9
+   * - nand2
+     - 4
+     - 2.30
+     - nand2_1, 1.38
+     - 2.2
+   * - latch (transmission gate, clocked keeper)
+     - 12
+     - 5.98
+     - dlxtp_1, 5.52
+     - 4.4
+   * - tspc (TSPC-shaped, keepers and forcing devices)
+     - 22
+     - 11.04
+     - dfxtp_1, 7.36
+     - 20.0
+   * - whips__zswn_4
+     - 1 (4 fingers)
+     - 2.76
+     -
+     - 1.9
+   * - whips__zswp_4
+     - 1 (4 fingers)
+     - 3.68
+     -
+     - 2.2
+
+The latch and the TSPC-shaped case route only after one sparser placement (5.52 um and
+10.58 um at the least width did not route within 60 rounds). The generator is short of
+the kit in three places. Poly pads fill the channel between the rows, so li1 carries
+little along the cell and most horizontal wiring is met1, which gives about four to six
+tracks. The first and last contacts sit 0.46 um from the cell edge, where the kit's sit
+at about 0.26 um, because contacts stay on the routing columns. Wide gates of two nets
+sit 0.69 um apart where the kit's nand2_1 puts its contacts outside the gate pair. The
+TSPC-shaped case also spends four columns on each 0.5 um keeper gate.

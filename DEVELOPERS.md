@@ -27,4 +27,9 @@ doc/ci_budget.rst current.
   datasheet from the last sign-off run, naming that run.
 - Every unmet figure and every part of the plan that is not built yet stands in
   `signoff/pending` with a plain reason. A row under which nothing fails must go.
+- The generator's routing cases live in `tests/cases/cells`, each with a CDL and a TOML
+  like a library cell's. `make cases` draws them into `build/cases`, and
+  `signoff/cases.toml` judges drc, abutment, lvs and lef on them, so that
+  `signoff/whips.toml` keeps only library cells. A case that fails stays listed, under
+  `cases:CHECK:ITEM` in `signoff/pending`.
 - Solver runs use a fixed seed, one worker and a work limit by count, never by seconds.

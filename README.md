@@ -15,11 +15,12 @@ stripes inside each cell and are signal pins that the block's router joins.
 
 | cell | function | size (um) | on resistance, worst corner | off current, ff_100C_1v95 |
 |---|---|---|---|---|
-| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 2.76 x 2.72 | 840 ohm at ss_100C_1v60 | 813 pA |
-| whips__zswp_4 | header switch, four pfet_01v8 fingers of 1 um at L = 0.25 um from VPWR to VDDV, on while SLP is low | 3.68 x 2.72 | 1940 ohm at ss_100C_1v60 | 31 pA |
+| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 2.76 x 2.72 | 1044 ohm at ss_100C_1v60 | 813 pA |
+| whips__zswp_4 | header switch, four pfet_01v8 fingers of 1 um at L = 0.25 um from VPWR to VDDV, on while SLP is low | 3.68 x 2.72 | 2163 ohm at ss_100C_1v60 | 31 pA |
 
-The figures come from the switch bench in the CI run of commit 1f8af87 on 2026-12-20, on
-the extracted netlists. The datasheet (`doc/datasheets/switch_cells.md`) gives every
+The figures come from the switch bench in a local sign-off run on 2026-12-20, on the
+netlists extracted with resistance. The footer's on resistance misses its rows (see
+`signoff/pending`). The datasheet (`doc/datasheets/switch_cells.md`) gives every
 corner and the pin capacitances, and `doc/switch_cells.rst` explains the limits.
 Liberty is in `lib/whips__tt_025C_1v80.lib` and `lib/whips__ss_100C_1v60.lib`. The
 ff_100C_1v95 corner carries specification rows only.
@@ -51,10 +52,13 @@ while that list holds a row.
 `whips template` measures the row template (site, rails, track grid, well and implant
 edges, the diffusion rows and the virtual-rail stripes) from the kit's own cells and writes
 `tech/template.toml`. `whips synth CELL` reads `cells/CELL/CELL.cdl`, folds and places the
-transistors with CP-SAT, routes them with a second CP-SAT model on the template's grid and
-has Magic write `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef`. Both
-solves use a fixed seed, one worker and a deterministic work limit, so the same source
-gives the same layout on every machine.
+transistors with CP-SAT, routes them on the template's grid by negotiated routing with a
+CP-SAT choice of one tree per net, and has Magic write `build/mag/CELL.mag`,
+`build/gds/CELL.gds` and `build/lef/CELL.lef`. Every solve uses a fixed seed, one worker and
+a work limit by count, so the same source gives the same layout on every machine.
+`doc/layout_generator.rst` explains the generator. Its routing cases (an inverter chain, a
+NAND, a latch and a TSPC-shaped flop) are in `tests/cases/cells`; `make cases` draws them
+into `build/cases`, and `make check` has signoff judge them through `signoff/cases.toml`.
 
 `whips char CELL --corner C` characterises a cell on the netlist that `signoff extract`
 writes, with the kit's models and start-up settings, one thread and the specification's
