@@ -106,7 +106,7 @@ def test_garbled_cdl_fails_without_output(tmp_path):
 def test_unknown_contact_style_fails_without_output(tmp_path):
     root = project(tmp_path)
     toml = root / "cells/whips__zswn_4/whips__zswn_4.toml"
-    toml.write_text(toml.read_text().replace('contacts = "dense"', 'contacts = "nokit"'))
+    toml.write_text(toml.read_text().replace('contacts = "dense"', 'contacts = "loose"'))
     with pytest.raises(WhipsError) as error:
         synthesize(root, "whips__zswn_4")
     assert error.value.stage == "synth" and "loose" in str(error.value)
