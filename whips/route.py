@@ -28,6 +28,7 @@ BASE = {"li1": 1, "met1": 2, "poly": 0, "li1_h": 2, "li1_v": 3, "met1_h": 4, "me
         "mcon": 8, "polycont": 3, "strap": 1, "via1": 8, "pinpad": 0}
 CUTS = {"mcon": "mcon_space", "via1": "via1_space", "licon": "licon_space"}
 SPACE = {"li1": "li1_space", "met1": "met1_space", "poly": "poly_space"}
+CONDUCTIVE = ("rail", "stripe")   # terminals whose own metal joins every point along them
 HISTORY_STEP = 1.0
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.5
@@ -133,28 +134,27 @@ def _spacing(rules, layer):
 
 def _conflicts(grid, rules):
     """Pairs of resources whose shapes break spacing on one layer; cuts conflict within a net too."""
+    size = 3 * grid.cell.step
     buckets = {}
-    reach = 3 * grid.cell.step
     for resource, shapes in grid.shapes.items():
         for rect in shapes:
-            key = (rect.layer, rect.x0 // reach, rect.y0 // reach)
-            buckets.setdefault(key, []).append((resource, rect))
+            # a shape sits in every bucket it reaches, so long straps meet their far neighbours
+            reach = _spacing(rules, rect.layer)
+            for bx in range((rect.x0 - reach) // size, (rect.x1 + reach) // size + 1):
+                for by in range((rect.y0 - reach) // size, (rect.y1 + reach) // size + 1):
+                    buckets.setdefault((rect.layer, bx, by), []).append((resource, rect))
     conflicts = {resource: set() for resource in grid.shapes}
     cut_conflicts = {resource: set() for resource in grid.shapes}
-    for (layer, bx, by), members in buckets.items():
+    for (layer, _, _), members in buckets.items():
         space = _spacing(rules, layer)
-        near = []
-        for dx in (-1, 0, 1):
-            for dy in (-1, 0, 1):
-                near.extend(buckets.get((layer, bx + dx, by + dy), ()))
-        for resource, rect in members:
-            for other, other_rect in near:
-                if other == resource:
-                    continue
-                if rect.gap(other_rect) < space:
-                    conflicts[resource].add(other)
-                    if layer in CUTS:
-                        cut_conflicts[resource].add(other)
+        for (resource, rect), (other, other_rect) in itertools.combinations(members, 2):
+            if other == resource or rect.gap(other_rect) >= space:
+                continue
+            conflicts[resource].add(other)
+            conflicts[other].add(resource)
+            if layer in CUTS:
+                cut_conflicts[resource].add(other)
+                cut_conflicts[other].add(resource)
     return conflicts, cut_conflicts
 
 
@@ -233,16 +233,21 @@ class Router:
         first = terminals[order[0]]
         used = set(first.forced)
         pins = {}
-        sources = {node: (0.0, ()) for node in first.forced}
-        if not first.forced:
-            # a terminal with no metal of its own: the search may start from any of its nodes
-            self._enter(first, net, used, sources, cost)
-            if not sources:
-                raise WhipsError("route", f"{net}: terminal {first.name} has no node it may use")
-        elif first.name in ("rail", "stripe"):
-            self._enter(first, net, used, sources, cost)
+        tree = set(first.forced)
+        entries = {}          # starts anywhere along a rail or stripe that the tree has reached
+        starts = {}           # starts at the nodes of a first terminal with no metal of its own
+        if first.name in CONDUCTIVE:
+            self._enter(first, net, used, entries, cost)
+        elif not first.forced:
+            self._enter(first, net, used, starts, cost)
+        if not tree and not entries and not starts:
+            raise WhipsError("route", f"{net}: terminal {first.name} has no node it may use")
         remaining = [terminals[i] for i in order[1:]]
         while remaining:
+            sources = {node: (0.0, ()) for node in tree}
+            for offer in (entries, starts):
+                for node, entry in offer.items():
+                    sources.setdefault(node, entry)
             found = self._search(net, sources, used, remaining, cost)
             if found is None:
                 names = ", ".join(t.name for t in remaining)
@@ -255,11 +260,11 @@ class Router:
                 key, _ = self.grid.pin_pad(end)
                 used.add(key)
                 pins[net] = end
-            for node in itertools.chain(path_nodes, terminal.forced):
-                sources[node] = (0.0, ())
-            if terminal.name in ("rail", "stripe"):
-                # the rail or stripe itself joins every point along it
-                self._enter(terminal, net, used, sources, cost)
+            tree.update(path_nodes)
+            tree.update(terminal.forced)
+            starts = {}
+            if terminal.name in CONDUCTIVE:
+                self._enter(terminal, net, used, entries, cost)
         if len(terminals) == 1 and first.name == "pin":
             raise WhipsError("route", f"pin {net} connects to no device")
         return frozenset(self._tidy(used)), pins.get(net)
