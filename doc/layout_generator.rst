@@ -127,8 +127,8 @@ Results
 
 The routing cases are in ``tests/cases/cells`` and are drawn in CI and judged by
 ``signoff run signoff/cases.toml --only drc,abutment,lvs,lef``. All four passed all four
-checks in the CI run of the commit that added them. The widths and times below come
-from one local run on 2026-12-20, each ``whips synth`` pinned to one core
+checks in the CI run of commit 5f5274f on 2026-12-20. The widths and times below come
+from a local run of that commit on the same day, each ``whips synth`` pinned to one core
 (``taskset -c 0``).
 
 .. list-table::
@@ -143,22 +143,22 @@ from one local run on 2026-12-20, each ``whips synth`` pinned to one core
      - 4
      - 2.30
      - two inv_1, 2.76
-     - 1.9
+     - 2.0
    * - nand2
      - 4
      - 2.30
      - nand2_1, 1.38
-     - 2.2
+     - 2.0
    * - latch (transmission gate, clocked keeper)
      - 12
      - 5.98
      - dlxtp_1, 5.52
-     - 4.4
+     - 4.9
    * - tspc (TSPC-shaped, keepers and forcing devices)
      - 22
      - 11.04
      - dfxtp_1, 7.36
-     - 20.0
+     - 17.3
    * - whips__zswn_4
      - 1 (4 fingers)
      - 2.76
@@ -168,7 +168,7 @@ from one local run on 2026-12-20, each ``whips synth`` pinned to one core
      - 1 (4 fingers)
      - 3.68
      -
-     - 2.2
+     - 2.0
 
 The latch and the TSPC-shaped case route only after one sparser placement (5.52 um and
 10.58 um at the least width did not route within 60 rounds). The generator is short of
