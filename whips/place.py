@@ -180,13 +180,15 @@ def _signal_nets(column):
 
 
 def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
-    """Order and flip the columns for the least width, then the shortest nets.
+    """Order and flip the columns for the least width, then the fewest nets across a gap.
 
     Each column enters the model once per distinct flip of its fingers, and a
-    circuit through a start node visits exactly one flip of every column. The
-    first solve proves the least width (the steps the gaps add). The second
-    keeps that width and minimises the sum of each signal net's span over the
-    columns, which is what the router has to carry along the cell.
+    circuit through a start node visits exactly one flip of every column. One
+    proven solve takes, in strict order, the least width (the steps the gaps
+    add), the fewest signal nets crossing any gap (the tracks the router needs),
+    the shortest nets, and the fewest signal nets on the ends of diffusion runs.
+    MAX_DENSITY bounds the nets across a gap; with it, None means no placement
+    meets the bound.
     """
     count = len(columns)
     if count == 0:

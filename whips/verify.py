@@ -56,6 +56,9 @@ def close_gaps(routed, fixed, rules):
             extra = closed - region
             for polygon in extra.each():
                 for part in polygon.decompose_trapezoids():
+                    if not part.is_box():
+                        raise WhipsError("route", f"closing the {layer} of {net} left a slanted edge near "
+                                                  f"{_point(part.bbox())}")
                     box = part.bbox()
                     fills.append((Rect(layer, box.left, box.bottom, box.right, box.top), net))
     return fills
@@ -74,7 +77,7 @@ def problems(shapes, rules, connected=()):
                 found.append(f"{layer} of {net} closer to itself than {space / 200} um at {_where(pair)}")
             for pair in region.width_check(width).each():
                 found.append(f"{layer} of {net} narrower than {width / 200} um at {_where(pair)}")
-            if area_rule and layer != "poly":
+            if area_rule:
                 least = rules[area_rule] * UNIT_AREA
                 for polygon in region.each():
                     if polygon.area() < least - 1e-9:
