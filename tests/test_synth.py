@@ -132,6 +132,39 @@ def test_net_split_by_a_blocked_column_fails_without_output(tmp_path, monkeypatc
     assert not any(path.exists() for path in outputs(root, "chain"))
 
 
+def test_a_cell_that_needs_room_grows_by_a_site(tmp_path, monkeypatch):
+    root = project(tmp_path, ("chain",), CASES)
+    route_cell = whips.synth.route_cell
+    tried = []
+
+    def narrow_fails(name, placement, template, subckt, rules, extra_sites, dense=False):
+        tried.append(extra_sites)
+        if extra_sites == 0:
+            raise WhipsError("route", "no routing without conflicts (planted)")
+        return route_cell(name, placement, template, subckt, rules, extra_sites, dense)
+
+    monkeypatch.setattr(whips.synth, "route_cell", narrow_fails)
+    result = synthesize(root, "chain")
+    assert result["extra_sites"] == 1 and tried[-1] == 1
+    assert result["width"] == units(2.30 + 0.46)
+
+
+def test_a_cell_that_never_routes_fails_after_its_last_site(tmp_path, monkeypatch):
+    root = project(tmp_path, ("chain",), CASES)
+    tried = []
+
+    def always_fails(name, placement, template, subckt, rules, extra_sites, dense=False):
+        tried.append(extra_sites)
+        raise WhipsError("route", "no routing without conflicts (planted)")
+
+    monkeypatch.setattr(whips.synth, "route_cell", always_fails)
+    with pytest.raises(WhipsError) as error:
+        synthesize(root, "chain")
+    assert error.value.stage == "route" and "has no routing" in str(error.value)
+    assert tried[-1] == whips.synth.MAX_EXTRA_SITES
+    assert not any(path.exists() for path in outputs(root, "chain"))
+
+
 def footer_cell():
     from whips.cdl import read_subckt
     from whips.layout import Geometry, build
