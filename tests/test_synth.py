@@ -25,6 +25,14 @@ def outputs(root, cell):
     return [root / "build" / kind / f"{cell}.{kind}" for kind in ("mag", "gds", "lef")]
 
 
+def refused(root, cell, stage, words):
+    """synthesize must fail at STAGE naming WORDS, and write no view."""
+    with pytest.raises(WhipsError) as error:
+        synthesize(root, cell)
+    assert error.value.stage == stage and words in str(error.value)
+    assert not any(path.exists() for path in outputs(root, cell))
+
+
 NAMES = ["chain", "nand2", "latch", "tspc"]
 PINS = {"chain": ["A", "Z"], "nand2": ["A", "B", "Y"], "latch": ["D", "P", "Q"], "tspc": ["CLK", "D", "Q", "SLP"]}
 
@@ -99,20 +107,14 @@ def test_garbled_cdl_fails_without_output(tmp_path):
     root = project(tmp_path)
     cdl = root / "cells/whips__zswn_4/whips__zswn_4.cdl"
     cdl.write_text(cdl.read_text().replace("SLP_B VGND VNB", "SLP_B VGND", 1).replace(" VGND VNB sky130", " VGND sky130"))
-    with pytest.raises(WhipsError) as error:
-        synthesize(root, "whips__zswn_4")
-    assert error.value.stage == "cdl" and "whips__zswn_4.cdl:3" in str(error.value)
-    assert not any(path.exists() for path in outputs(root, "whips__zswn_4"))
+    refused(root, "whips__zswn_4", "cdl", "whips__zswn_4.cdl:3")
 
 
 def test_unknown_contact_style_fails_without_output(tmp_path):
     root = project(tmp_path)
     toml = root / "cells/whips__zswn_4/whips__zswn_4.toml"
     toml.write_text(toml.read_text().replace('contacts = "dense"', 'contacts = "loose"'))
-    with pytest.raises(WhipsError) as error:
-        synthesize(root, "whips__zswn_4")
-    assert error.value.stage == "synth" and "loose" in str(error.value)
-    assert not any(path.exists() for path in outputs(root, "whips__zswn_4"))
+    refused(root, "whips__zswn_4", "synth", "loose")
 
 
 def test_net_split_by_a_blocked_column_fails_without_output(tmp_path, monkeypatch):
@@ -126,10 +128,7 @@ def test_net_split_by_a_blocked_column_fails_without_output(tmp_path, monkeypatc
         return stripes(cell, template, subckt) + wall
 
     monkeypatch.setattr(whips.synth, "_stripes", walled)
-    with pytest.raises(WhipsError) as error:
-        synthesize(root, "chain")
-    assert error.value.stage == "route" and "cannot reach" in str(error.value)
-    assert not any(path.exists() for path in outputs(root, "chain"))
+    refused(root, "chain", "route", "cannot reach")
 
 
 def test_a_cell_that_needs_room_grows_by_a_site(tmp_path, monkeypatch):
@@ -158,11 +157,8 @@ def test_a_cell_that_never_routes_fails_after_its_last_site(tmp_path, monkeypatc
         raise WhipsError("route", "no routing without conflicts (planted)")
 
     monkeypatch.setattr(whips.synth, "route_cell", always_fails)
-    with pytest.raises(WhipsError) as error:
-        synthesize(root, "chain")
-    assert error.value.stage == "route" and "has no routing" in str(error.value)
+    refused(root, "chain", "route", "has no routing")
     assert tried[-1] == whips.synth.MAX_EXTRA_SITES
-    assert not any(path.exists() for path in outputs(root, "chain"))
 
 
 def footer_cell():

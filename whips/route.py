@@ -25,7 +25,7 @@ SELECT_WORK_LIMIT = 20.0
 ROUNDS = 60
 
 BASE = {"li1": 1, "met1": 2, "poly": 0, "li1_h": 2, "li1_v": 3, "met1_h": 4, "met1_v": 5,
-        "mcon": 8, "polycont": 3, "strap": 1, "via1": 8, "pinpad": 0}
+        "mcon": 8, "polycont": 3, "via1": 8, "pinpad": 0}
 CUTS = {"mcon": "mcon_space", "via1": "via1_space", "licon": "licon_space"}
 SPACE = {"li1": "li1_space", "met1": "met1_space", "poly": "poly_space"}
 CONDUCTIVE = ("rail", "stripe")   # terminals whose own metal joins every point along them
@@ -120,10 +120,6 @@ class Grid:
     def pin_pad(self, node):
         step, ys = self.cell.step, self.cell.row_y
         return ("pinpad", node[1], node[2]), [box("met1", node[1] * step, ys[node[2]], *self.mcon_pad)]
-
-
-def _kind(resource):
-    return resource[0] if resource[0] in ("li1", "met1", "poly") else resource[0]
 
 
 def _spacing(rules, layer):
@@ -393,7 +389,7 @@ class Router:
         routable = [net for net in order if len(self.nets[net]) > 1 or any(t.name == "pin" for t in self.nets[net])]
 
         def cost(resource, net):
-            base = BASE[_kind(resource)] + history.get(resource, 0.0)
+            base = BASE[resource[0]] + history.get(resource, 0.0)
             owners = occupancy.get(resource)
             rivals = len(owners) - (net in owners) if owners else 0
             return base * (1.0 + present * rivals)
@@ -448,7 +444,7 @@ class Router:
 
     @staticmethod
     def _base(tree):
-        return sum(BASE[_kind(r)] for r in tree)
+        return sum(BASE[r[0]] for r in tree)
 
 
 class Pool:

@@ -6,7 +6,7 @@ import tomllib
 from whips import magic
 from whips.cdl import read_subckt
 from whips.errors import WhipsError
-from whips.layout import Geometry, Rect, box, build, units
+from whips.layout import UNIT, Geometry, Rect, box, build, units
 from whips.place import fold, pair, place
 from whips.route import Terminal, route
 from whips.template import load_template
@@ -116,7 +116,12 @@ def route_cell(name, placement, template, subckt, rules, extra_sites, dense=Fals
     cell.shapes.extend(_rails(cell, template, rules))
     cell.shapes.extend(_stripes(cell, template, subckt))
     nets = _terminals(cell, subckt, rules, template)
-    return cell, route(cell, rules, nets)
+    try:
+        return cell, route(cell, rules, nets)
+    except WhipsError as error:
+        if error.stage != "route":
+            raise
+        raise WhipsError("route", f"{cell.width / UNIT} um: {error.message}")
 
 
 def _place_and_route(name, columns, template, subckt, rules, dense):
@@ -134,8 +139,7 @@ def _place_and_route(name, columns, template, subckt, rules, dense):
         except WhipsError as error:
             if error.stage != "route":
                 raise
-            failures.append(f"{placement_width(placement, template)} um, {placement.density} nets across a gap: "
-                            f"{error.message}")
+            failures.append(f"{placement.density} nets across a gap, {error.message}")
         sparser = place(columns, template, max_density=placement.density - 1) if placement.density else None
         if sparser is None:
             break
@@ -147,7 +151,7 @@ def _place_and_route(name, columns, template, subckt, rules, dense):
         except WhipsError as error:
             if error.stage != "route":
                 raise
-            failures.append(f"{placement_width(placement, template, extra_sites)} um: {error.message}")
+            failures.append(f"{extra_sites} sites added, {error.message}")
     raise WhipsError("route", f"{name} has no routing; " + "; ".join(failures))
 
 
@@ -238,9 +242,6 @@ def synthesize(root, name, cells=None, build_dir=None):
     return {"cell": cell, "placement": placement, "route": routed, "outputs": outputs, "width": width,
             "extra_sites": extra_sites}
 
-
-def placement_width(placement, template, extra_sites=0):
-    return build("width", placement, template, extra_sites).width / 200
 
 
 def _hvtp_hints(shapes, width, implants, rules):
