@@ -179,7 +179,31 @@ def _signal_nets(column):
     return column.nets() - RAILS
 
 
-def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
+def stage_of(columns, stages):
+    """Each column's place in STAGES, a list of device name lists: the earliest stage of its fingers."""
+    index = {}
+    for number, devices in enumerate(stages):
+        for device in devices:
+            if device in index:
+                raise WhipsError("place", f"device {device} is in two placement stages")
+            index[device] = number
+    found = set()
+    order = []
+    for column in columns:
+        numbers = []
+        for finger in column.fingers.values():
+            if finger.device not in index:
+                raise WhipsError("place", f"device {finger.device} is in no placement stage")
+            found.add(finger.device)
+            numbers.append(index[finger.device])
+        order.append(min(numbers))
+    unknown = sorted(set(index) - found)
+    if unknown:
+        raise WhipsError("place", f"placement stages name {unknown[0]}, which the schematic does not have")
+    return order
+
+
+def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None, stages=None):
     """Order and flip the columns for the least width, then the fewest nets across a gap.
 
     Each column enters the model once per distinct flip of its fingers, and a
@@ -188,7 +212,9 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
     add), the fewest signal nets crossing any gap (the tracks the router needs),
     the shortest nets, and the fewest signal nets on the ends of diffusion runs.
     MAX_DENSITY bounds the nets across a gap; with it, None means no placement
-    meets the bound.
+    meets the bound. STAGES, lists of device names, keeps the columns of each
+    stage left of the next stage's, which makes the model small enough to prove
+    for a flop.
     """
     count = len(columns)
     if count == 0:
@@ -236,7 +262,13 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
     for k in range(count):
         model.AddExactlyOne(visit[k])
     model.AddCircuit(arcs)
-    if count > 1:
+    if stages is not None:
+        order = stage_of(columns, stages)
+        for k in range(count):
+            for j in range(count):
+                if order[k] < order[j]:
+                    model.Add(position[k] < position[j])
+    elif count > 1:
         # a placement read backwards is as good, so keep the one with the first column on the left
         model.Add(position[0] < position[count - 1])
 
@@ -294,6 +326,27 @@ def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None):
     placed = [nodes[a - 1][1] for a in order]
     gaps = [arc_of[a, b][1] for a, b in zip(order, order[1:])]
     return Placement(placed, gaps, name, solver.Value(density))
+
+
+def widen(placement, sites, steps_per_site):
+    """PLACEMENT with one site of space put into each of its SITES busiest gaps.
+
+    The busiest gaps are those that the most signal nets cross, leftmost first
+    among equals, because the router runs short of tracks there and not at the
+    cell's end. More sites than gaps go round the gaps again.
+    """
+    columns = placement.columns
+    crossing = []
+    for g in range(len(columns) - 1):
+        left = set().union(*(_signal_nets(c) for c in columns[:g + 1]))
+        right = set().union(*(_signal_nets(c) for c in columns[g + 1:]))
+        crossing.append(len(left & right))
+    busiest = sorted(range(len(crossing)), key=lambda g: (-crossing[g], g))
+    added = [0] * len(crossing)
+    for site in range(sites):
+        added[busiest[site % len(busiest)]] += steps_per_site
+    gaps = [Gap(gap.n, gap.p, gap.extra + more) for gap, more in zip(placement.gaps, added)]
+    return Placement(list(columns), gaps, placement.status, placement.density)
 
 
 def _solve(model, work_limit):

@@ -7,7 +7,7 @@ from whips import magic
 from whips.cdl import read_subckt
 from whips.errors import WhipsError
 from whips.layout import UNIT, Geometry, Rect, box, build, units
-from whips.place import fold, pair, place
+from whips.place import fold, pair, place, widen
 from whips.route import Terminal, route
 from whips.template import load_template
 
@@ -112,7 +112,13 @@ def _stripes(cell, template, subckt):
 
 
 def route_cell(name, placement, template, subckt, rules, extra_sites, dense=False):
-    cell = build(name, placement, template, extra_sites, dense)
+    at_end = 0
+    if extra_sites and len(placement.columns) > 1:
+        geometry = Geometry(template)
+        placement = widen(placement, extra_sites, geometry.site // geometry.step)
+    else:
+        at_end = extra_sites
+    cell = build(name, placement, template, at_end, dense)
     cell.shapes.extend(_rails(cell, template, rules))
     cell.shapes.extend(_stripes(cell, template, subckt))
     nets = _terminals(cell, subckt, rules, template)
@@ -124,14 +130,14 @@ def route_cell(name, placement, template, subckt, rules, extra_sites, dense=Fals
         raise WhipsError("route", f"{cell.width / UNIT} um: {error.message}")
 
 
-def _place_and_route(name, columns, template, subckt, rules, dense):
+def _place_and_route(name, columns, template, subckt, rules, dense, stages=None):
     """The narrowest placement that routes: fewer nets across each gap first, then more sites.
 
     Every step is decided by proven solves and fixed counts, so each machine
     takes the same steps and draws the same cell.
     """
     failures = []
-    placement = place(columns, template)
+    placement = place(columns, template, stages=stages)
     for _ in range(MAX_REPLACEMENTS + 1):
         try:
             cell, routed = route_cell(name, placement, template, subckt, rules, 0, dense)
@@ -140,7 +146,7 @@ def _place_and_route(name, columns, template, subckt, rules, dense):
             if error.stage != "route":
                 raise
             failures.append(f"{placement.density} nets across a gap, {error.message}")
-        sparser = place(columns, template, max_density=placement.density - 1) if placement.density else None
+        sparser = place(columns, template, max_density=placement.density - 1, stages=stages) if placement.density else None
         if sparser is None:
             break
         placement = sparser
@@ -169,8 +175,9 @@ def synthesize(root, name, cells=None, build_dir=None):
     contacts = data.get("layout", {}).get("contacts", "tracks")
     if contacts not in ("tracks", "dense"):
         raise WhipsError("synth", f"{name}: [layout] contacts must be \"tracks\" or \"dense\", not {contacts!r}")
+    stages = data.get("layout", {}).get("stages")
     placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules,
-                                                            contacts == "dense")
+                                                            contacts == "dense", stages)
     width, height = cell.width, cell.height
     rails = template["rails"]
     met1_half = units(rails["met1_half"])
