@@ -1,20 +1,28 @@
 # WHIPS library build
 PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
-CELLS = whips__zswn_4 whips__zswp_4
+CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
+# cells that whips char can characterise so far
+CHAR_CELLS = whips__zswn_4 whips__zswp_4
 CASES = chain nand2 latch tspc
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
-.PHONY: all template-check synth extract char liberty views cases check test signoff clean
+.PHONY: all template-check bench-check synth extract char liberty views cases check test signoff clean
 
-all: template-check synth extract char liberty
+all: template-check bench-check synth extract char liberty
 
 # the committed template must be what the kit gives today
 template-check:
 	@mkdir -p build
 	$(call timed,template) $(WHIPS) template --output build/template.toml
 	cmp build/template.toml tech/template.toml
+
+# the committed flop bench must be what its generator writes today
+bench-check:
+	@mkdir -p build
+	$(PYTHON) -m whips.flop deck > build/flop.sp
+	cmp build/flop.sp benches/flop.sp
 
 synth: $(CELLS:%=build/gds/%.gds)
 
@@ -37,10 +45,10 @@ extract: synth
 	$(call timed,extract) signoff extract signoff/whips.toml $(CELLS)
 
 char: extract
-	$(call timed,char) $(WHIPS) char $(CELLS) $(LIB_CORNERS:%=--corner %)
+	$(call timed,char) $(WHIPS) char $(CHAR_CELLS) $(LIB_CORNERS:%=--corner %)
 
 liberty: char
-	$(foreach corner,$(LIB_CORNERS),$(WHIPS) liberty $(CELLS) --corner $(corner) --output build/lib/whips__$(corner).lib &&) true
+	$(foreach corner,$(LIB_CORNERS),$(WHIPS) liberty $(CHAR_CELLS) --corner $(corner) --output build/lib/whips__$(corner).lib &&) true
 
 # refresh the committed views from build/ after a change that moves them
 views: all

@@ -4,8 +4,8 @@ import pytest
 
 from whips.cdl import read_subckt
 from whips.errors import WhipsError
-from whips.layout import BREAK, OPEN, SHARED, Geometry
-from whips.place import Column, Finger, fold, gap_between, needs_break, pair, place
+from whips.layout import BREAK, OPEN, SHARED, Gap, Geometry
+from whips.place import Column, Finger, Placement, fold, gap_between, needs_break, pair, place, stage_of, widen
 from whips.template import load_template
 
 ROOT = Path(__file__).parent.parent
@@ -115,3 +115,62 @@ def test_unproven_placement_fails(template):
     with pytest.raises(WhipsError) as error:
         place(columns, template, work_limit=0.0)
     assert "solver status" in str(error.value)
+
+
+# placement stages
+
+@pytest.mark.parametrize("stages, message", [
+    ([["XN1", "XP1", "XN2"], ["XN2", "XP2"]], "XN2 is in two placement stages"),
+    ([["XN1", "XP1"], ["XN2"]], "XP2 is in no placement stage"),
+    ([["XN1", "XP1"], ["XN2", "XP2", "XN9"]], "name XN9, which the schematic does not have"),
+])
+def test_stage_of_fails_on_a_bad_stage_list(template, stages, message):
+    columns = columns_of(template, "nand2", CASES / "cells/nand2/nand2.cdl")
+    with pytest.raises(WhipsError, match=message):
+        stage_of(columns, stages)
+
+
+def test_stage_of_takes_the_earliest_stage_of_a_column(template):
+    columns = columns_of(template, "nand2", CASES / "cells/nand2/nand2.cdl")
+    assert [sorted(f.device for f in c.fingers.values()) for c in columns] == [["XN1", "XP1"], ["XN2", "XP2"]]
+    assert stage_of(columns, [["XP2"], ["XN1", "XP1"], ["XN2"]]) == [1, 0]
+
+
+@pytest.mark.parametrize("stages, order", [
+    ([["XN3"], ["XN2", "XP2"], ["XN1", "XP1"]], ["XN3", "XN2", "XN1"]),
+    ([["XN1", "XP1"], ["XN2", "XP2"], ["XN3"]], ["XN1", "XN2", "XN3"]),
+])
+def test_stages_keep_their_columns_in_order(template, stages, order):
+    columns = columns_of(template, "chain_lone", CASES / "chain_lone.cdl")
+    result = place(columns, template, stages=stages)
+    assert [c.fingers["n"].device for c in result.columns] == order
+
+
+# widening by sites
+
+def spread(*columns):
+    return Placement(list(columns), [Gap(SHARED, OPEN, 1)] + [Gap(SHARED, OPEN, 0)] * (len(columns) - 2), "OPTIMAL")
+
+
+def test_widen_puts_a_site_into_the_busiest_gap():
+    # A, X across the first gap, A, B, Y across the second and B alone across the third
+    placement = spread(column("A", ("VGND", "X")), column("B", ("X", "Y")),
+                       column("A", ("Y", "VGND")), column("B", ("VGND", "Z")))
+    assert [g.extra for g in widen(placement, 1, 2).gaps] == [1, 2, 0]
+    assert [g.extra for g in widen(placement, 2, 2).gaps] == [3, 2, 0]
+
+
+def test_widen_goes_round_the_gaps_again():
+    placement = spread(column("A", ("VGND", "X")), column("B", ("X", "Y")),
+                       column("A", ("Y", "VGND")), column("B", ("VGND", "Z")))
+    result = widen(placement, 4, 2)
+    assert [g.extra for g in result.gaps] == [3, 4, 2]
+    assert [(g.n, g.p) for g in result.gaps] == [(SHARED, OPEN)] * 3
+    assert result.columns == placement.columns
+
+
+def test_widen_takes_the_leftmost_of_equal_gaps_and_skips_rails():
+    # X alone crosses the first gap, and B with three rails the second
+    placement = spread(column("A", ("Y", "X")), column("B", ("X", "VSSV"), ("VDDV", "VPWR")),
+                       column("B", ("VSSV", "Z"), ("VPWR", "VDDV")))
+    assert [g.extra for g in widen(placement, 1, 2).gaps] == [3, 0]

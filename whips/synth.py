@@ -252,17 +252,19 @@ def synthesize(root, name, cells=None, build_dir=None):
 
 
 def _hvtp_hints(shapes, width, implants, rules):
-    """hvtp across the cell as the kit draws it, kept clear of any standard-vt pfet gate."""
+    """hvtp across the cell as the kit draws it, or none where a standard-vt pfet gate sits.
+
+    Pieces of hvtp beside such a gate would leave slivers or touching corners
+    against a copy of the cell in the next row, shifted by whole sites, so the
+    cell draws none. Its gates then only need to keep the neighbours' hvtp, which
+    ends on the cell sides, at its spacing.
+    """
     y0, y1 = units(implants["hvtp_y0"]), units(implants["hvtp_y1"])
     gates = [rect for rect in shapes if rect.layer == "pfet"]
     if not gates:
         return {"MASKHINTS_HVTP": (0, y0, width, y1)}
     space = rules["hvtp_pfet_space"]
-    left = min(rect.x0 for rect in gates) - space
-    right = max(rect.x1 for rect in gates) + space
-    boxes = []
-    if left >= rules["hvtp_width"]:
-        boxes.append((0, y0, left, y1))
-    if width - right >= rules["hvtp_width"]:
-        boxes.append((right, y0, width, y1))
-    return {"MASKHINTS_HVTP": tuple(boxes)} if boxes else {}
+    if min(rect.x0 for rect in gates) < space or max(rect.x1 for rect in gates) > width - space:
+        raise WhipsError("synth", "a standard-vt pfet gate sits closer to a cell side than the hvtp spacing "
+                                  f"of {space / UNIT} um")
+    return {}
