@@ -23,8 +23,8 @@ key leaves signoff's pending list.
      - The ss limits are 1.8 times tt (tspcpf 320 ps, plat 590 ps, plret 650 ps) in the
        ``*_clkq_*_ss`` rows. With our models the kit's dfxtp_1 schematic slows by 1.58
        (219 to 347 ps), so the kit's Liberty ratio comes from older models.
-     - pending rows ``whips:spec:tspcpf_*``, ``whips:spec:plat_*``,
-       ``whips:spec:plret_1_*``
+     - the flop bench's ``tspcpf_1_clkq_*`` rows at tt and ss; pending rows
+       ``whips:spec:tspcpf_2_*``, ``whips:spec:plat_*``, ``whips:spec:plret_1_*``
    * - 2
      - With the clock stopped low, one node of the TSPC output stage has no DC path and
        floats to mid-rail. The Q inverter then draws microamps at idle, the leakage ratio
@@ -34,7 +34,11 @@ key leaves signoff's pending list.
        tspcpf_2_stopped_clock (1 ms with CLK low, then high). A settled operating point
        fails when a storage node is more than 10 % of VDD from a rail (architecture,
        "Test block").
-     - pending rows ``whips:spec:tspcpf_*``, ``whips:spec:block_*``
+     - whips__tspcpf_1 has conditional keepers on QB, Y and X ("Phase-forcing TSPC
+       flop"), and its rows tspcpf_1_stopped_clock pass at all three corners in the flop
+       bench, which also fails a run that leaves X, Y, QB or Q more than 10 % of VDD from
+       a rail.
+       Pending rows ``whips:spec:tspcpf_2_*`` and ``whips:spec:block_*``
    * - 3
      - When EN drops for a single cycle, the stated rules let LCLK and SLP rise on the same
        edge, or let the gap clear the input flops. No row checked the order.

@@ -108,9 +108,40 @@ track point, and the met1 pad above it is kept free of other nets so that the bl
 router can drop an mcon there.
 
 When a cell does not route, the generator first places it again with fewer nets across
-its busiest gap (at most two times), then adds a site at a time (at most two). Each of
-these steps is decided by a proven solve and a fixed count, so every machine takes the
-same steps. The command fails, writing nothing, once they are used up.
+its busiest gap (at most two times), then adds a site at a time (at most two). A new site
+goes into the gap that the most signal nets cross (the leftmost of equal ones), not at
+the cell's end, because the router runs short of tracks in the middle of a cell. The
+second site goes into the next busiest gap. Each of these steps is decided by a proven
+solve and a fixed count, so every machine takes the same steps. The command fails,
+writing nothing, once they are used up.
+
+Placement stages
+----------------
+
+One placement model of the flop (16 columns of 52 flips at first, 21 columns in the drawn
+cell) did not prove its optimum within the work limit. The least width alone proved in about
+3 s, width and nets across a gap in 16 s, and the whole objective only after about 100
+units of deterministic time (114 s) against a limit of 20. Rather than raise the limit, a cell's TOML may list its
+devices in stages under ``[layout] stages``. Each column takes the earliest stage of its
+fingers, and every column of a stage is placed left of every column of a later stage.
+The model keeps its objective, and the order constraints cut its search enough to prove
+the first flop's placement in about 2.5 s. The first flop placement lost 0.46 um of width to
+the stages against the unconstrained optimum. A device missing from the stages, or named
+twice, fails the command.
+
+hvtp beside standard-vt pfets
+-----------------------------
+
+The kit's cells carry hvtp across their full width. A cell with a pfet_01v8 gate (the
+header) cannot, and at first it kept hvtp on both cell ends beside the gates. A copy of
+the cell in the next row, mirrored and shifted by whole sites, then met those pieces in a
+0.08 um sliver (hvtp.1), and with the pieces snapped to site edges it met them corner to
+corner (hvtp.1 and hvtp.2), both in signoff's abutment array once the flop joined the
+library. Such a cell now draws no hvtp at all, as the footer does, and only has to keep
+its gates the hvtp spacing from its sides, where a neighbour's hvtp ends. Two cells
+without hvtp placed exactly corner to corner in neighbouring rows would still touch the
+surrounding hvtp at one point. Signoff's array does not place them so, and we have not
+checked that case on its own.
 
 Contacts of the power switches
 ------------------------------

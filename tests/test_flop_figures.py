@@ -10,6 +10,7 @@ ROOT = Path(__file__).parent.parent
 CORNER = "tt_025C_1v80"
 CELL = "whips__tspcpf_1"
 RAMP_NS = 0.05 / 0.6    # 50 ps from 20 % to 80 % of the supply
+AGREE = 0.02
 
 
 def extracted(cell):
@@ -91,14 +92,11 @@ def second(tmp_path_factory, entry):
 
 
 def test_bench_clock_to_q_against_meas(bench, second):
-    assert bench["rise_ps"] == pytest.approx(second["rise_ps"], rel=0.05)
-    assert bench["fall_ps"] == pytest.approx(second["fall_ps"], rel=0.05)
+    assert bench["rise_ps"] == pytest.approx(second["rise_ps"], rel=AGREE)
+    assert bench["fall_ps"] == pytest.approx(second["fall_ps"], rel=AGREE)
 
 
-def test_bench_rise_and_fall_not_swapped(bench, second):
+def test_rise_and_fall_far_enough_apart_to_show_a_swap(second):
+    # a swapped edge only fails the comparison above if rise and fall differ by more than both tolerances
     spread = abs(second["rise_ps"] - second["fall_ps"])
-    if spread <= 0.1 * max(second["rise_ps"], second["fall_ps"]):
-        pytest.skip(f"rise and fall differ by {spread:.1f} ps, too close to tell a swap from the 5 % tolerance")
-    assert abs(bench["rise_ps"] - second["rise_ps"]) < abs(bench["rise_ps"] - second["fall_ps"])
-    assert abs(bench["fall_ps"] - second["fall_ps"]) < abs(bench["fall_ps"] - second["rise_ps"])
-
+    assert spread > 2 * AGREE * max(second["rise_ps"], second["fall_ps"])

@@ -1,0 +1,273 @@
+Phase-forcing TSPC flop
+=======================
+
+whips__tspcpf_1 is a rising-edge true single-phase clock flop. Q takes D at the rising edge
+of CLK, and SLP high clears Q and drives every internal node to a level known in advance,
+so that the zigzag paths behind the flop sit in their sleep states. It is the input flop of
+the gated pipeline in Min et al. (Fig. 4 and Fig. 5(a)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - D
+     - input
+     - data
+   * - SLP
+     - input
+     - sleep, an asynchronous clear while high
+   * - Q
+     - output
+     - data out, low in sleep
+   * - VDDV, VSSV
+     - inout
+     - virtual rails, benched at 0.95 VDD and 0.05 VDD
+   * - VPWR, VGND, VPB, VNB
+     - inout
+     - rails and wells, as in the kit's cells
+
+Circuit
+-------
+
+The flop is the usual three TSPC stages and an output inverter. Device names below are the
+ones in ``cells/whips__tspcpf_1/whips__tspcpf_1.cdl``.
+
+#. Stage 1 (XP1, XP2, XN1) is a clocked inverter that is transparent while CLK is low, so
+   X follows D inverted.
+#. Stage 2 (XP3, XN2, XN3) precharges Y while CLK is low and evaluates it at the rising
+   edge, so Y takes D (X low keeps Y high, X high pulls it low).
+#. Stage 3 (XP4, XN4, XN5) drives QB to the inverse of Y while CLK is high and leaves it
+   floating while CLK is low.
+#. The output inverter (XP5, XN7) drives Q.
+
+Every node that a plain TSPC flop leaves floating in one of the clock phases has a weak
+keeper. We made each keeper conditional, so that it never fights a stage in a static state
+and fights the driving stage at an edge only as long as the old value lasts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - floats when
+     - keeper
+     - active when
+   * - QB
+     - CLK low
+     - XP6, XP7 to VPWR and XN8 through XN5 to VSSV, both gated by Q
+     - CLK low (XP6), Y high (XN5), which is always the case while CLK is low
+   * - Y
+     - CLK high and X low
+     - XP8, XP9 pull up, gated by QB and X; XN9, XN10 pull down, gated by QB and CLK
+     - CLK high, and for the pull-up X low
+   * - X
+     - CLK high, D falling after a captured 1
+     - XN11 (L = 0.5 um) through XN3, gated by Y
+     - CLK high and Y high
+
+Two details are worth knowing. The QB keeper borrows XN5 for its pull-down, so it has no
+path to VSSV while CLK is high and Y is low. The Y pull-down has its own clocked foot
+(XN10) instead of sharing node C with the X keeper, because a shared node connects Y to X
+through two keepers while CLK is low, and with D high the precharged Y then drained into
+X through XN1. We found that on the first schematic, where Y sat at 1.43 V before the edge
+and fell to 0.12 V after it.
+
+The X keeper is the one long device. At a rising edge with X high it pulls X down while
+Y discharges. At L = 0.15 um with a 0.65 um XN2 it won that race on the schematic, so Y
+stopped falling and the flop missed the edge.
+
+Forced states and rails
+-----------------------
+
+In sleep CLK is held low, because the clock gate gives LCLK no edge while SLP is high and
+we expect it to leave LCLK low. With SLP high, XN0 pulls X low, XN6
+pulls Y low, and XP0 cuts off the stage 1 pull-up and the Y precharge. Y low turns XP4 on,
+so QB is high and Q is low. None of these levels depends on D, which may keep changing in
+sleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - sleep level
+     - held by
+   * - X
+     - 0
+     - XN0 to VGND
+   * - Y
+     - 0
+     - XN6 to VGND
+   * - QB
+     - 1
+     - XP4 to VPWR, and the QB keeper XP6, XP7
+   * - Q
+     - 0
+     - XN7 to VGND
+
+Each stage's off device has its source on a virtual rail and its on device on a real rail,
+as the zigzag scheme requires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rail
+     - sources
+     - state in sleep
+   * - VDDV
+     - XP0 (and through it XP1, XP3), XP5, XP8
+     - off
+   * - VSSV
+     - XN3, XN5, XN10
+     - off (CLK low, Y low)
+   * - VPWR
+     - XP4, XP6 with XP7
+     - on
+   * - VGND
+     - XN0, XN1, XN6, XN7
+     - on, or off with drain and source both at 0 (XN1)
+
+No stage is kept on the real rails on purpose, so the TOML's ``[rails] real`` list is
+empty. Note that the forced levels assume CLK low. With CLK high in sleep, XN10 and XN9
+would connect Y to VSSV, which rises towards VDD as the footer leaks, so the flop relies on
+the clock gate's order (no LCLK edge while SLP is high).
+
+Sizing
+------
+
+We sized the flop in two passes. On the schematic, with VDDV at 0.95 VDD and VSSV at
+0.05 VDD, a first version came to 128 and 126 ps (rise and fall) at tt. The extracted
+netlist of that version, with resistance, gave 205 and 231 ps at tt and 349 and 363 ps at
+ss, well over the 180 and 320 ps rows. Removing every extracted resistor from that netlist
+left 190 and 206 ps, and removing every capacitor left 149 and 166 ps, so both the wiring
+and the junctions that the schematic did not model mattered. We then scaled device widths
+on the extracted netlist to find the critical ones and drew the result again:
+
+* XN4 and XN5 (the QB pull-down stack) went from 0.65 to 1.3 um, which mostly helps the
+  rising Q.
+* XN2 and XN3 (the Y evaluate stack) went from 1.0 and 1.3 um to 1.95 and 2.6 um, XP4
+  from 2 to 3 um and XN7 from 0.65 to 1.0 um, which help the falling Q.
+
+All keepers are 0.42 um wide, the least the models accept.
+
+Layout
+------
+
+``whips synth whips__tspcpf_1`` places the cell in six stages from left to right (the
+``[layout] stages`` lists in the cell's TOML), because one placement model of all 30
+fingers did not prove its optimum within the placement work limit ("Layout generator").
+The cell is 21 columns and 16.10 um wide (43.8 um²), against 7.36 um (20.0 um²) for the
+kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18 s on one core.
+
+Flop bench
+----------
+
+``benches/flop.sp`` is written by ``python3 -m whips.flop deck`` and checked against the
+generator by ``make bench-check``. It holds one instance of each flop, driven by sources
+that the control block alters between runs, and the post script ``python3 -m whips.flop``
+reads the waveforms back. Inputs are 50 ps ramps (20 % to 80 %), Q drives 5 fF, and VDDV
+and VSSV sit at 0.95 VDD and 0.05 VDD except where a run collapses them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stimulus
+     - figure
+   * - clock-to-Q
+     - cleared, then D = 0 1 0 1 0 at five rising edges of a 2 ns clock, D changing 0.5 ns
+       after each edge
+     - the larger of the two rising and of the two falling clock-to-Q delays, 50 % to 50 %
+   * - forced states, 20 runs
+     - D from seeds 1 to 20 at six edges and through 24 ns of sleep; CLK stops low, SLP
+       rises 1.5 ns after the last edge, and 8 ns later VDDV falls to 0 and VSSV rises to
+       VDD over 2 ns
+     - the worst distance of X, Y, QB or Q from its sleep level, from 1 ns after SLP to the
+       end, over VDD
+   * - stopped clock, 4 runs
+     - Q taken at 1 ns (0 and 1), D turned over at 1.5 ns, CLK held low from 2 ns or high
+       from 1 ns for 1 ms
+     - the largest change of Q from 2.5 ns to 1 ms later, over VDD
+
+The collapsed rails in the forced runs are a bound beyond the locked bench conditions, on
+purpose: a device that is on in sleep but sits on a virtual rail moves its node there. A
+stopped-clock run also fails when X, Y, QB or Q ends further than 10 % of VDD from both
+rails. The measurement code has its own tests (tests/test_flop.py), and
+tests/test_flop_figures.py sets the bench's clock-to-Q at tt beside a second deck with its
+own timing and ngspice ``meas``, which must agree within 2 %.
+
+Results
+-------
+
+``signoff run signoff/whips.toml`` on commit 0a90541 (local, 2026-12-20) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_100C_1v95
+     - limit
+   * - clock-to-Q, Q rising
+     - 166.2 ps
+     - 295.2 ps
+     -
+     - 180 ps (tt), 320 ps (ss)
+   * - clock-to-Q, Q falling
+     - 177.2 ps
+     - 276.4 ps
+     -
+     - 180 ps (tt), 320 ps (ss)
+   * - forced error, over VDD
+     - 0.0087
+     - 0.0123
+     - 0.0084
+     - 0.1
+   * - stopped-clock loss, over VDD
+     - 0.0033
+     - 0.0013
+     - 0.0018
+     - 0.1
+
+The falling clock-to-Q at tt is 3 ps inside its limit, so any change that adds wiring to
+Y, QB or Q should be benched before it is committed. signoff's logic check passes at all
+three corners with VDDV and VSSV held by ``bias``. The flop has no Liberty yet, so
+signoff's liberty and arcs items for it are pending until ``whips char`` characterises
+logic cells.
+
+Against the paper
+-----------------
+
+Min et al. report a clock-to-Q about 10 % slower than a conventional flop for their input
+flop, from the inserted switches. We set our flop beside the same extracted netlist with
+its forcing devices taken out (XN0 and XN6 deleted, XP0 replaced by a short to the rail)
+and VDDV and VSSV tied to the rails. The wiring of the removed devices stays in that
+netlist, so the comparison slightly favours the flop without forcing. These runs used the
+bench's clock-to-Q stimulus on the netlist of commit 0a90541.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - tt rise / fall (ps)
+     - ss rise / fall (ps)
+   * - without forcing devices, rails tied
+     - 130.4 / 167.6
+     - 190.7 / 250.3
+   * - whips__tspcpf_1, rails tied
+     - 131.3 / 167.3
+     - 201.7 / 251.4
+   * - whips__tspcpf_1, rated droop (as benched)
+     - 166.2 / 177.2
+     - 295.2 / 276.4
+
+The forcing devices cost under 1 % at tt and 6 % on the rising Q at ss. The rated droop
+costs far more: 27 % on the rising Q at tt and 55 % at ss over the flop without forcing,
+because the rising Q needs QB to fall through two nfets to VSSV and then Q to rise through
+an hvt pfet from VDDV. The paper's 10 % is therefore close to our forcing cost, and our
+figure with the switches depends on how well the block keeps its rails within the rated
+5 % droop.

@@ -33,3 +33,8 @@ doc/ci_budget.rst current.
   `signoff/whips.toml` keeps only library cells. A case that fails stays listed, under
   `cases:CHECK:ITEM` in `signoff/pending`.
 - Solver runs use a fixed seed, one worker and a work limit by count, never by seconds.
+- `benches/flop.sp` is written by `python3 -m whips.flop deck`, and `make bench-check`
+  fails when the committed deck differs. After a change to the bench, write it again and
+  commit both. A new flop cell joins the bench through `CELLS` in `whips/flop.py`.
+- A case that draws only after the generator is fixed (`tests/cases/cells/tspcnf`, the
+  flop without forcing devices) stays in `tests/test_synth.py` as a strict xfail.
