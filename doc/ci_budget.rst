@@ -6,7 +6,7 @@ cores, so everything after them must fit in 100 core-minutes. We measure every s
 the whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an
 empty HOME, and the Makefile prints each stage's wall and CPU time as ``stage NAME: ...``.
 
-The figures below come from the CI run of commit 5f5274f on 2026-12-20, pinned to cores
+The figures below come from the CI run of commit 0a90541 on 2026-12-20, pinned to cores
 0 and 1. Core time is user plus system time.
 
 .. list-table::
@@ -19,24 +19,26 @@ The figures below come from the CI run of commit 5f5274f on 2026-12-20, pinned t
      - what ran
    * - installs
      - 5 min wall
-     - 13 s
+     - 12 s
      -
      - apt-get (make, patch, time, util-linux) and the pinned Python packages
    * - template check and synth
      - 8 core-min
-     - 32.0 s
-     - 32.6 s
-     - the two switch cells of eleven, and the four routing cases, one after the other
+     - 45.4 s
+     - 46.2 s
+     - three of eleven cells (the flop 14.2 s) and the four routing cases (the TSPC-shaped
+       case 19.4 s), one after the other
    * - extract
      - 2 core-min
-     - 2.5 s
-     - 3.8 s
-     - ``signoff extract`` on both switch cells, with resistance
+     - 3.1 s
+     - 4.4 s
+     - ``signoff extract`` on the three cells, with resistance
    * - characterisation
      - 25 core-min
-     - 7.8 s
-     - 7.9 s
-     - both switch cells at tt_025C_1v80 and ss_100C_1v60, four ngspice sessions
+     - 8.1 s
+     - 8.2 s
+     - both switch cells at tt_025C_1v80 and ss_100C_1v60, four ngspice sessions; no logic
+       cell yet
    * - block place and route
      - 6 core-min
      -
@@ -44,27 +46,28 @@ The figures below come from the CI run of commit 5f5274f on 2026-12-20, pinned t
      - not built yet (pending row ``plan:command:make_block``)
    * - sign-off run
      - 55 core-min
-     - 30.6 s
-     - 49.3 s
-     - ``signoff run signoff/whips.toml`` whole (12.5 s wall), and ``signoff run
-       signoff/cases.toml --only drc,abutment,lvs,lef`` on the routing cases (18.1 s
-       wall); no fault entries yet
+     - 240.6 s
+     - 366.4 s
+     - ``signoff run signoff/whips.toml`` whole (221.8 s wall, of which the spec check took
+       220 s, most of it the flop bench at three corners), and ``signoff run
+       signoff/cases.toml --only drc,abutment,lvs,lef`` on the routing cases (18.8 s wall);
+       no fault entries yet
    * - unit tests
      - 4 core-min
-     - 32.3 s
-     - 32.3 s
-     - 118 pytest cases; the routing cases are each drawn once more
+     - 49.8 s
+     - 49.7 s
+     - 170 pytest cases (one skipped in that run); the routing cases are each drawn once
+       more, and the flop's clock-to-Q is simulated twice at tt
    * - whole ``.ci/run``
      - 60 min wall
-     - 121 s
-     - 141 s
+     - 361 s
+     -
      - the lines above plus make's own work
 
 The routing cases are the generator's tests, not library cells, so their synth time
-counts against the synth line only until the library's eleven cells need it. Of the
-synth stage, the TSPC-shaped case takes 19.2 s, because its first placement does not
-route in 60 rounds and the generator places it again with fewer nets across its busiest
-gap ("Layout generator").
+counts against the synth line only until the library's eleven cells need it. The flop
+bench costs about 50 s of one core per corner (a local run at tt took 50 s): 25
+transients on one flop.
 
 Synth per cell, pinned to one core
 ----------------------------------
@@ -95,6 +98,10 @@ Every case must draw in under 60 s on one core. A local run of commit 5f5274f on
      - 17.3
      - 11.04
      - dfxtp_1, 7.36
+   * - whips__tspcpf_1 (local run of commit 0a90541, ``taskset -c 5``)
+     - 18.4
+     - 16.10
+     - dfxtp_1, 7.36
    * - whips__zswn_4
      - 1.9
      - 2.76
@@ -104,7 +111,7 @@ Every case must draw in under 60 s on one core. A local run of commit 5f5274f on
      - 3.68
      -
 
-With two of eleven cells drawn and no logic cell characterised, the run uses about two
-percent of its budget. The stages that will grow are characterisation (delay, constraint
+With three of eleven cells drawn and no logic cell characterised, the run uses about six
+percent of its 100 core-minutes. The stages that will grow are characterisation (delay, constraint
 and energy tables for nine logic cells at two corners), the sign-off run once the
 benches and the four fault entries land, and block place and route.

@@ -1,5 +1,6 @@
-"""Flop bench clock-to-Q set against a second deck that measures it with ngspice's own meas."""
+"""Flop bench figures set against second decks that measure them with ngspice's own meas."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -100,3 +101,173 @@ def test_rise_and_fall_far_enough_apart_to_show_a_swap(second):
     # a swapped edge only fails the comparison above if rise and fall differ by more than both tolerances
     spread = abs(second["rise_ps"] - second["fall_ps"])
     assert spread > 2 * AGREE * max(second["rise_ps"], second["fall_ps"])
+
+
+def bench_run(run):
+    """The bench deck with its control block cut down to RUN's alters, tran and wrdata."""
+    # every run alters all five sources, so it sees the same stimuli here as in the whole deck
+    kept = []
+    inside = keep = False
+    for line in flop.deck().splitlines():
+        if line == ".control":
+            inside = keep = True
+        elif inside and line.startswith("* "):
+            keep = line == f"* {run.replace('_', ' ')}"
+        elif line == ".endc":
+            keep = True
+        if keep or not inside:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+@pytest.fixture(scope="module")
+def bench_forced(tmp_path_factory, entry):
+    folder = tmp_path_factory.mktemp("forced")
+    vdd = entry["vdd"]
+    deck = (spice.header(ROOT, entry, "flop bench, forced states of seed 1")
+            + f".param vdd={vdd}\n"
+            + f'.include "{extracted(CELL)}"\n'
+            + bench_run("forced_1"))
+    spice.run(deck, folder, [])
+
+    table = flop.read_table(folder / "flop_forced_1.txt")
+    times = table["time"]
+    asleep = flop.crossing(times, flop.vector(table, "slp"), vdd / 2, True, -math.inf)
+    held = flop.nodes(table, flop.short(CELL))
+    return flop.forced_error(times, held, flop.FORCED, vdd, asleep + flop.SETTLE_NS * 1e-9)
+
+
+FORCED = """
+.include "{netlist}"
+vvdd vdd 0 {vdd}
+vvddv vddv 0 {vddv}
+vvssv vssv 0 {vssv}
+vclk clk 0 {clk}
+vd d 0 {d}
+vslp slp 0 {slp}
+x1 clk d slp q vddv 0 0 vdd vdd vssv {cell}
+cq q 0 5f
+.control
+tran 10p {stop}n
+meas tran slp_half when v(slp)={half} rise=1
+let start = slp_half + 1n
+let qb_gap = {vdd} - v(x1.qb)
+meas tran q_max max v(q) from=$&start
+meas tran q_min min v(q) from=$&start
+meas tran x_max max v(x1.x) from=$&start
+meas tran x_min min v(x1.x) from=$&start
+meas tran y_max max v(x1.y) from=$&start
+meas tran y_min min v(x1.y) from=$&start
+meas tran qb_max max qb_gap from=$&start
+meas tran qb_min min qb_gap from=$&start
+echo q_high = $&q_max
+echo q_low = $&q_min
+echo x_high = $&x_max
+echo x_low = $&x_min
+echo y_high = $&y_max
+echo y_low = $&y_min
+echo qb_high = $&qb_max
+echo qb_low = $&qb_min
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def second_forced(tmp_path_factory, entry):
+    vdd = entry["vdd"]
+
+    # 3 ns period, CLK rising at 2, 5, 8 and 11 ns and then stopped low, SLP rising at 14 ns,
+    # D turning over every 3 ns from 3 ns on, so Q holds a 1 when SLP rises, and the rails
+    # collapsing from 22 to 24 ns
+    clock = [(0, 0)]
+    for edge in (2, 5, 8, 11):
+        clock += [(edge, 0), (edge + RAMP_NS, vdd), (edge + 1.5, vdd), (edge + 1.5 + RAMP_NS, 0)]
+    data = [(0, 0)]
+    level = 0
+    for turn in range(3, 36, 3):
+        data += [(turn, level * vdd), (turn + RAMP_NS, (1 - level) * vdd)]
+        level = 1 - level
+    sleep = [(0, 0), (14, 0), (14 + RAMP_NS, vdd)]
+    upper = [(0, 0.95 * vdd), (22, 0.95 * vdd), (24, 0)]
+    lower = [(0, 0.05 * vdd), (22, 0.05 * vdd), (24, vdd)]
+
+    body = FORCED.format(netlist=extracted(CELL), cell=CELL, vdd=vdd, vddv=pwl(upper), vssv=pwl(lower),
+                         clk=pwl(clock), d=pwl(data), slp=pwl(sleep), half=vdd / 2, stop=38)
+    deck = spice.header(ROOT, entry, "flop forced states by meas") + body
+    names = [f"{node}_{side}" for node in ("q", "x", "y", "qb") for side in ("high", "low")]
+    figures = spice.run(deck, tmp_path_factory.mktemp("second_forced"), names)
+    return max(abs(value) for value in figures.values()) / vdd
+
+
+def test_bench_forced_error_against_meas(bench_forced, second_forced):
+    # The two runs see different D, so only a gross fault shows: a node measured against the
+    # wrong level gives an error near 1, and either figure off by a factor of 2 fails too.
+    assert bench_forced < 0.1 and second_forced < 0.1
+    assert abs(bench_forced - second_forced) <= max(0.01, min(bench_forced, second_forced))
+
+
+@pytest.fixture(scope="module")
+def bench_stopped(tmp_path_factory, entry):
+    folder = tmp_path_factory.mktemp("stopped")
+    vdd = entry["vdd"]
+    deck = (spice.header(ROOT, entry, "flop bench, CLK stopped high with Q at 1")
+            + f".param vdd={vdd}\n"
+            + f'.include "{extracted(CELL)}"\n'
+            + bench_run("stopped_high1"))
+    spice.run(deck, folder, [])
+
+    table = flop.read_table(folder / "flop_stopped_high1.txt")
+    q = flop.vector(table, f"{flop.short(CELL)}_q")
+    return {"loss": flop.hold_loss(table["time"], q, vdd, flop.STOPPED_AFTER_NS * 1e-9), "q_end": q[-1]}
+
+
+STOPPED = """
+.include "{netlist}"
+vvdd vdd 0 {vdd}
+vvddv vddv 0 {vddv}
+vvssv vssv 0 {vssv}
+vclk clk 0 {clk}
+vd d 0 {d}
+vslp slp 0 {slp}
+x1 clk d slp q vddv 0 0 vdd vdd vssv {cell}
+cq q 0 5f
+.control
+tran 1p {stop}n 0 10u
+meas tran q_first find v(q) at={start}n
+meas tran q_last find v(q) at={end}n
+meas tran q_least min v(q) from={start}n to={end}n
+echo q_start = $&q_first
+echo q_end = $&q_last
+echo q_min = $&q_least
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def second_stopped(tmp_path_factory, entry):
+    vdd = entry["vdd"]
+
+    # SLP released at 0.5 ns, a 1 taken at 1.5 ns with CLK then held high, D turned over at 2 ns
+    clock = [(0, 0), (1.5, 0), (1.5 + RAMP_NS, vdd)]
+    data = [(0, vdd), (2, vdd), (2 + RAMP_NS, 0)]
+    sleep = [(0, vdd), (0.5, vdd), (0.5 + RAMP_NS, 0)]
+    start = 3
+    end = start + 1e6
+
+    body = STOPPED.format(netlist=extracted(CELL), cell=CELL, vdd=vdd, vddv=0.95 * vdd, vssv=0.05 * vdd,
+                          clk=pwl(clock), d=pwl(data), slp=pwl(sleep), start=start, end=f"{end:.9g}",
+                          stop=f"{end + 1:.9g}")
+    deck = spice.header(ROOT, entry, "flop stopped-clock hold by meas") + body
+    figures = spice.run(deck, tmp_path_factory.mktemp("second_stopped"), ["q_start", "q_end", "q_min"])
+    first = figures["q_start"]
+    loss = max(first - figures["q_min"], abs(first - figures["q_end"])) / vdd
+    return {"loss": loss, "q_end": figures["q_end"]}
+
+
+def test_bench_stopped_loss_against_meas(bench_stopped, second_stopped, entry):
+    vdd = entry["vdd"]
+    assert bench_stopped["loss"] == pytest.approx(second_stopped["loss"], abs=0.01)
+    for run in (bench_stopped, second_stopped):
+        assert vdd - run["q_end"] <= flop.STORAGE_FRAC * vdd
