@@ -66,8 +66,8 @@ The figures below come from the CI run of commit 0a90541 on 2026-12-20, pinned t
 
 The routing cases are the generator's tests, not library cells, so their synth time
 counts against the synth line only until the library's eleven cells need it. The flop
-bench costs about 50 s of one core per corner (a local run at tt took 50 s): 25
-transients on one flop.
+bench costs about 100 s of one core per corner for its 25 transients on one flop (a local
+run of its deck at tt on commit 94336eb, pinned to one core, took 97 s).
 
 Synth per cell, pinned to one core
 ----------------------------------
