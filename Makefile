@@ -4,7 +4,7 @@ WHIPS = $(PYTHON) -m whips.cli
 CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
 # cells that whips char can characterise so far
 CHAR_CELLS = whips__zswn_4 whips__zswp_4
-CASES = chain nand2 latch tspc
+CASES = chain nand2 latch tspc tspcnf
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 

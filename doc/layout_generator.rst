@@ -101,6 +101,10 @@ before any single round is clean.
 
 The chosen trees are then drawn, and each net's own slots and notches narrower than the
 layer's spacing are filled by closing its metal (grow by half the spacing, shrink back).
+Poly is closed the same way, because two contact pads of one gate group beside their
+strap leave notches of 0.19 um, and a poly fill that would reach diffusion fails the
+command. An li1 island under the least area (a pin reached only through its mcon) grows
+along one side, up, down, right or left, wherever it keeps li1 spacing from other nets.
 Before anything is written, the cell is held to the rules the grid was built for: li1,
 met1 and poly spacing between and within nets, width, li1 and met1 island area, cut
 spacing, and every net in one piece through its cuts. A pin is an li1 node on a kit

@@ -243,11 +243,12 @@ Against the paper
 -----------------
 
 Min et al. report a clock-to-Q about 10 % slower than a conventional flop for their input
-flop, from the inserted switches. We set our flop beside the same extracted netlist with
-its forcing devices taken out (XN0 and XN6 deleted, XP0 replaced by a short to the rail)
-and VDDV and VSSV tied to the rails. The wiring of the removed devices stays in that
-netlist, so the comparison slightly favours the flop without forcing. These runs used the
-bench's clock-to-Q stimulus on the netlist of commit 0a90541.
+flop, from the inserted switches. Our reference is the routing case
+``tests/cases/cells/tspcnf``: the same devices and sizes without XP0, XN0 and XN6, every
+source on the real rails, drawn by the same generator (13.34 um wide against 16.10 um)
+and extracted with resistance by ``signoff extract signoff/cases.toml tspcnf``. We ran the
+bench's clock-to-Q stimulus on both extracted netlists of commit 8399768, locally on
+2026-12-20, with VDDV and VSSV tied to the rails where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +256,9 @@ bench's clock-to-Q stimulus on the netlist of commit 0a90541.
    * - circuit
      - tt rise / fall (ps)
      - ss rise / fall (ps)
-   * - without forcing devices, rails tied
-     - 130.4 / 167.6
-     - 190.7 / 250.3
+   * - tspcnf, no forcing devices, real rails
+     - 108.8 / 144.5
+     - 165.0 / 223.3
    * - whips__tspcpf_1, rails tied
      - 131.3 / 167.3
      - 201.7 / 251.4
@@ -265,9 +266,13 @@ bench's clock-to-Q stimulus on the netlist of commit 0a90541.
      - 166.2 / 177.2
      - 295.2 / 276.4
 
-The forcing devices cost under 1 % at tt and 6 % on the rising Q at ss. The rated droop
-costs far more: 27 % on the rising Q at tt and 55 % at ss over the flop without forcing,
-because the rising Q needs QB to fall through two nfets to VSSV and then Q to rise through
-an hvt pfet from VDDV. The paper's 10 % is therefore close to our forcing cost, and our
-figure with the switches depends on how well the block keeps its rails within the rated
-5 % droop.
+With the rails tied, the forcing devices and the wider layout they need cost 21 % on the
+rising Q and 16 % on the falling Q at tt. Taking the forcing devices out of our own
+extracted netlist instead (XN0 and XN6 deleted, XP0 replaced by a short, wiring left as
+drawn) gave 130.4 and 167.6 ps at tt, within 1 % of the flop with them. So most of that
+cost is the wiring of a wider cell, not the devices' own load. The rated droop then adds
+far more: as benched, the flop is 53 % slower on the rising Q and 23 % on the falling Q
+than the reference at tt. The rising Q needs QB to fall through two nfets to VSSV and Q to
+rise through an hvt pfet from VDDV, so both sides of the droop slow it. The paper's 10 %
+is therefore well below our figure, and most of the difference is the 5 % rail droop at
+which the library is characterised, which the block has to keep to.

@@ -33,8 +33,9 @@ def refused(root, cell, stage, words):
     assert not any(path.exists() for path in outputs(root, cell))
 
 
-NAMES = ["chain", "nand2", "latch", "tspc"]
-PINS = {"chain": ["A", "Z"], "nand2": ["A", "B", "Y"], "latch": ["D", "P", "Q"], "tspc": ["CLK", "D", "Q", "SLP"]}
+NAMES = ["chain", "nand2", "latch", "tspc", "tspcnf"]
+PINS = {"chain": ["A", "Z"], "nand2": ["A", "B", "Y"], "latch": ["D", "P", "Q"], "tspc": ["CLK", "D", "Q", "SLP"],
+        "tspcnf": ["CLK", "D", "Q"]}
 
 
 @pytest.fixture(scope="module")
@@ -201,11 +202,3 @@ def test_unproven_selection_fails_with_solver_status():
     with pytest.raises(WhipsError) as error:
         route(cell, rules, nets, work_limit=0.0)
     assert "solver status" in str(error.value) and "OPTIMAL" not in str(error.value)
-
-
-@pytest.mark.xfail(strict=True, reason="tspcnf breaks the generator's own checks at every width tried: "
-                                       "an li1 island on the Q pin and CLK poly closer to itself than 0.21 um")
-def test_flop_without_forcing_devices_draws(tmp_path):
-    root = project(tmp_path, ("tspcnf",), CASES)
-    synthesize(root, "tspcnf")
-    assert all(path.is_file() for path in outputs(root, "tspcnf"))

@@ -1,9 +1,11 @@
 import pytest
 
+from whips.errors import WhipsError
+
 from whips.layout import Rect, box
 from whips.template import load_template
 from whips.layout import Geometry
-from whips.verify import close_gaps, pieces_of, problems
+from whips.verify import close_gaps, grow_islands, pieces_of, problems
 
 from pathlib import Path
 
@@ -82,3 +84,42 @@ def test_touching_wires_are_one_piece_and_apart_ones_two(rules):
 def test_connected_check_names_a_broken_net(rules):
     shapes = [(li1(0, 0, 34, 34), "A"), (li1(100, 0, 134, 34), "A")]
     assert any("A is in 2 pieces" in p for p in problems(shapes, rules, connected=["A"]))
+
+
+# poly pads of one gate group beside their strap, as the flop without forcing devices drew them
+PADS = [(Rect("poly", 0, 0, 54, 66), "CLK"), (Rect("poly", 92, 0, 146, 66), "CLK"), (Rect("poly", 12, 18, 134, 48), "CLK")]
+
+
+def test_poly_notch_beside_a_strap_is_closed(rules):
+    assert any("poly of CLK closer to itself" in p for p in problems(PADS, rules))
+    fills = close_gaps(PADS, [], rules)
+    assert fills and problems(PADS + fills, rules) == []
+
+
+def test_poly_fill_onto_diffusion_fails(rules):
+    diffusion = [(Rect("ndiff", 60, -40, 86, 10), "")]
+    with pytest.raises(WhipsError, match="would cross diffusion"):
+        close_gaps(PADS, diffusion, rules)
+
+
+ISLAND = li1(100, 100, 134, 134)
+
+
+# blockers are long bars, so they are no islands themselves
+@pytest.mark.parametrize("blocker, grown", [(None, "up"), (li1(0, 180, 300, 214), "down"),
+                                             (li1(0, 32, 300, 66), "up")])
+def test_small_li1_island_grows_where_it_keeps_spacing(rules, blocker, grown):
+    shapes = [(ISLAND, "Q")] + ([(blocker, "D")] if blocker else [])
+    fills = grow_islands(shapes, [], rules)
+    assert len(fills) == 1
+    rect, net = fills[0]
+    assert net == "Q" and (rect.y0 == ISLAND.y1 if grown == "up" else rect.y1 == ISLAND.y0)
+    assert problems(shapes + fills, rules) == []
+
+
+def test_boxed_in_island_stays_and_fails(rules):
+    walls = [(li1(0, 168, 300, 202), "A"), (li1(0, 32, 300, 66), "B"),
+             (li1(168, 80, 202, 154), "C"), (li1(32, 80, 66, 154), "D")]
+    shapes = [(ISLAND, "Q")] + walls
+    assert grow_islands(shapes, [], rules) == []
+    assert any("island" in p for p in problems(shapes, rules))

@@ -18,7 +18,7 @@ from ortools.sat.python import cp_model
 
 from whips.errors import WhipsError
 from whips.layout import Rect, box
-from whips.verify import close_gaps, require_clean
+from whips.verify import close_gaps, grow_islands, require_clean
 
 SEED = 1
 SELECT_WORK_LIMIT = 20.0
@@ -527,6 +527,7 @@ def route(cell, rules, nets, rounds=ROUNDS, work_limit=SELECT_WORK_LIMIT):
     # fill each net's own slots, then hold the result to the rules the grid was built for
     fixed = [(rect, net) for rect, net in cell.shapes if net]
     shapes += close_gaps(shapes, fixed, rules)
+    shapes += grow_islands(shapes, fixed, rules)
     connected = [net for net in sorted(nets) if len(nets[net]) > 1]
     require_clean(shapes + fixed, rules, connected)
     return Route(shapes, pins, status, rounds_used, pool)

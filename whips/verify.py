@@ -39,21 +39,28 @@ def _by_net(shapes, layer):
 
 
 def close_gaps(routed, fixed, rules):
-    """Metal that fills each net's own gaps and notches narrower than the layer's spacing.
+    """Metal and poly that fill each net's own gaps and notches narrower than the layer's spacing.
 
-    Two wires of one net a column apart, or a wire beside the end of a contact
-    strip, leave a slot that no deck allows. Closing the net's metal (grow by
-    half the spacing, shrink back) fills every such slot with metal of that net.
+    Two wires of one net a column apart, a wire beside the end of a contact
+    strip, or two poly contact pads beside a strap, leave a slot that no deck
+    allows. Closing the net's shapes (grow by half the spacing, shrink back)
+    fills every such slot with that net's layer. A poly fill that would reach
+    diffusion fails instead.
     """
     fills = []
     everything = routed + fixed
-    for layer in ("locali", "metal1"):
+    diffusion = _region([rect for rect, _ in everything if rect.layer in ("ndiff", "pdiff", "nfet", "pfet")])
+    for layer in ("locali", "metal1", "poly"):
         space = rules[WIRES[layer][0]]
         half = math.ceil(space / 2)
         for net, rects in sorted(_by_net(everything, layer).items()):
             region = _region(rects)
             closed = region.sized(half, half, 2).sized(-half, -half, 2)
             extra = closed - region
+            if layer == "poly" and not (extra & diffusion).is_empty():
+                # poly over diffusion would be a transistor that the schematic lacks
+                raise WhipsError("route", f"closing the poly of {net} would cross diffusion near "
+                                          f"{_point((extra & diffusion).bbox())}")
             for polygon in extra.each():
                 for part in polygon.decompose_trapezoids():
                     if not part.is_box():
@@ -61,6 +68,43 @@ def close_gaps(routed, fixed, rules):
                                                   f"{_point(part.bbox())}")
                     box = part.bbox()
                     fills.append((Rect(layer, box.left, box.bottom, box.right, box.top), net))
+    return fills
+
+
+def grow_islands(routed, fixed, rules):
+    """li1 that brings each net's too-small islands up to the least area.
+
+    A pin that the router reaches through an mcon alone is a bare 0.17 um square
+    of li1. Each such island grows along one side, tried up, down, right and left
+    in that order, by as much as the least area needs, where the growth keeps
+    li1 spacing from every other net. An island that cannot grow stays, and the
+    checks that follow fail on it.
+    """
+    layer = "locali"
+    least = rules["li1_min_area"] * UNIT_AREA
+    space = rules["li1_space"]
+    everything = routed + fixed
+    nets = {net: _region(rects) for net, rects in _by_net(everything, layer).items()}
+    fills = []
+    for net, region in sorted(nets.items()):
+        others = kdb.Region()
+        for other, other_region in nets.items():
+            if other != net:
+                others += other_region
+        for polygon in region.each():
+            if polygon.area() >= least or not polygon.is_box():
+                continue
+            box = polygon.bbox()
+            more = math.ceil((least - box.area()) / min(box.width(), box.height()))
+            for grown in (kdb.Box(box.left, box.top, box.right, box.top + more),
+                          kdb.Box(box.left, box.bottom - more, box.right, box.bottom),
+                          kdb.Box(box.right, box.bottom, box.right + more, box.top),
+                          kdb.Box(box.left - more, box.bottom, box.left, box.top)):
+                if grown.width() * grown.height() + box.area() < least:
+                    continue
+                if (others & kdb.Region(grown.enlarged(space - 1, space - 1))).is_empty():
+                    fills.append((Rect(layer, grown.left, grown.bottom, grown.right, grown.top), net))
+                    break
     return fills
 
 

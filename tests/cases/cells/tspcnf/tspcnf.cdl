@@ -1,4 +1,4 @@
-* routing case: whips__tspcpf_1 without its forcing devices, on the real rails, no clear
+* routing case: whips__tspcpf_1 without its forcing devices, on the real rails, no clear; the clock-to-Q reference of that flop
 .SUBCKT tspcnf CLK D Q VGND VNB VPB VPWR
 * stage 1: X follows D inverted while CLK is low
 XP1 A D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

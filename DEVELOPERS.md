@@ -36,5 +36,6 @@ doc/ci_budget.rst current.
 - `benches/flop.sp` is written by `python3 -m whips.flop deck`, and `make bench-check`
   fails when the committed deck differs. After a change to the bench, write it again and
   commit both. A new flop cell joins the bench through `CELLS` in `whips/flop.py`.
-- A case that draws only after the generator is fixed (`tests/cases/cells/tspcnf`, the
-  flop without forcing devices) stays in `tests/test_synth.py` as a strict xfail.
+- `tests/cases/cells/tspcnf` is whips__tspcpf_1 without its forcing devices. Besides
+  testing the generator, its extracted netlist is the reference for the flop's
+  clock-to-Q penalty, so keep its devices and sizes in step with the flop's.
