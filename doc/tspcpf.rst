@@ -160,7 +160,8 @@ Layout
 ``[layout] stages`` lists in the cell's TOML), because one placement model of all 30
 fingers did not prove its optimum within the placement work limit ("Layout generator").
 The cell is 21 columns and 16.10 um wide (43.8 um²), against 7.36 um (20.0 um²) for the
-kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18 s on one core.
+kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18 to 21 s on one core (local runs of commits 0a90541
+and 89544b5).
 
 Flop bench
 ----------
@@ -247,7 +248,7 @@ flop, from the inserted switches. Our reference is the routing case
 ``tests/cases/cells/tspcnf``: the same devices and sizes without XP0, XN0 and XN6, every
 source on the real rails, drawn by the same generator (13.34 um wide against 16.10 um)
 and extracted with resistance by ``signoff extract signoff/cases.toml tspcnf``. We ran the
-bench's clock-to-Q stimulus on both extracted netlists of commit 8399768, locally on
+bench's clock-to-Q stimulus on both extracted netlists of commit 89544b5, locally on
 2026-12-20, with VDDV and VSSV tied to the rails where the row says so.
 
 .. list-table::
