@@ -189,36 +189,36 @@ alter @vvssv_share[pwl] = [ 0n 0.05 20.5n 0.05 22.5n 1 ]
 tran 10p 36.5n
 wrdata flop_forced_20.txt v(clk) v(slp) v(tspcpf_1_q) v(xtspcpf_1.qb) v(xtspcpf_1.x) v(xtspcpf_1.y)
 * stopped low0
-alter @vclk_share[pwl] = [ 0n 0 1n 0 1.08333n 1 2n 1 2.08333n 0 ]
-alter @vd_share[pwl] = [ 0n 0 1.5n 0 1.58333n 1 ]
+alter @vclk_share[pwl] = [ 0n 0 3n 0 3.08333n 1 4n 1 4.08333n 0 ]
+alter @vd_share[pwl] = [ 0n 0 3.5n 0 3.58333n 1 ]
 alter @vslp_share[pwl] = [ 0n 1 0.3n 1 0.383333n 0 ]
 alter @vvddv_share[pwl] = [ 0n 0.95 ]
 alter @vvssv_share[pwl] = [ 0n 0.05 ]
-tran 1p 1.0000035m 0 10u
+tran 1p 1.000006m 0 10u
 wrdata flop_stopped_low0.txt v(clk) v(slp) v(tspcpf_1_q) v(xtspcpf_1.qb) v(xtspcpf_1.x) v(xtspcpf_1.y)
 * stopped high0
-alter @vclk_share[pwl] = [ 0n 0 1n 0 1.08333n 1 ]
-alter @vd_share[pwl] = [ 0n 0 1.5n 0 1.58333n 1 ]
+alter @vclk_share[pwl] = [ 0n 0 3n 0 3.08333n 1 ]
+alter @vd_share[pwl] = [ 0n 0 3.5n 0 3.58333n 1 ]
 alter @vslp_share[pwl] = [ 0n 1 0.3n 1 0.383333n 0 ]
 alter @vvddv_share[pwl] = [ 0n 0.95 ]
 alter @vvssv_share[pwl] = [ 0n 0.05 ]
-tran 1p 1.0000035m 0 10u
+tran 1p 1.000006m 0 10u
 wrdata flop_stopped_high0.txt v(clk) v(slp) v(tspcpf_1_q) v(xtspcpf_1.qb) v(xtspcpf_1.x) v(xtspcpf_1.y)
 * stopped low1
-alter @vclk_share[pwl] = [ 0n 0 1n 0 1.08333n 1 2n 1 2.08333n 0 ]
-alter @vd_share[pwl] = [ 0n 1 1.5n 1 1.58333n 0 ]
+alter @vclk_share[pwl] = [ 0n 0 3n 0 3.08333n 1 4n 1 4.08333n 0 ]
+alter @vd_share[pwl] = [ 0n 1 3.5n 1 3.58333n 0 ]
 alter @vslp_share[pwl] = [ 0n 1 0.3n 1 0.383333n 0 ]
 alter @vvddv_share[pwl] = [ 0n 0.95 ]
 alter @vvssv_share[pwl] = [ 0n 0.05 ]
-tran 1p 1.0000035m 0 10u
+tran 1p 1.000006m 0 10u
 wrdata flop_stopped_low1.txt v(clk) v(slp) v(tspcpf_1_q) v(xtspcpf_1.qb) v(xtspcpf_1.x) v(xtspcpf_1.y)
 * stopped high1
-alter @vclk_share[pwl] = [ 0n 0 1n 0 1.08333n 1 ]
-alter @vd_share[pwl] = [ 0n 1 1.5n 1 1.58333n 0 ]
+alter @vclk_share[pwl] = [ 0n 0 3n 0 3.08333n 1 ]
+alter @vd_share[pwl] = [ 0n 1 3.5n 1 3.58333n 0 ]
 alter @vslp_share[pwl] = [ 0n 1 0.3n 1 0.383333n 0 ]
 alter @vvddv_share[pwl] = [ 0n 0.95 ]
 alter @vvssv_share[pwl] = [ 0n 0.05 ]
-tran 1p 1.0000035m 0 10u
+tran 1p 1.000006m 0 10u
 wrdata flop_stopped_high1.txt v(clk) v(slp) v(tspcpf_1_q) v(xtspcpf_1.qb) v(xtspcpf_1.x) v(xtspcpf_1.y)
 .endc
 .end

@@ -55,7 +55,7 @@ def nodes(times, q, qb, x, y):
     return {"v(tspcpf_1_q)": q, "v(xtspcpf_1.qb)": qb, "v(xtspcpf_1.x)": x, "v(xtspcpf_1.y)": y}
 
 
-def bench(folder, stop=HOLD_END, stuck=None):
+def bench(folder, stop=HOLD_END, stuck=None, wrong=None):
     """The waveform files of the deck for tspcpf_1: 100 ps rise, 160 ps fall, 0.04 forced error, 0.03 hold loss."""
     times, clock, q = clkq_waves(100 * PS, 160 * PS)
     flat = [0.0] * len(times)
@@ -72,7 +72,7 @@ def bench(folder, stop=HOLD_END, stuck=None):
                                                     "v(slp)": wave(times, 0, [(12.5 * NS, 1)]), **nodes(times, *columns)})
 
     # stopped clock, with Q of high1 drifting down by 0.03 of VDD
-    times = [0, 1 * NS, 2 * NS, 2.5 * NS, 3 * NS, stop]
+    times = [0, 1 * NS, 3 * NS, 4 * NS, 5 * NS, 6 * NS, stop]
     for value in (0, 1):
         for phase in ("low", "high"):
             q = [value * VDD] * len(times)
@@ -82,6 +82,8 @@ def bench(folder, stop=HOLD_END, stuck=None):
                 q[-1] = 0.97 * VDD
             if stuck == f"{phase}{value}":
                 y[-1] = 0.5 * VDD
+            if wrong == f"{phase}{value}":
+                q = [(1 - value) * VDD] * len(times)
             write(folder / f"flop_stopped_{phase}{value}.txt",
                   {"time": times, "v(clk)": [0.0] * len(times), "v(slp)": [0.0] * len(times),
                    **nodes(times, q, other, other, y)})
@@ -234,6 +236,11 @@ def test_figures_fail_on_a_missing_file(tmp_path, path):
 def test_figures_fail_on_a_node_left_mid_rail(tmp_path):
     with pytest.raises(WhipsError, match="flop_stopped_low1.txt, tspcpf_1: after the hold, y at 0.900 V"):
         figures(bench(tmp_path, stuck="low1"), VDD)
+
+
+def test_figures_fail_on_a_stopped_run_that_took_the_wrong_value(tmp_path):
+    with pytest.raises(WhipsError, match="flop_stopped_high1.txt, tspcpf_1: Q is 0.000 V when the hold starts"):
+        figures(bench(tmp_path, wrong="high1"), VDD)
 
 
 def test_figures_fail_on_a_stopped_run_shorter_than_the_hold(tmp_path):

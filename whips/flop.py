@@ -25,7 +25,8 @@ SLEEP_NS = 24.0
 COLLAPSE_AFTER_NS = 8.0
 SETTLE_NS = 1.0
 HOLD_NS = 1e6
-STOPPED_AFTER_NS = 2.5
+STOPPED_EDGE_NS = 3.0
+STOPPED_AFTER_NS = 5.0
 STORAGE_FRAC = 0.1
 DROOP = 0.05
 FORCED = {"q": 0, "qb": 1, "x": 0, "y": 0}
@@ -104,11 +105,13 @@ def stimuli():
             "vddv": [(0.0, 1 - DROOP), (collapse, 1 - DROOP), (collapse + 2, 0)],
             "vssv": [(0.0, DROOP), (collapse, DROOP), (collapse + 2, 1)]}, asleep + SLEEP_NS))
 
-    # stopped clock: Q taken at 1 ns, D turned over at 1.5 ns, CLK held low or high
+    # stopped clock: Q taken at 3 ns, a full period after the clear ends because the Y
+    # precharge is still short of VDD at 1 ns at ss; D turned over at 3.5 ns, CLK held low or high
+    edge = STOPPED_EDGE_NS
     for value in (0, 1):
-        d = [(0.0, value), (1.5, value), (1.5 + RAMP_NS, 1 - value)]
+        d = [(0.0, value), (edge + 0.5, value), (edge + 0.5 + RAMP_NS, 1 - value)]
         for phase in ("low", "high"):
-            runs.append((f"stopped_{phase}{value}", {"clk": clock([1.0], stay_high=phase == "high"), "d": d,
+            runs.append((f"stopped_{phase}{value}", {"clk": clock([edge], stay_high=phase == "high"), "d": d,
                                                      "slp": cleared, **held},
                          STOPPED_AFTER_NS + HOLD_NS + 1))
     return runs
@@ -308,6 +311,11 @@ def figures(folder, vdd, cells=CELLS):
             if times[-1] < start + HOLD_NS * 1e-9:
                 raise WhipsError("flop", f"{path} ends at {times[-1]:.4g} s, before the hold does")
             held = nodes(table, name)
+            taken = int(path.removesuffix(".txt")[-1])
+            first = held["q"][window(times, start)[0]]
+            if abs(first - taken * vdd) > STORAGE_FRAC * vdd:
+                raise WhipsError("flop", f"{path}, {name}: Q is {first:.3f} V when the hold starts, "
+                                 f"not the {taken} it should have taken")
             problems = storage_problems(held, vdd)
             if problems:
                 raise WhipsError("flop", f"{path}, {name}: after the hold, " + ", ".join(problems)
