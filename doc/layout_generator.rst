@@ -206,9 +206,10 @@ from a local run of that commit on the same day, each ``whips synth`` pinned to 
      - 2.0
 
 The library's flop, whips__tspcpf_1 (30 fingers in 21 columns, six placement stages),
-draws at 16.10 um in 21.0 s, and the routing case tspcnf (the same flop without its
-forcing devices, 19 columns) at 13.34 um in 10.1 s, in local runs of commit 89544b5 on
-2026-12-20 pinned to one core. tspcnf first failed the generator's own checks at every
+draws at 16.10 um in 18.9 s (a local run of commit 2d4c346), and the routing case tspcnf
+(the same flop without its forcing devices, 19 columns) at 13.34 um in 10.1 s (commit
+89544b5, before it took the flop's last sizes), both on 2026-12-20 and pinned to one
+core. tspcnf first failed the generator's own checks at every
 width it tried (a poly notch beside a strap and an li1 island at the Q pin), which the
 poly closing and the island growth above fixed.
 

@@ -149,7 +149,9 @@ on the extracted netlist to find the critical ones and drew the result again:
 * XN4 and XN5 (the QB pull-down stack) went from 0.65 to 1.3 um, which mostly helps the
   rising Q.
 * XN2 and XN3 (the Y evaluate stack) went from 1.0 and 1.3 um to 1.95 and 2.6 um, XP4
-  from 2 to 3 um and XN7 from 0.65 to 1.0 um, which help the falling Q.
+  from 2 to 3 um and XN7 from 0.65 to 1.3 um, which help the falling Q.
+* XP3 (the Y precharge) went from 0.64 to 0.96 um, which gives back most of what the
+  larger XN7 costs the rising Q at ss.
 
 All keepers are 0.42 um wide, the least the models accept.
 
@@ -160,8 +162,8 @@ Layout
 ``[layout] stages`` lists in the cell's TOML), because one placement model of all 30
 fingers did not prove its optimum within the placement work limit ("Layout generator").
 The cell is 21 columns and 16.10 um wide (43.8 um²), against 7.36 um (20.0 um²) for the
-kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18 to 21 s on one core (local runs of commits 0a90541
-and 89544b5).
+kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18.9 s on one core (a local run of commit 2d4c346,
+pinned to one core).
 
 Flop bench
 ----------
@@ -189,21 +191,26 @@ and VSSV sit at 0.95 VDD and 0.05 VDD except where a run collapses them.
      - the worst distance of X, Y, QB or Q from its sleep level, from 1 ns after SLP to the
        end, over VDD
    * - stopped clock, 4 runs
-     - Q taken at 1 ns (0 and 1), D turned over at 1.5 ns, CLK held low from 2 ns or high
-       from 1 ns for 1 ms
-     - the largest change of Q from 2.5 ns to 1 ms later, over VDD
+     - cleared until 0.3 ns, Q taken at 3 ns (0 and 1), D turned over at 3.5 ns, CLK held
+       low from 4 ns or high from 3 ns
+     - the largest change of Q from 5 ns to 1 ms later, over VDD
 
 The collapsed rails in the forced runs are a bound beyond the locked bench conditions, on
 purpose: a device that is on in sleep but sits on a virtual rail moves its node there. A
-stopped-clock run also fails when X, Y, QB or Q ends further than 10 % of VDD from both
-rails. The measurement code has its own tests (tests/test_flop.py), and
+stopped-clock run also fails when Q has not taken its value when the hold starts, or when
+X, Y, QB or Q ends further than 10 % of VDD from both rails. The first version of that run
+clocked the flop 0.7 ns after the clear ended. At ss the Y precharge (through XP0 and XP3
+from VDDV) had only reached 1.07 V of 1.6 V by then, Y sagged below half the supply after
+the edge, and one sizing lost the captured 1 without the figure showing it. SLP low to a
+rising CLK edge is therefore a real recovery time of this flop, which its Liberty will
+carry. The measurement code has its own tests (tests/test_flop.py), and
 tests/test_flop_figures.py sets the bench's clock-to-Q at tt beside a second deck with its
 own timing and ngspice ``meas``, which must agree within 2 %.
 
 Results
 -------
 
-``signoff run signoff/whips.toml`` on commit 0a90541 (local, 2026-12-20) gave:
+``signoff run signoff/whips.toml`` on commit 2d4c346 (local, 2026-12-20) gave:
 
 .. list-table::
    :header-rows: 1
@@ -214,29 +221,29 @@ Results
      - ff_100C_1v95
      - limit
    * - clock-to-Q, Q rising
-     - 166.2 ps
-     - 295.2 ps
+     - 167.7 ps
+     - 267.2 ps
      -
      - 180 ps (tt), 320 ps (ss)
    * - clock-to-Q, Q falling
-     - 177.2 ps
-     - 276.4 ps
+     - 174.5 ps
+     - 271.7 ps
      -
      - 180 ps (tt), 320 ps (ss)
    * - forced error, over VDD
      - 0.0087
-     - 0.0123
+     - 0.0124
      - 0.0084
      - 0.1
    * - stopped-clock loss, over VDD
-     - 0.0033
-     - 0.0013
-     - 0.0018
+     - 0.0029
+     - 0.0003
+     - 0.0026
      - 0.1
 
-The falling clock-to-Q at tt is 3 ps inside its limit, so any change that adds wiring to
-Y, QB or Q should be benched before it is committed. signoff's logic check passes at all
-three corners with VDDV and VSSV held by ``bias``. The flop has no Liberty yet, so
+The falling clock-to-Q at tt is 5.5 ps inside its limit, so any change that adds wiring
+to Y, QB or Q should be benched before it is committed. signoff's logic check passes at
+all three corners with VDDV and VSSV held by ``bias``. The flop has no Liberty yet, so
 signoff's liberty and arcs items for it are pending until ``whips char`` characterises
 logic cells.
 
@@ -248,7 +255,7 @@ flop, from the inserted switches. Our reference is the routing case
 ``tests/cases/cells/tspcnf``: the same devices and sizes without XP0, XN0 and XN6, every
 source on the real rails, drawn by the same generator (13.34 um wide against 16.10 um)
 and extracted with resistance by ``signoff extract signoff/cases.toml tspcnf``. We ran the
-bench's clock-to-Q stimulus on both extracted netlists of commit 89544b5, locally on
+bench's clock-to-Q stimulus on both extracted netlists of commit 3b600a7, locally on
 2026-12-20, with VDDV and VSSV tied to the rails where the row says so.
 
 .. list-table::
@@ -258,22 +265,22 @@ bench's clock-to-Q stimulus on both extracted netlists of commit 89544b5, locall
      - tt rise / fall (ps)
      - ss rise / fall (ps)
    * - tspcnf, no forcing devices, real rails
-     - 108.8 / 144.5
-     - 165.0 / 223.3
+     - 111.3 / 139.8
+     - 168.4 / 214.9
    * - whips__tspcpf_1, rails tied
-     - 131.3 / 167.3
-     - 201.7 / 251.4
+     - 133.4 / 163.7
+     - 198.2 / 244.8
    * - whips__tspcpf_1, rated droop (as benched)
-     - 166.2 / 177.2
-     - 295.2 / 276.4
+     - 167.7 / 174.5
+     - 267.2 / 271.7
 
-With the rails tied, the forcing devices and the wider layout they need cost 21 % on the
-rising Q and 16 % on the falling Q at tt. Taking the forcing devices out of our own
-extracted netlist instead (XN0 and XN6 deleted, XP0 replaced by a short, wiring left as
-drawn) gave 130.4 and 167.6 ps at tt, within 1 % of the flop with them. So most of that
-cost is the wiring of a wider cell, not the devices' own load. The rated droop then adds
-far more: as benched, the flop is 53 % slower on the rising Q and 23 % on the falling Q
-than the reference at tt. The rising Q needs QB to fall through two nfets to VSSV and Q to
-rise through an hvt pfet from VDDV, so both sides of the droop slow it. The paper's 10 %
-is therefore well below our figure, and most of the difference is the 5 % rail droop at
-which the library is characterised, which the block has to keep to.
+With the rails tied, the forcing devices and the wider layout they need cost 20 % on the
+rising Q and 17 % on the falling Q at tt. Taking the forcing devices out of our own
+extracted netlist instead (XN0 and XN6 deleted, XP0 replaced by a short to VDDV, wiring
+left as drawn) gave 133.1 and 163.9 ps at tt, within 0.3 % of the flop with them. So most
+of that cost is the wiring of a wider cell, not the devices' own load. The rated droop
+then adds far more: as benched, the flop is 51 % slower on the rising Q and 25 % on the
+falling Q than the reference at tt. The rising Q needs QB to fall through two nfets to
+VSSV and Q to rise through an hvt pfet from VDDV, so both sides of the droop slow it. The
+paper's 10 % is therefore well below our figure, and most of the difference is the 5 %
+rail droop at which the library is characterised, which the block has to keep to.

@@ -28,9 +28,9 @@ ff_100C_1v95 corner carries specification rows only.
 whips__tspcpf_1 is the phase-forcing TSPC flop: Q takes D at the rising edge of CLK, and
 SLP high clears Q and forces every internal node to its sleep level. It is 16.10 um by
 2.72 um. On its netlist extracted with resistance, with VDDV at 0.95 VDD and VSSV at
-0.05 VDD, the flop bench gave a clock-to-Q of 166 ps (Q rising) and 177 ps (Q falling) at
-tt_025C_1v80 and 295 and 276 ps at ss_100C_1v60, in a local `signoff run` of commit
-0a90541 on 2026-12-20. The design notes "Phase-forcing TSPC flop" describe the circuit,
+0.05 VDD, the flop bench gave a clock-to-Q of 168 ps (Q rising) and 175 ps (Q falling) at
+tt_025C_1v80 and 267 and 272 ps at ss_100C_1v60, in a local `signoff run` of commit
+2d4c346 on 2026-12-20. The design notes "Phase-forcing TSPC flop" describe the circuit,
 its forced states and the bench. Its Liberty comes with the characterisation of logic
 cells.
 
