@@ -193,7 +193,10 @@ rows that will judge it.
      - Cells with VDDV or VSSV pins are characterised and benched with VDDV at 0.95 VDD and
        VSSV at 0.05 VDD, the levels signoff's ``bias`` holds, and spec row block_rail_droop
        keeps the block within that droop.
-     - pending rows ``plan:review:drooped_rails``, ``whips:spec:block_*``
+     - The flop bench holds VDDV at 0.95 VDD and VSSV at 0.05 VDD for its clock-to-Q and
+       stopped-clock runs, and signoff's logic check on whips__tspcpf_1 holds the same
+       levels through ``bias``. Pending rows ``plan:review:drooped_rails`` (no logic cell
+       is characterised yet) and ``whips:spec:block_*``
    * - 17
      - The block gave one pgen_1, rated for four latch P pins and 5 fF, six P pins. The
        flow would buffer P, whose unequal edge delays can eat a 1.25 margin on a 60 ps
