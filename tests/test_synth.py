@@ -202,3 +202,24 @@ def test_unproven_selection_fails_with_solver_status():
     with pytest.raises(WhipsError) as error:
         route(cell, rules, nets, work_limit=0.0)
     assert "solver status" in str(error.value) and "OPTIMAL" not in str(error.value)
+
+
+@pytest.mark.parametrize("x0, fails", [(36, False), (35, True)])
+def test_standard_vt_pfet_gate_keeps_the_hvtp_spacing_from_the_side(x0, fails):
+    # hvtp_pfet_space is 0.18 um (36 units); a neighbour's hvtp ends on the cell side
+    template = whips.synth.load_template(ROOT / "tech" / "template.toml")
+    rules = whips.synth.Geometry(template).rules
+    gate = Rect("pfet", x0, 300, x0 + 30, 500)
+    hints = lambda: whips.synth._hvtp_hints([gate], 736, template["implants"], rules)
+    if fails:
+        with pytest.raises(WhipsError, match="closer to a cell side than the hvtp spacing"):
+            hints()
+    else:
+        assert hints() == {}
+
+
+def test_cell_without_standard_vt_pfets_carries_hvtp_across():
+    template = whips.synth.load_template(ROOT / "tech" / "template.toml")
+    rules = whips.synth.Geometry(template).rules
+    hints = whips.synth._hvtp_hints([Rect("pfethvt", 100, 300, 130, 500)], 736, template["implants"], rules)
+    assert hints["MASKHINTS_HVTP"][0] == 0 and hints["MASKHINTS_HVTP"][2] == 736
