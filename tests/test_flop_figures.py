@@ -50,7 +50,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
 
 
-SECOND = """
+FLOP = """
 .include "{netlist}"
 vvdd vdd 0 {vdd}
 vvddv vddv 0 {vddv}
@@ -60,7 +60,9 @@ vd d 0 {d}
 vslp slp 0 {slp}
 x1 clk d slp q vddv 0 0 vdd vdd vssv {cell}
 cq q 0 5f
-.control
+"""
+
+SECOND = FLOP + """.control
 tran 1p 10n
 meas tran clkq_rise trig v(clk) val={half} rise=2 targ v(q) val={half} rise=1
 meas tran clkq_fall trig v(clk) val={half} rise=3 targ v(q) val={half} fall=1
@@ -137,17 +139,7 @@ def bench_forced(tmp_path_factory, entry):
     return flop.forced_error(times, held, flop.FORCED, vdd, asleep + flop.SETTLE_NS * 1e-9)
 
 
-FORCED = """
-.include "{netlist}"
-vvdd vdd 0 {vdd}
-vvddv vddv 0 {vddv}
-vvssv vssv 0 {vssv}
-vclk clk 0 {clk}
-vd d 0 {d}
-vslp slp 0 {slp}
-x1 clk d slp q vddv 0 0 vdd vdd vssv {cell}
-cq q 0 5f
-.control
+FORCED = FLOP + """.control
 tran 10p {stop}n
 meas tran slp_half when v(slp)={half} rise=1
 let start = slp_half + 1n
@@ -222,17 +214,7 @@ def bench_stopped(tmp_path_factory, entry):
     return {"loss": flop.hold_loss(table["time"], q, vdd, flop.STOPPED_AFTER_NS * 1e-9), "q_end": q[-1]}
 
 
-STOPPED = """
-.include "{netlist}"
-vvdd vdd 0 {vdd}
-vvddv vddv 0 {vddv}
-vvssv vssv 0 {vssv}
-vclk clk 0 {clk}
-vd d 0 {d}
-vslp slp 0 {slp}
-x1 clk d slp q vddv 0 0 vdd vdd vssv {cell}
-cq q 0 5f
-.control
+STOPPED = FLOP + """.control
 tran 1p {stop}n 0 10u
 meas tran q_first find v(q) at={start}n
 meas tran q_last find v(q) at={end}n
