@@ -223,3 +223,11 @@ def test_cell_without_standard_vt_pfets_carries_hvtp_across():
     rules = whips.synth.Geometry(template).rules
     hints = whips.synth._hvtp_hints([Rect("pfethvt", 100, 300, 130, 500)], 736, template["implants"], rules)
     assert hints["MASKHINTS_HVTP"][0] == 0 and hints["MASKHINTS_HVTP"][2] == 736
+
+
+@pytest.mark.parametrize("stages", ['"XN1"', '[["XN1", 3]]', '[[]]'])
+def test_garbled_placement_stages_are_refused(tmp_path, stages):
+    root = project(tmp_path, ("chain",), CASES)
+    toml = root / "cells/chain/chain.toml"
+    toml.write_text(toml.read_text() + f"\n[layout]\nstages = {stages}\n")
+    refused(root, "chain", "synth", "stages must be a list of lists")

@@ -146,7 +146,9 @@ def _place_and_route(name, columns, template, subckt, rules, dense, stages=None)
             if error.stage != "route":
                 raise
             failures.append(f"{placement.density} nets across a gap, {error.message}")
-        sparser = place(columns, template, max_density=placement.density - 1, stages=stages) if placement.density else None
+        sparser = None
+        if placement.density:
+            sparser = place(columns, template, max_density=placement.density - 1, stages=stages)
         if sparser is None:
             break
         placement = sparser
@@ -176,6 +178,9 @@ def synthesize(root, name, cells=None, build_dir=None):
     if contacts not in ("tracks", "dense"):
         raise WhipsError("synth", f"{name}: [layout] contacts must be \"tracks\" or \"dense\", not {contacts!r}")
     stages = data.get("layout", {}).get("stages")
+    if stages is not None and not (isinstance(stages, list) and all(
+            isinstance(stage, list) and stage and all(isinstance(device, str) for device in stage) for stage in stages)):
+        raise WhipsError("synth", f"{name}: [layout] stages must be a list of lists of device names")
     placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules,
                                                             contacts == "dense", stages)
     width, height = cell.width, cell.height
