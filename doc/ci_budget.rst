@@ -6,7 +6,7 @@ cores, so everything after them must fit in 100 core-minutes. We measure every s
 the whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an
 empty HOME, and the Makefile prints each stage's wall and CPU time as ``stage NAME: ...``.
 
-The figures below come from the CI run of commit 0a90541 on 2026-12-20, pinned to cores
+The figures below come from the CI run of commit cdeded4 on 2026-12-20, pinned to cores
 0 and 1. Core time is user plus system time.
 
 .. list-table::
@@ -19,24 +19,24 @@ The figures below come from the CI run of commit 0a90541 on 2026-12-20, pinned t
      - what ran
    * - installs
      - 5 min wall
-     - 12 s
+     - 11 s
      -
      - apt-get (make, patch, time, util-linux) and the pinned Python packages
    * - template check and synth
      - 8 core-min
-     - 45.4 s
-     - 46.2 s
-     - three of eleven cells (the flop 14.2 s) and the four routing cases (the TSPC-shaped
-       case 19.4 s), one after the other
+     - 64.4 s
+     - 65.0 s
+     - three of eleven cells (the flop 19.9 s) and the five routing cases (the TSPC-shaped
+       case 20.9 s, the flop without forcing devices 10.3 s), one after the other
    * - extract
      - 2 core-min
-     - 3.1 s
-     - 4.4 s
+     - 3.8 s
+     - 5.5 s
      - ``signoff extract`` on the three cells, with resistance
    * - characterisation
      - 25 core-min
-     - 8.1 s
-     - 8.2 s
+     - 7.6 s
+     - 7.7 s
      - both switch cells at tt_025C_1v80 and ss_100C_1v60, four ngspice sessions; no logic
        cell yet
    * - block place and route
@@ -46,21 +46,21 @@ The figures below come from the CI run of commit 0a90541 on 2026-12-20, pinned t
      - not built yet (pending row ``plan:command:make_block``)
    * - sign-off run
      - 55 core-min
-     - 240.6 s
-     - 366.4 s
-     - ``signoff run signoff/whips.toml`` whole (221.8 s wall, of which the spec check took
-       220 s, most of it the flop bench at three corners), and ``signoff run
-       signoff/cases.toml --only drc,abutment,lvs,lef`` on the routing cases (18.8 s wall);
+     - 222.8 s
+     - 360.8 s
+     - ``signoff run signoff/whips.toml`` whole (205.2 s wall, of which the spec check took
+       204 s, most of it the flop bench at three corners), and ``signoff run
+       signoff/cases.toml --only drc,abutment,lvs,lef`` on the routing cases (17.6 s wall);
        no fault entries yet
    * - unit tests
      - 4 core-min
-     - 49.8 s
-     - 49.7 s
-     - 170 pytest cases (one skipped in that run); the routing cases are each drawn once
-       more, and the flop's clock-to-Q is simulated twice at tt
+     - 62.7 s
+     - 62.7 s
+     - 183 pytest cases; the routing cases are each drawn once more, and six ngspice runs
+       at tt set the flop bench's figures beside second decks
    * - whole ``.ci/run``
      - 60 min wall
-     - 361 s
+     - 376 s
      -
      - the lines above plus make's own work
 
@@ -98,8 +98,12 @@ Every case must draw in under 60 s on one core. A local run of commit 5f5274f on
      - 17.3
      - 11.04
      - dfxtp_1, 7.36
-   * - whips__tspcpf_1 (local run of commit 0a90541, ``taskset -c 5``)
-     - 18.4
+   * - tspcnf (local run of commit 89544b5, ``taskset -c 6``)
+     - 10.1
+     - 13.34
+     - dfxtp_1, 7.36
+   * - whips__tspcpf_1 (local run of commit 2d4c346, ``taskset -c 7``)
+     - 18.9
      - 16.10
      - dfxtp_1, 7.36
    * - whips__zswn_4
@@ -111,7 +115,7 @@ Every case must draw in under 60 s on one core. A local run of commit 5f5274f on
      - 3.68
      -
 
-With three of eleven cells drawn and no logic cell characterised, the run uses about six
+With three of eleven cells drawn and no logic cell characterised, the run uses about nine
 percent of its 100 core-minutes. The stages that will grow are characterisation (delay, constraint
 and energy tables for nine logic cells at two corners), the sign-off run once the
 benches and the four fault entries land, and block place and route.
