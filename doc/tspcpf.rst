@@ -153,7 +153,12 @@ on the extracted netlist to find the critical ones and drew the result again:
 * XP3 (the Y precharge) went from 0.64 to 0.96 um, which gives back most of what the
   larger XN7 costs the rising Q at ss.
 
-All keepers are 0.42 um wide, the least the models accept.
+All keepers are 0.42 um wide, the least the models accept. Leakage does not set their
+size, because they beat it by about six orders of magnitude. At ff_100C_1v95 the X keeper
+(XN11) sinks 15.6 uA with X 0.1 V above C, while the off XP2 leaks 14 pA into X (an
+operating point of the two bare devices, run locally on 2026-12-20). What limits them is
+the race at a clock edge, where each one briefly fights the stage that drives its node,
+so they are kept as small as the models allow, and only XN11 needs a longer gate.
 
 Layout
 ------
