@@ -277,3 +277,10 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
                                                         "tspcpf_1_forced_error_frac",
                                                         "tspcpf_1_stopped_loss_frac"]
     assert all(float(line.split(" = ")[1]) >= 0 for line in lines)
+
+
+def test_deck_of_one_named_run():
+    deck = flop.deck(parts=("forced_1",))
+    assert deck.count("\ntran ") == 1 and "wrdata flop_forced_1.txt" in deck
+    assert flop.files(("forced_1",)) == ["flop_forced_1.txt"]
+    assert flop.files(("forced",))[-1] == "flop_forced_20.txt"

@@ -27,17 +27,8 @@ def entry():
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory, entry):
-    folder = tmp_path_factory.mktemp("bench")
     vdd = entry["vdd"]
-    deck = (spice.header(ROOT, entry, "flop bench, clock-to-Q only")
-            + f".param vdd={vdd}\n"
-            + f'.include "{extracted(CELL)}"\n'
-            + flop.deck(parts=("clkq",)))
-
-    # the bench prints no figures, so nothing is expected from the log and the waveforms are read back
-    spice.run(deck, folder, [])
-
-    table = flop.read_table(folder / flop.files(("clkq",))[0])
+    table = bench_table(tmp_path_factory, entry, "clkq")
     times = table["time"]
     clock = flop.vector(table, "clk")
     q = flop.vector(table, f"{flop.short(CELL)}_q")
@@ -48,6 +39,36 @@ def bench(tmp_path_factory, entry):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
+
+
+def clock_points(edges, vdd):
+    """A clock rising at EDGES (ns) and falling 1.5 ns later."""
+    points = [(0, 0)]
+    for edge in edges:
+        points += [(edge, 0), (edge + RAMP_NS, vdd), (edge + 1.5, vdd), (edge + 1.5 + RAMP_NS, 0)]
+    return points
+
+
+def bench_table(factory, entry, run):
+    """The waveforms of one bench run (a kind or a run name) on the extracted flop."""
+    folder = factory.mktemp(run)
+    deck = (spice.header(ROOT, entry, f"flop bench, {run}")
+            + f".param vdd={entry['vdd']}\n"
+            + f'.include "{extracted(CELL)}"\n'
+            + flop.deck(parts=(run,)))
+
+    # the bench prints no figures, so nothing is expected from the log and the waveforms are read back
+    spice.run(deck, folder, [])
+    return flop.read_table(folder / flop.files((run,))[0])
+
+
+def second_deck(factory, entry, template, title, names, **values):
+    """A deck of our own on the extracted flop, with VDDV and VSSV at the rated droop unless VALUES set them."""
+    vdd = entry["vdd"]
+    fields = dict(netlist=extracted(CELL), cell=CELL, vdd=vdd, vddv=0.95 * vdd, vssv=0.05 * vdd, half=vdd / 2)
+    fields.update(values)
+    deck = spice.header(ROOT, entry, title) + template.format(**fields)
+    return spice.run(deck, factory.mktemp(title.replace(" ", "_")), names)
 
 
 FLOP = """
@@ -82,16 +103,10 @@ def second(tmp_path_factory, entry):
     # 3 ns period, CLK rising at 2, 5 and 8 ns, D set up 1 ns ahead of the second and third edges.
     # The meas lines take the first Q crossing of the run, so a Q that moves at the wrong edge
     # gives a delay far from the bench's and fails the comparison.
-    clock = [(0, 0)]
-    for edge in (2, 5, 8):
-        clock += [(edge, 0), (edge + RAMP_NS, vdd), (edge + 1.5, vdd), (edge + 1.5 + RAMP_NS, 0)]
     data = [(0, 0), (4, 0), (4 + RAMP_NS, vdd), (7, vdd), (7 + RAMP_NS, 0)]
     sleep = [(0, vdd), (0.3, vdd), (0.3 + RAMP_NS, 0)]
-
-    body = SECOND.format(netlist=extracted(CELL), cell=CELL, vdd=vdd, vddv=0.95 * vdd, vssv=0.05 * vdd,
-                         clk=pwl(clock), d=pwl(data), slp=pwl(sleep), half=vdd / 2)
-    deck = spice.header(ROOT, entry, "flop clock-to-Q by meas") + body
-    return spice.run(deck, tmp_path_factory.mktemp("second"), ["rise_ps", "fall_ps"])
+    return second_deck(tmp_path_factory, entry, SECOND, "flop clock-to-Q by meas", ["rise_ps", "fall_ps"],
+                       clk=pwl(clock_points((2, 5, 8), vdd)), d=pwl(data), slp=pwl(sleep))
 
 
 def test_bench_clock_to_q_against_meas(bench, second):
@@ -105,34 +120,10 @@ def test_rise_and_fall_far_enough_apart_to_show_a_swap(second):
     assert spread > 2 * AGREE * max(second["rise_ps"], second["fall_ps"])
 
 
-def bench_run(run):
-    """The bench deck with its control block cut down to RUN's alters, tran and wrdata."""
-    # every run alters all five sources, so it sees the same stimuli here as in the whole deck
-    kept = []
-    inside = keep = False
-    for line in flop.deck().splitlines():
-        if line == ".control":
-            inside = keep = True
-        elif inside and line.startswith("* "):
-            keep = line == f"* {run.replace('_', ' ')}"
-        elif line == ".endc":
-            keep = True
-        if keep or not inside:
-            kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
 @pytest.fixture(scope="module")
 def bench_forced(tmp_path_factory, entry):
-    folder = tmp_path_factory.mktemp("forced")
     vdd = entry["vdd"]
-    deck = (spice.header(ROOT, entry, "flop bench, forced states of seed 1")
-            + f".param vdd={vdd}\n"
-            + f'.include "{extracted(CELL)}"\n'
-            + bench_run("forced_1"))
-    spice.run(deck, folder, [])
-
-    table = flop.read_table(folder / "flop_forced_1.txt")
+    table = bench_table(tmp_path_factory, entry, "forced_1")
     times = table["time"]
     asleep = flop.crossing(times, flop.vector(table, "slp"), vdd / 2, True, -math.inf)
     held = flop.nodes(table, flop.short(CELL))
@@ -172,9 +163,6 @@ def second_forced(tmp_path_factory, entry):
     # 3 ns period, CLK rising at 2, 5, 8 and 11 ns and then stopped low, SLP rising at 14 ns,
     # D turning over every 3 ns from 3 ns on, so Q holds a 1 when SLP rises, and the rails
     # collapsing from 22 to 24 ns
-    clock = [(0, 0)]
-    for edge in (2, 5, 8, 11):
-        clock += [(edge, 0), (edge + RAMP_NS, vdd), (edge + 1.5, vdd), (edge + 1.5 + RAMP_NS, 0)]
     data = [(0, 0)]
     level = 0
     for turn in range(3, 36, 3):
@@ -184,11 +172,10 @@ def second_forced(tmp_path_factory, entry):
     upper = [(0, 0.95 * vdd), (22, 0.95 * vdd), (24, 0)]
     lower = [(0, 0.05 * vdd), (22, 0.05 * vdd), (24, vdd)]
 
-    body = FORCED.format(netlist=extracted(CELL), cell=CELL, vdd=vdd, vddv=pwl(upper), vssv=pwl(lower),
-                         clk=pwl(clock), d=pwl(data), slp=pwl(sleep), half=vdd / 2, stop=38)
-    deck = spice.header(ROOT, entry, "flop forced states by meas") + body
     names = [f"{node}_{side}" for node in ("q", "x", "y", "qb") for side in ("high", "low")]
-    figures = spice.run(deck, tmp_path_factory.mktemp("second_forced"), names)
+    figures = second_deck(tmp_path_factory, entry, FORCED, "flop forced states by meas", names,
+                          vddv=pwl(upper), vssv=pwl(lower), clk=pwl(clock_points((2, 5, 8, 11), vdd)),
+                          d=pwl(data), slp=pwl(sleep), stop=38)
     return max(abs(value) for value in figures.values()) / vdd
 
 
@@ -201,17 +188,9 @@ def test_bench_forced_error_against_meas(bench_forced, second_forced):
 
 @pytest.fixture(scope="module")
 def bench_stopped(tmp_path_factory, entry):
-    folder = tmp_path_factory.mktemp("stopped")
-    vdd = entry["vdd"]
-    deck = (spice.header(ROOT, entry, "flop bench, CLK stopped high with Q at 1")
-            + f".param vdd={vdd}\n"
-            + f'.include "{extracted(CELL)}"\n'
-            + bench_run("stopped_high1"))
-    spice.run(deck, folder, [])
-
-    table = flop.read_table(folder / "flop_stopped_high1.txt")
+    table = bench_table(tmp_path_factory, entry, "stopped_high1")
     q = flop.vector(table, f"{flop.short(CELL)}_q")
-    return {"loss": flop.hold_loss(table["time"], q, vdd, flop.STOPPED_AFTER_NS * 1e-9), "q_end": q[-1]}
+    return {"loss": flop.hold_loss(table["time"], q, entry["vdd"], flop.STOPPED_AFTER_NS * 1e-9), "q_end": q[-1]}
 
 
 STOPPED = FLOP + """.control
@@ -238,11 +217,9 @@ def second_stopped(tmp_path_factory, entry):
     start = 3
     end = start + 1e6
 
-    body = STOPPED.format(netlist=extracted(CELL), cell=CELL, vdd=vdd, vddv=0.95 * vdd, vssv=0.05 * vdd,
-                          clk=pwl(clock), d=pwl(data), slp=pwl(sleep), start=start, end=f"{end:.9g}",
-                          stop=f"{end + 1:.9g}")
-    deck = spice.header(ROOT, entry, "flop stopped-clock hold by meas") + body
-    figures = spice.run(deck, tmp_path_factory.mktemp("second_stopped"), ["q_start", "q_end", "q_min"])
+    figures = second_deck(tmp_path_factory, entry, STOPPED, "flop stopped-clock hold by meas",
+                          ["q_start", "q_end", "q_min"], clk=pwl(clock), d=pwl(data), slp=pwl(sleep),
+                          start=start, end=f"{end:.9g}", stop=f"{end + 1:.9g}")
     first = figures["q_start"]
     loss = max(first - figures["q_min"], abs(first - figures["q_end"])) / vdd
     return {"loss": loss, "q_end": figures["q_end"]}

@@ -38,16 +38,14 @@ def short(cell):
     return cell.removeprefix("whips__")
 
 
+def selected(name, parts):
+    """True where PARTS names run NAME itself or its kind (clkq, forced, stopped)."""
+    return name in parts or name.split("_")[0] in parts
+
+
 def files(parts=("clkq", "forced", "stopped")):
-    """Waveform file of each run, in the order the deck runs them."""
-    found = []
-    if "clkq" in parts:
-        found.append("flop_clkq.txt")
-    if "forced" in parts:
-        found += [f"flop_forced_{seed}.txt" for seed in range(1, SEQUENCES + 1)]
-    if "stopped" in parts:
-        found += [f"flop_stopped_{phase}{value}.txt" for value in (0, 1) for phase in ("low", "high")]
-    return found
+    """Waveform file of each run that PARTS selects, in the order the deck runs them."""
+    return [f"flop_{name}.txt" for name, _, _ in stimuli() if selected(name, parts)]
 
 
 # deck
@@ -122,8 +120,8 @@ def _pwl(points):
 
 
 def deck(cells=CELLS, parts=("clkq", "forced", "stopped")):
-    """The bench deck for CELLS, with the runs named in PARTS."""
-    runs = [run for run in stimuli() if run[0].split("_")[0] in parts]
+    """The bench deck for CELLS, with the runs that PARTS selects (kinds or run names)."""
+    runs = [run for run in stimuli() if selected(run[0], parts)]
     first = stimuli()[0][1]
     lines = ["* flop bench: clock-to-Q, forced states in sleep and 1 ms holds with CLK stopped",
              "* written by `python3 -m whips.flop deck`",
