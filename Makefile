@@ -2,15 +2,15 @@
 PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
 CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
-# cells that whips char can characterise so far
-CHAR_CELLS = whips__zswn_4 whips__zswp_4
+# cells with Liberty views
+CHAR_CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
 CASES = chain nand2 latch tspc tspcnf
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
-.PHONY: all template-check bench-check synth extract char liberty views cases check test signoff clean
+.PHONY: all template-check bench-check synth extract char liberty verilog views cases check test signoff clean
 
-all: template-check bench-check synth extract char liberty
+all: template-check bench-check synth extract char liberty verilog
 
 # the committed template must be what the kit gives today
 template-check:
@@ -44,16 +44,25 @@ $(foreach case,$(CASES),$(eval $(call case_rule,$(case))))
 extract: synth
 	$(call timed,extract) signoff extract signoff/whips.toml $(CELLS)
 
+# one ngspice session per cell and corner, the corners side by side
 char: extract
-	$(call timed,char) $(WHIPS) char $(CHAR_CELLS) $(LIB_CORNERS:%=--corner %)
+	$(call timed,char) $(MAKE) --no-print-directory -j2 $(LIB_CORNERS:%=char-%)
+
+char-%:
+	$(WHIPS) char $(CHAR_CELLS) --corner $*
 
 liberty: char
 	$(foreach corner,$(LIB_CORNERS),$(WHIPS) liberty $(CHAR_CELLS) --corner $(corner) --output build/lib/whips__$(corner).lib &&) true
+
+# models with specify values from the typical corner
+verilog: char
+	$(WHIPS) verilog $(CELLS) --corner tt_025C_1v80 --output build/verilog/whips.v
 
 # refresh the committed views from build/ after a change that moves them
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(LIB_CORNERS:%=build/lib/whips__%.lib) lib/
+	cp build/verilog/whips.v verilog/
 
 signoff: all
 	$(call timed,signoff) signoff run signoff/whips.toml

@@ -1,15 +1,15 @@
 """`whips char`: characterisation of a cell on the netlist that `signoff extract` writes.
 
-One ngspice session per cell and corner. Each measurement gets its own copy of
-the cell with its own sources, so a single operating point and a single
-transient give every figure, and each figure is printed as 'name = value'.
+One ngspice session per cell and corner. A switch gets one copy of the cell per
+measurement, so one operating point and one transient give every figure. A flop
+is run by a generated control script (whips.sequential).
 """
 
 import json
 from pathlib import Path
 import re
 
-from whips import spice
+from whips import sequential, spice
 from whips.errors import WhipsError
 from whips.liberty import SWITCH_FIGURES
 from whips.synth import read_cell
@@ -133,15 +133,22 @@ def characterise(root, cell, corner_name):
     subckt, data = read_cell(Path(root) / "cells", cell)
     entry = spice.corner(root, corner_name)
     kind = data.get("cell", {}).get("kind")
-    if kind != "switch":
-        raise WhipsError("char", f"{cell}: no characterisation for cells of kind {kind!r} yet")
     folder = root / "build" / "char" / corner_name / cell
-    figures = spice.run(switch_deck(root, cell, subckt, data, entry), folder, SWITCH_FIGURES)
-    floor = leakage_floor(spice.options(root), float(entry["vdd"]), len(subckt.ports))
-    for name in [n for n in figures if n.startswith("leakage_")]:
-        figures[name] = resolve_leakage(cell, name, figures[name], floor)
-    check_limits(cell, figures, data.get("char", {}))
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    if kind == "switch":
+        figures = spice.run(switch_deck(root, cell, subckt, data, entry), folder, SWITCH_FIGURES)
+        floor = leakage_floor(spice.options(root), float(entry["vdd"]), len(subckt.ports))
+        for name in [n for n in figures if n.startswith("leakage_")]:
+            figures[name] = resolve_leakage(cell, name, figures[name], floor)
+        check_limits(cell, figures, data.get("char", {}))
+        extra = {"switch": data["switch"]}
+    elif kind == "flop":
+        flop = sequential.flop_from(cell, subckt.ports, data, netlist)
+        figures = sequential.figures(flop, entry, sequential.session(flop, entry, root, folder))
+        extra = {}
+    else:
+        raise WhipsError("char", f"{cell}: no characterisation for cells of kind {kind!r}")
     result = {"cell": cell, "corner": corner_name, "vdd": entry["vdd"], "temp": entry["temp"],
-              "kind": kind, "switch": data["switch"], "figures": figures}
+              "kind": kind, "figures": figures, **extra}
     (folder / "figures.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return result

@@ -55,6 +55,17 @@ def synth(cell, root, cells, build_dir):
                f"from {routed.pool} trees")
 
 
+def summary(result):
+    figures = result["figures"]
+    if result["kind"] != "flop":
+        return ", ".join(f"{k} {v:.4g}" for k, v in sorted(figures.items()))
+    tables, constraints = figures["tables"], figures["constraints"]
+    return (f"clock-to-Q {tables['clk_q_rise'][0][0] * 1000:.1f} and {tables['clk_q_fall'][0][0] * 1000:.1f} ps, "
+            f"setup {constraints['setup_rise'][0][0] * 1000:.0f} and {constraints['setup_fall'][0][0] * 1000:.0f} ps, "
+            f"hold {constraints['hold_rise'][0][0] * 1000:.0f} and {constraints['hold_fall'][0][0] * 1000:.0f} ps "
+            "at the first grid point")
+
+
 @main.command()
 @click.argument("cells", nargs=-1, required=True)
 @click.option("--corner", "corners", multiple=True, required=True, help="corner name from the specification")
@@ -66,8 +77,7 @@ def char(cells, corners, root):
         for corner in corners:
             for cell in cells:
                 result = characterise(Path(root), cell, corner)
-                figures = ", ".join(f"{k} {v:.4g}" for k, v in sorted(result["figures"].items()))
-                click.echo(f"{cell} {corner}: {figures}")
+                click.echo(f"{cell} {corner}: {summary(result)}")
     except WhipsError as error:
         _fail(error)
 
@@ -80,6 +90,21 @@ def char(cells, corners, root):
 def liberty(cells, corner, output, root):
     """Write the Liberty library of CELLS at CORNER from their characterisation."""
     from whips.liberty import write
+    try:
+        write(Path(root), corner, cells, output)
+    except WhipsError as error:
+        _fail(error)
+    click.echo(f"wrote {output}")
+
+
+@main.command()
+@click.argument("cells", nargs=-1, required=True)
+@click.option("--corner", required=True, help="corner whose characterisation gives the specify values")
+@click.option("--output", required=True, type=click.Path(dir_okay=False))
+@click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
+def verilog(cells, corner, output, root):
+    """Write the Verilog models of CELLS, flops with specify blocks from their characterisation."""
+    from whips.verilog import write
     try:
         write(Path(root), corner, cells, output)
     except WhipsError as error:

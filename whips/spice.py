@@ -73,6 +73,11 @@ def start_up():
 
 def run(deck, folder, expected):
     """Run DECK in FOLDER and return the EXPECTED figures it printed as 'name = value'."""
+    return parse(session(deck, folder), expected)
+
+
+def session(deck, folder):
+    """Run DECK in batch mode in FOLDER, with the kit's start-up lines and one thread, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
@@ -80,17 +85,19 @@ def run(deck, folder, expected):
     (folder / ".spiceinit").write_text(start_up())
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+        # line-buffered and merged, so every error stays beside the line printed before it
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 timeout=NGSPICE_RUN_LIMIT, stdin=subprocess.DEVNULL, env=environment)
     except FileNotFoundError:
-        raise WhipsError("spice", "ngspice is not on PATH")
+        raise WhipsError("spice", "stdbuf or ngspice is not on PATH")
     except subprocess.TimeoutExpired:
         raise WhipsError("spice", f"ngspice did not finish {path} within {NGSPICE_RUN_LIMIT} s")
-    log = result.stdout + result.stderr
+    log = result.stdout
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise WhipsError("spice", f"ngspice failed on {path} (exit {result.returncode}), see {folder / 'ngspice.log'}")
-    return parse(log, expected)
+    return log
 
 
 def parse(log, expected):

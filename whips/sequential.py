@@ -1,0 +1,629 @@
+"""Characterisation of flip-flops on their extracted netlists, one ngspice session per cell and corner."""
+
+from dataclasses import dataclass, field
+import itertools
+import json
+from pathlib import Path
+
+from whips import nutmeg, spice
+from whips.errors import WhipsError
+
+# rated droop of the virtual rails, as signoff's bias holds them
+RAIL_SHARE = {"VDDV": 0.95, "VSSV": 0.05}
+SUPPLY_SHARE = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
+SOLVER = "klu method=gear trtol=0.15"
+PRINT_STEP = "10p"
+LARGEST_STEP = "200p"
+# search reach either side of the start (ps): from the neighbouring point, then from the first guess
+NEAR_REACH_PS = 31
+WIDE_REACH_PS = 1023
+DELAY_TABLES = ("clk_q_rise", "clk_q_fall", "q_rise_slew", "q_fall_slew")
+CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
+PULSES = ("pulse_high", "pulse_low")
+# a pulse is never narrower than its own ramp
+PULSE_WIDTH = ["let width = x * 1e-12", "if width lt cr + 1e-12", "  let width = cr + 1e-12", "end"]
+
+
+@dataclass
+class Flop:
+    name: str
+    ports: list
+    netlist: Path
+    clock: str
+    data: str
+    output: str
+    clear: str = None
+    storage: dict = field(default_factory=dict)
+    cleared: dict = field(default_factory=dict)
+    clock_transition: list = field(default_factory=list)
+    input_transition: list = field(default_factory=list)
+    load: list = field(default_factory=list)
+    constraint_points: list = field(default_factory=list)
+    constraint_load: int = 0
+    slot_ns: float = 2.0
+    pulse_fraction: float = 0.5
+    guess_ps: dict = field(default_factory=dict)
+
+
+def _increasing(cell, name, values):
+    if not isinstance(values, list) or not values or not all(isinstance(v, (int, float)) for v in values):
+        raise WhipsError("char", f"{cell}: [char] {name} must be a list of numbers")
+    if any(v <= 0 for v in values) or any(b <= a for a, b in zip(values, values[1:])):
+        raise WhipsError("char", f"{cell}: [char] {name} must be positive and increasing")
+    return [float(v) for v in values]
+
+
+def flop_from(cell, ports, data, netlist):
+    """The flop bench of CELL from its TOML DATA, checked."""
+    ff = data.get("ff")
+    if not isinstance(ff, dict) or not {"clocked_on", "next_state"} <= set(ff):
+        raise WhipsError("char", f"{cell}: no [ff] table with clocked_on and next_state")
+    outputs = [pin for pin, entry in data.get("pins", {}).items() if entry.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise WhipsError("char", f"{cell}: a flop needs exactly one output pin, not {outputs}")
+    char = data.get("char", {})
+    missing = [key for key in ("clock_transition_ns", "input_transition_ns", "load_pf", "constraint_points",
+                               "constraint_load_pf", "slot_ns") if key not in char]
+    if missing:
+        raise WhipsError("char", f"{cell}: [char] lacks {', '.join(missing)}")
+    flop = Flop(cell, list(ports), Path(netlist), ff["clocked_on"], ff["next_state"], outputs[0], ff.get("clear"))
+    for pin in filter(None, (flop.clock, flop.data, flop.clear)):
+        if pin not in flop.ports:
+            raise WhipsError("char", f"{cell}: [ff] names {pin}, which is not a port")
+    flop.clock_transition = _increasing(cell, "clock_transition_ns", char["clock_transition_ns"])
+    flop.input_transition = _increasing(cell, "input_transition_ns", char["input_transition_ns"])
+    flop.load = _increasing(cell, "load_pf", char["load_pf"])
+    if len(flop.clock_transition) != len(flop.input_transition):
+        raise WhipsError("char", f"{cell}: clock_transition_ns and input_transition_ns need as many points")
+    points = char["constraint_points"]
+    if (not isinstance(points, list) or not points or sorted(set(points)) != points
+            or not all(isinstance(p, int) and 0 <= p < len(flop.clock_transition) for p in points)):
+        raise WhipsError("char", f"{cell}: constraint_points must be increasing indices of the transitions")
+    flop.constraint_points = points
+    if char["constraint_load_pf"] not in char["load_pf"]:
+        raise WhipsError("char", f"{cell}: constraint_load_pf must be one of load_pf")
+    flop.constraint_load = char["load_pf"].index(char["constraint_load_pf"])
+    flop.slot_ns = float(char["slot_ns"])
+    flop.pulse_fraction = float(char.get("pulse_fraction", 0.5))
+    flop.guess_ps = {name: float(value) for name, value in char.get("guess_ps", {}).items()}
+    ramps = max(flop.clock_transition + flop.input_transition) / 0.6
+    if ramps > 0.4 * flop.slot_ns:
+        raise WhipsError("char", f"{cell}: slot_ns {flop.slot_ns} is too short for a {ramps:.3g} ns ramp")
+    flop.storage = dict(data.get("char", {}).get("storage", {}))
+    if flop.clear:
+        flop.cleared = dict(data.get("sleep", {}).get("nodes", {}))
+    return flop
+
+
+def levels(flop, vdd):
+    """DC level of every port that is not a signal input or output."""
+    result = {}
+    for port in flop.ports:
+        if port in SUPPLY_SHARE:
+            result[port] = SUPPLY_SHARE[port] * vdd
+        elif port in RAIL_SHARE:
+            result[port] = RAIL_SHARE[port] * vdd
+    return result
+
+
+# leakage
+
+def states(flop):
+    """(when, inputs, stored value) of every leakage state."""
+    inputs = [flop.clock, flop.data] + ([flop.clear] if flop.clear else [])
+    found = []
+    for values in itertools.product((0, 1), repeat=len(inputs) + 1):
+        given = dict(zip(inputs, values[:-1]))
+        stored = values[-1]
+        if flop.clear and given[flop.clear] and stored:
+            continue
+        terms = [("" if given[pin] else "!") + pin for pin in inputs] + [("" if stored else "!") + flop.output]
+        found.append(("&".join(terms), given, stored))
+    return found
+
+
+def _node_level(expression, stored, vdd, high):
+    value = {"IQ": stored, "!IQ": 1 - stored, "0": 0, "1": 1}.get(str(expression))
+    if value is None:
+        raise WhipsError("char", f"unknown storage level {expression!r}")
+    return high if value else 0.0
+
+
+def leakage_deck(flop, entry, root, title):
+    vdd = float(entry["vdd"])
+    fixed = levels(flop, vdd)
+    high = fixed.get("VDDV", vdd)
+    lines = [spice.header(root, entry, title), f'.include "{flop.netlist.resolve()}"', ""]
+    for k, (when, given, stored) in enumerate(states(flop)):
+        lines.append(f"* {when}")
+        lines.append(f"xs{k} " + " ".join(f"s{k}_{port.lower()}" for port in flop.ports) + f" {flop.name}")
+        for port in flop.ports:
+            if port == flop.output:
+                continue
+            level = fixed[port] if port in fixed else vdd * given[port]
+            lines.append(f"vs{k}_{port.lower()} s{k}_{port.lower()} 0 {level:.6g}")
+        sets = {f"s{k}_{flop.output.lower()}": high if stored else 0.0}
+        nodes = flop.cleared if flop.clear and given[flop.clear] else flop.storage
+        for node, expression in nodes.items():
+            name = f"s{k}_{node.lower()}" if node == flop.output else f"xs{k}.{node.lower()}"
+            level = _node_level(expression, stored, vdd, vdd)
+            sets[name] = level
+        lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in sets.items()))
+    return "\n".join(lines) + "\n"
+
+
+def leakage_control(flop, entry):
+    vdd = float(entry["vdd"])
+    fixed = levels(flop, vdd)
+    lines = ["op"]
+    for k, (when, given, stored) in enumerate(states(flop)):
+        terms = []
+        for port in flop.ports:
+            if port == flop.output:
+                continue
+            level = fixed[port] if port in fixed else vdd * given[port]
+            if level:
+                terms.append(f"{level:.6g}*i(vs{k}_{port.lower()})")
+        lines += [f"let leak = -({' + '.join(terms)}) * 1e9",
+                  f"let held = v(s{k}_{flop.output.lower()})",
+                  f'echo "@m leakage {k} 0 $&leak"',
+                  f'echo "@m leakage_q {k} 0 $&held"']
+    return lines
+
+
+# transients
+
+@dataclass
+class Event:
+    pin: str
+    level: int
+    time: str            # nutmeg expression of the 50 % point (s)
+    tag: str = ""
+
+
+def _ramp(flop, pin):
+    return "cr" if pin == flop.clock else "ir"
+
+
+def stimulus(flop, events, initial, prefix="e"):
+    """Lines that set every input's PWL from EVENTS, each ramp centred on its time."""
+    vdd_text = "$&vdd"
+    lines = []
+    for pin in [flop.clock, flop.data] + ([flop.clear] if flop.clear else []):
+        own = [event for event in events if event.pin == pin]
+        level = initial[pin]
+        points = ["0", vdd_text if level else "0"]
+        for k, event in enumerate(own):
+            name = f"{prefix}{pin.lower()}{k}"
+            lines += [f"let {name}a = {event.time} - {_ramp(flop, pin)} / 2",
+                      f"let {name}b = {event.time} + {_ramp(flop, pin)} / 2"]
+            points += [f"$&{name}a", vdd_text if level else "0", f"$&{name}b", vdd_text if event.level else "0"]
+            level = event.level
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} ]")
+    return lines
+
+
+def delay_events(flop):
+    """The delay and energy sequence, one event per slot, and its initial levels."""
+    clock, data, clear = flop.clock, flop.data, flop.clear
+    steps = []
+    if clear:
+        initial = {clock: 0, data: 0, clear: 1}
+        steps.append((clear, 0, "release_q0"))
+    else:
+        initial = {clock: 0, data: 0}
+        steps += [(clock, 1, "prime_rise"), (clock, 0, "prime_fall")]
+    steps += [(data, 1, "d_rise_clk0"), (clock, 1, "clk_q_rise"), (clock, 0, "clk_fall_q1"),
+              (data, 0, "d_fall_clk0"), (clock, 1, "clk_q_fall"), (clock, 0, "clk_fall_q0"),
+              (clock, 1, "clk_rise_q0"), (data, 1, "d_rise_clk1"), (clock, 0, "clk_fall_d1"),
+              (clock, 1, "capture_a")]
+    if clear:
+        steps += [(clear, 1, "clear_c1d1"), (clear, 0, "release_c1d1"), (clock, 0, ""), (clock, 1, "capture_b"),
+                  (data, 0, "d_fall_clk1"), (clear, 1, "clear_c1d0"), (clear, 0, "release_c1d0"),
+                  (data, 1, ""), (clock, 0, ""), (clock, 1, "capture_c"), (clock, 0, ""),
+                  (clear, 1, "clear_c0d1"), (clear, 0, "release_c0d1"), (clock, 1, "capture_d"), (clock, 0, ""),
+                  (data, 0, ""), (clear, 1, "clear_c0d0"), (clear, 0, "release_c0d0"), (clear, 1, "clear_q0")]
+    else:
+        steps += [(data, 0, "d_fall_clk1")]
+    events = [Event(pin, level, f"{k + 1}*slot", tag) for k, (pin, level, tag) in enumerate(steps)]
+    return events, initial
+
+
+def expected_output(flop, events, initial):
+    """Stored value after each event, by the flop's function."""
+    levels_now = dict(initial)
+    stored = 0
+    result = []
+    for event in events:
+        before = dict(levels_now)
+        levels_now[event.pin] = event.level
+        if flop.clear and levels_now[flop.clear]:
+            stored = 0
+        elif event.pin == flop.clock and event.level == 1 and before[flop.clock] == 0:
+            stored = levels_now[flop.data]
+        result.append(stored)
+    return result
+
+
+def supply_vector(flop, vdd):
+    fixed = levels(flop, vdd)
+    terms = [f"{level:.6g}*i(v{port.lower()})" for port, level in fixed.items() if level]
+    return f"let supply = -({' + '.join(terms)})"
+
+
+def delay_section(flop, entry):
+    """Nested loops over input transition and load: delays, slews, energies and pin charges."""
+    events, initial = delay_events(flop)
+    stored = expected_output(flop, events, initial)
+    vdd = float(entry["vdd"])
+    count = len(events)
+    lines = ["let i = 0", f"while i lt {len(flop.clock_transition)}",
+             "  let cr = clockramps[i]", "  let ir = inputramps[i]", "  let j = 0", f"  while j lt {len(flop.load)}",
+             "    let cl = loads[j]", "    alter cload = $&cl"]
+    body = stimulus(flop, events, initial)
+    body += ['echo "@p delay $&i $&j"', f"let tend = {count + 1}*slot", f"tran {PRINT_STEP} $&tend 0 {LARGEST_STEP}",
+             supply_vector(flop, vdd)]
+    output = f"v({flop.output.lower()})"
+    previous = 0
+    for k, event in enumerate(events):
+        start, end = f"{k + 0.5}*slot", f"{k + 1.5}*slot"
+        tag = event.tag or f"event{k + 1}"
+        body += [f"let wa = {start}", f"let wb = {end}",
+                 "meas tran ew integ supply from=$&wa to=$&wb",
+                 "meas tran pa find supply at=$&wa",
+                 "meas tran pb find supply at=$&wb",
+                 f"meas tran qw integ i(v{event.pin.lower()}) from=$&wa to=$&wb",
+                 f"meas tran qe find {output} at=$&wb",
+                 "let ei = ew - (pa + pb) / 2 * (wb - wa)",
+                 f'echo "@m energy_{tag} $&i $&j $&ei"',
+                 f'echo "@m charge_{tag} $&i $&j $&qw"',
+                 f'echo "@m level_{tag} $&i $&j $&qe"']
+        if stored[k] != previous:
+            sense = "rise" if stored[k] else "fall"
+            first, last = ("low20", "high80") if stored[k] else ("high80", "low20")
+            body += [f"let te = {k + 1}*slot",
+                     f"meas tran tq when {output}=$&half {sense}=1 from=$&te to=$&wb",
+                     f"meas tran ts when {output}=$&{first} {sense}=1 from=$&te to=$&wb",
+                     f"meas tran tf when {output}=$&{last} {sense}=1 from=$&te to=$&wb",
+                     "let delay = tq - te", "let slew = tf - ts",
+                     f'echo "@m delay_{tag} $&i $&j $&delay"',
+                     f'echo "@m slew_{tag} $&i $&j $&slew"']
+            if event.tag == "clk_q_rise":
+                body += [f"if j eq {flop.constraint_load}", "  let refrise[i] = delay", "end"]
+            if event.tag == "clk_q_fall":
+                body += [f"if j eq {flop.constraint_load}", "  let reffall[i] = delay", "end"]
+        previous = stored[k]
+    body.append("destroy all")
+    lines += ["    " + line for line in body]
+    lines += ["    let j = j + 1", "  end", "  let i = i + 1", "end"]
+    return lines
+
+
+# constraint trials: each leaves ok = 1 when Q takes its new value within 10 % of the rails
+# and its clock-to-Q grows by 10 % at most
+
+def _prefix(flop, stored, data_level):
+    """Events that leave the stored value STORED with D at DATA_LEVEL by slot 1.6, and the initial levels."""
+    clock, data, clear = flop.clock, flop.data, flop.clear
+    if clear and stored == 0:
+        initial = {clock: 0, data: data_level, clear: 1}
+        return [Event(clear, 0, "1*slot")], initial
+    initial = {clock: 0, data: stored}
+    if clear:
+        initial[clear] = 1
+    events = ([Event(clear, 0, "0.5*slot")] if clear else []) + [Event(clock, 1, "1*slot"),
+                                                                 Event(clock, 0, "1.3*slot")]
+    if data_level != stored:
+        events.append(Event(data, data_level, "1.6*slot"))
+    return events, initial
+
+
+def _check(flop, rising, edge, end, reference):
+    output = f"v({flop.output.lower()})"
+    due = f"{edge} + 1.1 * {reference}"
+    if rising:
+        condition = "(qa ge half) * (qe ge high90)"
+    else:
+        condition = "(qa le half) * (qe le low10)"
+    return [f"let ta = {due}", f"meas tran qa find {output} at=$&ta",
+            f"let tz = {end}", f"meas tran qe find {output} at=$&tz", f"let ok = ok * {condition}"]
+
+
+def trial(flop, arc, vdd):
+    """Events, end slot and checks of one trial of ARC at offset x (ps)."""
+    clock, data, clear = flop.clock, flop.data, flop.clear
+    offset = "x * 1e-12"
+    if arc == "setup_rise":
+        events, initial = _prefix(flop, 0, 0)
+        events += [Event(data, 1, f"2*slot - {offset}"), Event(clock, 1, "2*slot")]
+        checks = _check(flop, True, "2*slot", "3*slot", "rr")
+    elif arc == "setup_fall":
+        events, initial = _prefix(flop, 1, 1)
+        events += [Event(data, 0, f"2*slot - {offset}"), Event(clock, 1, "2*slot")]
+        checks = _check(flop, False, "2*slot", "3*slot", "rf")
+    elif arc == "hold_rise":
+        events, initial = _prefix(flop, 1, 0)
+        events += [Event(clock, 1, "2*slot"), Event(data, 1, f"2*slot + {offset}")]
+        checks = _check(flop, False, "2*slot", "3*slot", "rf")
+    elif arc == "hold_fall":
+        events, initial = _prefix(flop, 0, 1)
+        events += [Event(clock, 1, "2*slot"), Event(data, 0, f"2*slot + {offset}")]
+        checks = _check(flop, True, "2*slot", "3*slot", "rr")
+    elif arc in ("recovery", "removal"):
+        initial = {clock: 0, data: 1, clear: 1}
+        sign = "-" if arc == "recovery" else "+"
+        events = [Event(clear, 0, f"2*slot {sign} {offset}"), Event(clock, 1, "2*slot")]
+        if arc == "recovery":
+            checks = _check(flop, True, "2*slot", "3*slot", "rr")
+        else:
+            output = f"v({flop.output.lower()})"
+            checks = ["let ta = 2*slot - cr", "let tz = 3*slot",
+                      f"meas tran qm max {output} from=$&ta to=$&tz",
+                      "let ok = ok * (qm le low10)"]
+    elif arc == "pulse_high":
+        events, initial = _prefix(flop, 0, 1)
+        events += [Event(clock, 1, "2*slot"), Event(clock, 0, "2*slot + width"),
+                   Event(data, 0, "3*slot"), Event(clock, 1, "4*slot"), Event(clock, 0, "4*slot + width")]
+        checks = _check(flop, True, "2*slot", "3*slot", "rr") + _check(flop, False, "4*slot", "5*slot", "rf")
+        return events, initial, 5, PULSE_WIDTH, checks
+    elif arc == "pulse_low":
+        events, initial = _prefix(flop, 0, 1)
+        events += [Event(clock, 1, "2*slot"), Event(data, 0, "2.25*slot"), Event(clock, 0, "3*slot - width"),
+                   Event(clock, 1, "3*slot"), Event(data, 1, "3.25*slot"), Event(clock, 0, "4*slot - width"),
+                   Event(clock, 1, "4*slot")]
+        checks = _check(flop, False, "3*slot", "3.6*slot", "rf") + _check(flop, True, "4*slot", "5*slot", "rr")
+        return events, initial, 5, PULSE_WIDTH, checks
+    else:
+        raise WhipsError("char", f"unknown constraint {arc}")
+    return events, initial, 3, [], checks
+
+
+def constraint_section(flop, entry, arc):
+    """Loops over the constraint grid of ARC, each point searched from its neighbours.
+
+    The start is the neighbour's result moved by the step between the two
+    points before it, so most points need only the near round.
+    """
+    events, initial, slots, setup, checks = trial(flop, arc, float(entry["vdd"]))
+    steps = flop.clock_transition if arc.startswith("pulse") else flop.input_transition
+    values = [steps[p] for p in flop.constraint_points]
+    ratios = [0.0, 0.0] + [(values[k] - values[k - 1]) / (values[k - 1] - values[k - 2]) for k in range(2, len(values))]
+    body = list(setup) + stimulus(flop, events, initial, prefix="c")
+    body += [f'echo "@p {arc} $&i $&j"', f"let tend = {slots}*slot", f"tran {PRINT_STEP} $&tend 0 {LARGEST_STEP}",
+             "let ok = 1"]
+    body += checks + ["destroy all"]
+    guess = flop.guess_ps.get(arc, 0.0)
+    rounds = [nutmeg.rounds_for(NEAR_REACH_PS, "known"), nutmeg.rounds_for(WIDE_REACH_PS)]
+    count = len(flop.constraint_points)
+    lines = [f"let cl = loads[{flop.constraint_load}]", "alter cload = $&cl",
+             f"compose ratios values {' '.join(f'{r:.6g}' for r in ratios)} 0", "let i = 0", f"while i lt {count}"]
+    inner = ["let ci = points[i]", "let cr = clockramps[ci]", "let rr = refrise[ci]", "let rf = reffall[ci]",
+             "let im = i - 1", "let ip = i - 2"]
+    if arc.startswith("pulse"):
+        start = ["let known = 1",
+                 "if i eq 0", f"  let origin = {guess:g}", "  let known = 0", "end",
+                 "if i eq 1", "  let origin = row[im]", "end",
+                 "if i gt 1", "  let origin = row[im] + (row[im] - row[ip]) * ratios[i]", "end"]
+        inner += ["let j = 0", "let ir = cr"] + start + nutmeg.search(arc, "$&i", "0", "origin", rounds, body)
+        inner += ["let row[i] = found"]
+    else:
+        start = ["let known = 1", "let jm = j - 1", "let jn = j - 2",
+                 "if (i eq 0) and (j eq 0)", f"  let origin = {guess:g}", "  let known = 0", "end",
+                 "if (i eq 0) and (j eq 1)", "  let origin = row[jm]", "end",
+                 "if (i eq 0) and (j gt 1)", "  let origin = row[jm] + (row[jm] - row[jn]) * ratios[j]", "end",
+                 "if (i gt 0) and (j eq 0)", "  let origin = last[j]", "end",
+                 "if (i gt 0) and (j gt 0)", "  let origin = last[j] + row[0] - last[0]", "end"]
+        loop = ["let cj = points[j]", "let ir = inputramps[cj]"] + start
+        loop += nutmeg.search(arc, "$&i", "$&j", "origin", rounds, body) + ["let row[j] = found", "let j = j + 1"]
+        inner += ["let j = 0", f"while j lt {count}"] + ["  " + line for line in loop] + ["end"]
+        inner += ["let k = 0", f"while k lt {count}", "  let last[k] = row[k]", "  let k = k + 1", "end"]
+    lines += ["  " + line for line in inner] + ["  let i = i + 1", "end"]
+    return lines
+
+
+def arcs_of(flop):
+    return [arc for arc in CONSTRAINTS if flop.clear or arc not in ("recovery", "removal")] + list(PULSES)
+
+
+def rail_section(flop, entry):
+    """Charge over swing of VDDV and VSSV with the cell asleep, so the switches are off."""
+    if not flop.clear or not any(port in RAIL_SHARE for port in flop.ports):
+        return []
+    vdd = float(entry["vdd"])
+    lines = [f"alter @v{flop.clock.lower()}[pwl] = [ 0 0 ]", f"alter @v{flop.data.lower()}[pwl] = [ 0 0 ]",
+             f"alter @v{flop.clear.lower()}[pwl] = [ 0 $&vdd ]"]
+    swings = {"VDDV": (RAIL_SHARE["VDDV"] * vdd, 0.0), "VSSV": (RAIL_SHARE["VSSV"] * vdd, vdd)}
+    for port, (awake, asleep) in swings.items():
+        if port in flop.ports:
+            lines.append(f"alter @v{port.lower()}[pwl] = [ 0 {awake:.6g} 1n {awake:.6g} 1.5n {asleep:.6g} "
+                         f"3n {asleep:.6g} 3.5n {awake:.6g} ]")
+    lines += ['echo "@p rails 0 0"', f"tran {PRINT_STEP} 5n 0 {LARGEST_STEP}"]
+    for port, (awake, asleep) in swings.items():
+        if port in flop.ports:
+            name = port.lower()
+            lines += [f"meas tran qa integ i(v{name}) from=0.5n to=2.5n",
+                      f"meas tran qb integ i(v{name}) from=2.5n to=4.5n",
+                      f"let cap = (abs(qa) + abs(qb)) / 2 / {abs(awake - asleep):.6g}",
+                      f'echo "@m rail_{name} 0 0 $&cap"']
+    return lines + ["destroy all"]
+
+
+def transient_circuit(flop, entry, root, title):
+    vdd = float(entry["vdd"])
+    fixed = levels(flop, vdd)
+    lines = [spice.header(root, entry, title), f".option {SOLVER}", f'.include "{flop.netlist.resolve()}"', ""]
+    for port in flop.ports:
+        name = port.lower()
+        if port in RAIL_SHARE:
+            lines.append(f"v{name} {name} 0 pwl(0 {fixed[port]:.6g})")
+        elif port in fixed:
+            lines.append(f"v{name} {name} 0 {fixed[port]:.6g}")
+        elif port != flop.output:
+            lines.append(f"v{name} {name} 0 pwl(0 0)")
+    lines += ["xdut " + " ".join(port.lower() for port in flop.ports) + f" {flop.name}",
+              f"cload {flop.output.lower()} 0 {flop.load[0]}p", ".end", ""]
+    return "\n".join(lines)
+
+
+def control(flop, entry, transient_file):
+    vdd = float(entry["vdd"])
+    count = len(flop.clock_transition)
+    values = " ".join
+    # every vector gets a spare last element, because nutmeg refuses to index a vector of one
+    lines = [".control",
+             f"let vdd = {vdd:g}", f"let half = {vdd / 2:g}", f"let low10 = {0.1 * vdd:g}",
+             f"let high90 = {0.9 * vdd:g}", f"let low20 = {0.2 * vdd:g}", f"let high80 = {0.8 * vdd:g}",
+             f"let slot = {flop.slot_ns:g}n",
+             f"compose clockramps values {values(f'{t / 0.6:.6g}n' for t in flop.clock_transition)} 0",
+             f"compose inputramps values {values(f'{t / 0.6:.6g}n' for t in flop.input_transition)} 0",
+             f"compose loads values {values(f'{c:.6g}p' for c in flop.load)} 0",
+             f"compose points values {values(str(p) for p in flop.constraint_points)} 0",
+             f"let refrise = vector({count + 1}) * 0", f"let reffall = vector({count + 1}) * 0",
+             f"let row = vector({count + 1}) * 0", f"let last = vector({count + 1}) * 0"]
+    names = ("tend", "i", "j", "k", "im", "ip", "jm", "jn", "ci", "cj", "cr", "ir", "cl", "rr", "rf", "x", "step",
+             "hi", "lo", "ok", "found", "known", "origin", "width")
+    lines += [f"let {name} = 0" for name in names]
+    lines += leakage_control(flop, entry)
+    lines += ["destroy all", f"source {transient_file}"]
+    lines += delay_section(flop, entry)
+    for arc in arcs_of(flop):
+        lines += constraint_section(flop, entry, arc)
+    lines += rail_section(flop, entry)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def session(flop, entry, root, folder):
+    """Write and run the session in FOLDER and return what it printed."""
+    if not flop.netlist.is_file():
+        raise WhipsError("char", f"no extracted netlist {flop.netlist}; run signoff extract first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    transient_file = "transients.sp"
+    title = f"{flop.name} characterisation at {entry['name']}"
+    (folder / transient_file).write_text(transient_circuit(flop, entry, root, title + ", transients"))
+    deck = leakage_deck(flop, entry, root, title + ", leakage states") + control(flop, entry, transient_file)
+    log = spice.session(deck, folder)
+    return nutmeg.read(log)
+
+
+# figures
+
+CLEAR_STATES = ("clear_c1d1", "clear_c1d0", "clear_c0d1", "clear_c0d0")
+
+
+def slowest(values):
+    """(name, value) of the largest of VALUES, a dict name -> value; ties go to the first name in order."""
+    if not values:
+        raise WhipsError("char", "no side states to pick the slowest from")
+    return max(sorted(values.items()), key=lambda item: item[1])
+
+
+def _grid(result, name, rows, columns, scale=1.0):
+    return [[nutmeg.measured(result, name, i, j) * scale for j in range(columns)] for i in range(rows)]
+
+
+def _mean(values):
+    values = list(values)
+    if not values:
+        raise WhipsError("char", "nothing to average")
+    return sum(values) / len(values)
+
+
+def figures(flop, entry, result):
+    """Liberty figures (ns, pF, pJ, nW) from a session's RESULT, checked against the flop's function."""
+    vdd = float(entry["vdd"])
+    rows, columns = len(flop.clock_transition), len(flop.load)
+    events, initial = delay_events(flop)
+    stored = expected_output(flop, events, initial)
+    high = levels(flop, vdd).get("VDDV", vdd)
+
+    # every window must end with Q where the function puts it
+    for k, event in enumerate(events):
+        tag = event.tag or f"event{k + 1}"
+        for i in range(rows):
+            for j in range(columns):
+                level = nutmeg.measured(result, f"level_{tag}", i, j)
+                target = high if stored[k] else 0.0
+                if abs(level - target) > 0.1 * vdd:
+                    raise WhipsError("char", f"{flop.name}: Q is {level:.3g} V after {tag} at point ({i}, {j}), "
+                                             f"not {target:.3g} V")
+
+    tables = {"clk_q_rise": _grid(result, "delay_clk_q_rise", rows, columns, 1e9),
+              "clk_q_fall": _grid(result, "delay_clk_q_fall", rows, columns, 1e9),
+              "q_rise_slew": _grid(result, "slew_clk_q_rise", rows, columns, 1e9),
+              "q_fall_slew": _grid(result, "slew_clk_q_fall", rows, columns, 1e9)}
+    side = {}
+    if flop.clear:
+        delay, slew = [], []
+        for i in range(rows):
+            delay.append([])
+            slew.append([])
+            for j in range(columns):
+                state, value = slowest({s: nutmeg.measured(result, f"delay_{s}", i, j) for s in CLEAR_STATES})
+                side[f"{i} {j}"] = state
+                delay[i].append(value * 1e9)
+                slew[i].append(slowest({s: nutmeg.measured(result, f"slew_{s}", i, j)
+                                        for s in CLEAR_STATES})[1] * 1e9)
+        tables["clear_q_fall"] = delay
+        tables["clear_q_fall_slew"] = slew
+
+    # energies: supply energy less leakage, and less the load's CV2 where Q rises
+    def energy(tag, i, j, rises=False):
+        value = nutmeg.measured(result, f"energy_{tag}", i, j)
+        if rises:
+            value -= flop.load[j] * 1e-12 * vdd * vdd
+        return value * 1e12
+
+    power = {"clk_q_rise": [[energy("clk_q_rise", i, j, True) for j in range(columns)] for i in range(rows)],
+             "clk_q_fall": [[energy("clk_q_fall", i, j) for j in range(columns)] for i in range(rows)]}
+    pins = {flop.clock: (["clk_rise_q0"], ["clk_fall_q1", "clk_fall_q0", "clk_fall_d1"]),
+            flop.data: (["d_rise_clk0", "d_rise_clk1"], ["d_fall_clk0", "d_fall_clk1"])}
+    if flop.clear:
+        pins[flop.clear] = (["clear_q0"], ["release_q0", "release_c1d1", "release_c1d0", "release_c0d1",
+                                            "release_c0d0"])
+        power["clear_q_fall"] = [[_mean(energy(s, i, j) for s in CLEAR_STATES) for j in range(columns)]
+                                 for i in range(rows)]
+    internal, capacitance = {}, {}
+    for pin, (rising, falling) in pins.items():
+        internal[pin] = {"rise": [_mean(energy(t, i, j) for t in rising for j in range(columns)) for i in range(rows)],
+                         "fall": [_mean(energy(t, i, j) for t in falling for j in range(columns)) for i in range(rows)]}
+        rise = _mean(-nutmeg.measured(result, f"charge_{t}", i, j) / vdd
+                     for t in rising for i in range(rows) for j in range(columns))
+        fall = _mean(nutmeg.measured(result, f"charge_{t}", i, j) / vdd
+                     for t in falling for i in range(rows) for j in range(columns))
+        capacitance[pin] = {"rise": rise * 1e12, "fall": fall * 1e12}
+    for port in RAIL_SHARE:
+        if port in flop.ports and flop.clear:
+            capacitance[port] = {"rise": nutmeg.measured(result, f"rail_{port.lower()}", 0, 0) * 1e12}
+
+    # constraints (ns) on the constraint grid, and the least pulse widths
+    constraints = {}
+    count = len(flop.constraint_points)
+    for arc in arcs_of(flop):
+        if arc in PULSES:
+            constraints[arc] = [nutmeg.searched(result, arc, i, 0) * 1e-3 for i in range(count)]
+        else:
+            constraints[arc] = [[nutmeg.searched(result, arc, i, j) * 1e-3 for j in range(count)]
+                                for i in range(count)]
+    least = min(min(constraints[arc]) for arc in PULSES)
+    fastest = flop.clock_transition[-1]
+    if fastest > flop.pulse_fraction * least:
+        raise WhipsError("char", f"{flop.name}: CLK is ramped up to {fastest:g} ns, more than {flop.pulse_fraction:g} "
+                                 f"of its least pulse width {least:.4g} ns at {entry['name']}")
+
+    # leakage per state, each held where its nodeset put it
+    leakage = []
+    for k, (when, given, value) in enumerate(states(flop)):
+        held = nutmeg.measured(result, "leakage_q", k, 0)
+        target = high if value else 0.0
+        if abs(held - target) > 0.1 * vdd:
+            raise WhipsError("char", f"{flop.name}: the operating point of {when} holds Q at {held:.3g} V")
+        leakage.append({"when": when, "value": nutmeg.measured(result, "leakage", k, 0)})
+
+    return {"index": {"clock_transition": flop.clock_transition, "input_transition": flop.input_transition,
+                      "load": flop.load,
+                      "constraint_clock": [flop.clock_transition[p] for p in flop.constraint_points],
+                      "constraint_input": [flop.input_transition[p] for p in flop.constraint_points]},
+            "tables": tables, "side_states": side, "power": power, "internal": internal,
+            "capacitance": capacitance, "constraints": constraints, "leakage": leakage}
