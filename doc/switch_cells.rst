@@ -47,10 +47,11 @@ gate contacts take the generator's contact heights ("Layout generator").
 Specification rows
 ------------------
 
-The switch bench (``benches/switch.sp``) measures on resistance with 50 mV across the
-switch and off current with the full supply across it, at every corner, on the netlist
-that signoff extracts with resistance (``parasitics = "rc"``), so that contacts and
-wiring count. The limits follow from the drawn width. A bare kit device at the same corner gives the on
+The footer and header benches (``benches/footer.sp``, ``benches/header.sp``) measure on
+resistance with 50 mV across the switch and off current with the full supply across it, at
+every corner, on the netlist that signoff extracts with resistance (``parasitics = "rc"``),
+so that contacts and wiring count. Each bench stands in for the logic check of its own
+cell. The limits follow from the drawn width. A bare kit device at the same corner gives the on
 resistance times width (884, 1512 and 833 ohm um for a 0.45 um lvt finger at tt, ss and
 ff, 5728, 7794 and 4942 ohm um for a 1 um pfet at L = 0.25 um). Divided by the drawn width
 and raised by 20 % for contacts and wiring, these give the limits. The off-current limits

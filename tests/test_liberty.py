@@ -69,3 +69,74 @@ def test_unknown_corner_fails(tmp_path):
     with pytest.raises(WhipsError) as error:
         write(root, "nokit_corner", ["whips__zswn_4"], root / "out.lib")
     assert "nokit_corner" in str(error.value)
+
+
+def flop_figures(rows=2, columns=2, points=2):
+    def grid(value, n=rows, m=columns):
+        return [[value + 0.001 * (i * m + j) for j in range(m)] for i in range(n)]
+
+    return {"index": {"clock_transition": [0.01 * (k + 1) for k in range(rows)],
+                      "input_transition": [0.02 * (k + 1) for k in range(rows)],
+                      "load": [0.001 * (k + 1) for k in range(columns)],
+                      "constraint_clock": [0.01 * (k + 1) for k in range(points)],
+                      "constraint_input": [0.02 * (k + 1) for k in range(points)]},
+            "tables": {name: grid(0.1) for name in ("clk_q_rise", "clk_q_fall", "q_rise_slew", "q_fall_slew",
+                                                     "clear_q_fall", "clear_q_fall_slew")},
+            "power": {name: grid(0.01) for name in ("clk_q_rise", "clk_q_fall", "clear_q_fall")},
+            "internal": {pin: {"rise": [0.01] * rows, "fall": [0.02] * rows} for pin in ("CLK", "D", "SLP")},
+            "capacitance": {"CLK": {"rise": 0.011, "fall": 0.010}, "D": {"rise": 0.002, "fall": 0.002},
+                            "SLP": {"rise": 0.005, "fall": 0.005}, "VDDV": {"rise": 0.005}, "VSSV": {"rise": 0.007}},
+            "constraints": {**{name: grid(0.2, points, points) for name in
+                               ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")},
+                            "pulse_high": [0.08] * points, "pulse_low": [0.5] * points},
+            "leakage": [{"when": "!CLK&!D&!SLP&!Q", "value": 0.006}, {"when": "CLK&D&!SLP&Q", "value": 0.8}]}
+
+
+def flop_project(tmp_path, figures):
+    cell = "whips__tspcpf_1"
+    shutil.copytree(ROOT / "cells" / cell, tmp_path / "cells" / cell)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "whips.limits.toml", tmp_path / "signoff")
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    shutil.copy(ROOT / "lef" / f"{cell}.lef", tmp_path / "build" / "lef")
+    folder = tmp_path / "build" / "char" / CORNER / cell
+    folder.mkdir(parents=True)
+    (folder / "figures.json").write_text(json.dumps({"kind": "flop", "figures": figures}))
+    return tmp_path
+
+
+def test_flop_cell_in_kit_style(tmp_path):
+    root = flop_project(tmp_path, flop_figures())
+    text = write(root, CORNER, ["whips__tspcpf_1"], root / "out.lib").read_text()
+    assert 'ff ("IQ","IQ_N") {\n            clear : "SLP";\n            clocked_on : "CLK";' in text
+    assert 'lu_table_template ("del_1_2_2")' in text and 'lu_table_template ("vio_2_2_1")' in text
+    assert 'clock : "true";' in text
+    for kind in ("rising_edge", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                 "min_pulse_width", "clear"):
+        assert f'timing_type : "{kind}";' in text
+    # the clear is active high: Q falls as SLP rises, and SLP is released on its falling edge
+    assert 'timing_sense : "negative_unate";\n                timing_type : "clear";' in text
+    recovery = text[text.index('pin ("SLP")'):]
+    assert recovery.index("fall_constraint") < recovery.index('timing_type : "recovery_rising"')
+    assert "rise_constraint" not in recovery[:recovery.index('timing_type : "removal_rising"')]
+    # the cell's leakage is the mean of its states
+    assert "cell_leakage_power : 0.4030000000;" in text
+    assert 'pin ("VDDV") {\n            capacitance : 0.0050000000;\n            direction : "inout";' in text
+
+
+def test_flop_table_of_the_wrong_shape_fails(tmp_path):
+    figures = flop_figures()
+    figures["tables"]["clk_q_rise"] = figures["tables"]["clk_q_rise"][:1]
+    root = flop_project(tmp_path, figures)
+    with pytest.raises(WhipsError) as error:
+        write(root, CORNER, ["whips__tspcpf_1"], root / "out.lib")
+    assert "cell_rise" in str(error.value)
+
+
+def test_flop_without_a_figure_fails(tmp_path):
+    figures = flop_figures()
+    del figures["constraints"]["recovery"]
+    root = flop_project(tmp_path, figures)
+    with pytest.raises(WhipsError) as error:
+        write(root, CORNER, ["whips__tspcpf_1"], root / "out.lib")
+    assert "recovery" in str(error.value)

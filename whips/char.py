@@ -8,6 +8,7 @@ is run by a generated control script (whips.sequential).
 import json
 from pathlib import Path
 import re
+import tomllib
 
 from whips import sequential, spice
 from whips.errors import WhipsError
@@ -128,14 +129,38 @@ def check_limits(cell, figures, limits):
             raise WhipsError("char", f"{cell}: {name} = {value:.6g} lies outside [{low}, {high}]")
 
 
-def characterise(root, cell, corner_name):
+def kit_cell(root, cell):
+    """Ports (from its extracted netlist) and bench description (tech/kit) of a kit cell."""
+    path = Path(root) / "tech" / "kit" / f"{cell}.toml"
+    if not path.is_file():
+        raise WhipsError("char", f"no bench description {path} for the kit cell {cell}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WhipsError("char", f"{path}: {error}")
+    netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise WhipsError("char", f"no extracted netlist {netlist}; run signoff extract first")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:], data
+    raise WhipsError("char", f"{netlist} has no subcircuit {cell}")
+
+
+def characterise(root, cell, corner_name, kit=False):
     root = Path(root)
-    subckt, data = read_cell(Path(root) / "cells", cell)
+    if kit:
+        ports, data = kit_cell(root, cell)
+        subckt = None
+    else:
+        subckt, data = read_cell(Path(root) / "cells", cell)
+        ports = subckt.ports
     entry = spice.corner(root, corner_name)
     kind = data.get("cell", {}).get("kind")
     folder = root / "build" / "char" / corner_name / cell
     netlist = root / "build" / "extracted" / f"{cell}.spice"
-    if kind == "switch":
+    if kind == "switch" and not kit:
         figures = spice.run(switch_deck(root, cell, subckt, data, entry), folder, SWITCH_FIGURES)
         floor = leakage_floor(spice.options(root), float(entry["vdd"]), len(subckt.ports))
         for name in [n for n in figures if n.startswith("leakage_")]:
@@ -143,7 +168,7 @@ def characterise(root, cell, corner_name):
         check_limits(cell, figures, data.get("char", {}))
         extra = {"switch": data["switch"]}
     elif kind == "flop":
-        flop = sequential.flop_from(cell, subckt.ports, data, netlist)
+        flop = sequential.flop_from(cell, ports, data, netlist)
         figures = sequential.figures(flop, entry, sequential.session(flop, entry, root, folder))
         extra = {}
     else:

@@ -69,14 +69,15 @@ def summary(result):
 @main.command()
 @click.argument("cells", nargs=-1, required=True)
 @click.option("--corner", "corners", multiple=True, required=True, help="corner name from the specification")
+@click.option("--kit", is_flag=True, help="CELLS are kit cells described in tech/kit, for the datasheets")
 @click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
-def char(cells, corners, root):
+def char(cells, corners, kit, root):
     """Characterise CELLS on their extracted netlists at each CORNER."""
     from whips.char import characterise
     try:
         for corner in corners:
             for cell in cells:
-                result = characterise(Path(root), cell, corner)
+                result = characterise(Path(root), cell, corner, kit)
                 click.echo(f"{cell} {corner}: {summary(result)}")
     except WhipsError as error:
         _fail(error)
@@ -114,13 +115,16 @@ def verilog(cells, corner, output, root):
 
 @main.command()
 @click.option("--run", "run_name", required=True, help="the sign-off run the figures come from, as the sheet names it")
-@click.option("--output", default="doc/datasheets/switch_cells.md", type=click.Path(dir_okay=False))
+@click.option("--cell", default=None, help="a flop, set beside --kit (default: the switch cells)")
+@click.option("--kit", default="sky130_fd_sc_hd__dfxtp_1", help="the kit's counterpart of --cell")
+@click.option("--output", default=None, type=click.Path(dir_okay=False))
 @click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
-def datasheet(run_name, output, root):
-    """Write the switch cells' datasheet from the last sign-off run."""
-    from whips.datasheet import switch_sheet
+def datasheet(run_name, cell, kit, output, root):
+    """Write a datasheet: the switch cells' from the last sign-off run, or a flop's beside the kit's."""
+    from whips.datasheet import flop_sheet, switch_sheet
+    output = output or f"doc/datasheets/{cell or 'switch_cells'}.md"
     try:
-        text = switch_sheet(Path(root), run_name)
+        text = flop_sheet(Path(root), run_name, cell, kit) if cell else switch_sheet(Path(root), run_name)
     except WhipsError as error:
         _fail(error)
     Path(output).parent.mkdir(parents=True, exist_ok=True)

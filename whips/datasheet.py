@@ -1,9 +1,11 @@
 """Datasheet lines of the switch cells from a sign-off run's spec values and the Liberty figures."""
 
 import csv
-from datetime import date
+from dataclasses import dataclass, field
 import json
+import os
 from pathlib import Path
+import re
 
 from whips.errors import WhipsError
 
@@ -73,3 +75,243 @@ def switch_sheet(root, run):
         rail = (figures["rail_rise_pf"] + figures["rail_fall_pf"]) / 2 * 1000
         lines.append(f"| {cell} | {what} | {control:.2f} | {rail:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+# flop datasheets beside the kit's counterpart
+
+LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z_][A-Za-z0-9_.\[\]]*|-?[0-9][0-9.eE+-]*|[{}();:,]|\\\n')
+
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None, **attributes):
+        """The one subgroup of KIND (and NAME) whose simple attributes equal ATTRIBUTES."""
+        found = [group for group in self.groups if group.kind == kind and (name is None or group.name == name)
+                 and all(group.attributes.get(key) == value for key, value in attributes.items())]
+        if len(found) != 1:
+            wanted = f"{kind} {name or ''} {attributes}".strip()
+            raise WhipsError("datasheet", f"{self.kind} {self.name}: {len(found)} groups {wanted}, not one")
+        return found[0]
+
+
+def parse_liberty(text):
+    """The group tree of a Liberty file; complex attributes such as values() become lists of strings."""
+    tokens = [token for token in LIBERTY_TOKEN.findall(re.sub(r"/\*.*?\*/", "", text, flags=re.S))
+              if token != "\\\n"]
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise WhipsError("datasheet", "the Liberty ends inside a group")
+        position += 1
+        return tokens[position - 1]
+
+    def body(group):
+        while True:
+            token = take()
+            if token == "}":
+                return group
+            following = take()
+            if following == ":":
+                value = take()
+                if take() != ";":
+                    raise WhipsError("datasheet", f"Liberty attribute {token} does not end in ';'")
+                group.attributes[token] = value.strip('"')
+            elif following == "(":
+                arguments = []
+                while (item := take()) != ")":
+                    if item != ",":
+                        arguments.append(item.strip('"'))
+                after = take()
+                if after == "{":
+                    group.groups.append(body(Group(token, ",".join(arguments))))
+                elif after == ";":
+                    group.attributes[token] = arguments
+                else:
+                    raise WhipsError("datasheet", f"Liberty {token}(...) followed by {after}")
+            else:
+                raise WhipsError("datasheet", f"Liberty syntax near {token} {following}")
+
+    if take() != "library" or take() != "(":
+        raise WhipsError("datasheet", "not a Liberty library")
+    name = take().strip('"')
+    if take() != ")" or take() != "{":
+        raise WhipsError("datasheet", "not a Liberty library")
+    return body(Group("library", name))
+
+
+def _numbers(items):
+    try:
+        return [float(value) for item in items for value in item.split(",") if value.strip()]
+    except ValueError as error:
+        raise WhipsError("datasheet", f"a Liberty table holds a non-number: {error}")
+
+
+def _between(index, value):
+    """Lower position and weight of VALUE on INDEX, extrapolating at the ends."""
+    if len(index) == 1:
+        return 0, 0.0
+    k = max(0, min(len(index) - 2, sum(1 for point in index if point <= value) - 1))
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def lookup(table, first, second=None):
+    """Value of a Liberty table group at FIRST (and SECOND), by linear interpolation."""
+    index_1 = _numbers(table.attributes["index_1"])
+    values = _numbers(table.attributes["values"])
+    if second is None:
+        k, weight = _between(index_1, first)
+        if len(index_1) == 1:
+            return values[0]
+        return values[k] + weight * (values[k + 1] - values[k])
+    index_2 = _numbers(table.attributes["index_2"])
+    if len(values) != len(index_1) * len(index_2):
+        raise WhipsError("datasheet", f"{table.kind}: {len(values)} values for its index")
+    rows = [values[r * len(index_2):(r + 1) * len(index_2)] for r in range(len(index_1))]
+    k, u = _between(index_1, first)
+    m, v = _between(index_2, second)
+
+    def at(r, c):
+        return rows[min(r, len(index_1) - 1)][min(c, len(index_2) - 1)]
+
+    low = at(k, m) + v * (at(k, m + 1) - at(k, m))
+    high = at(k + 1, m) + v * (at(k + 1, m + 1) - at(k + 1, m))
+    return low + u * (high - low)
+
+
+SHEET_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+def _figures(root, corner, cell):
+    path = Path(root) / "build" / "char" / corner / cell / "figures.json"
+    if not path.is_file():
+        raise WhipsError("datasheet", f"no characterisation {path}")
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise WhipsError("datasheet", f"{path}: {error}")
+    if result.get("kind") != "flop":
+        raise WhipsError("datasheet", f"{path} is not a flop's characterisation")
+    return result["figures"]
+
+
+def _at(figures, clock, data, load):
+    """Own figures of a characterisation at the grid point nearest the datasheet point."""
+    index = figures["index"]
+
+    def nearest(values, value):
+        return min(range(len(values)), key=lambda k: abs(values[k] - value))
+
+    i, j = nearest(index["clock_transition"], clock), nearest(index["load"], load)
+    a, b = nearest(index["constraint_clock"], clock), nearest(index["constraint_input"], data)
+    for values, value in ((index["clock_transition"], clock), (index["load"], load),
+                          (index["constraint_clock"], clock), (index["constraint_input"], data)):
+        if abs(values[nearest(values, value)] - value) > 1e-9:
+            raise WhipsError("datasheet", f"the datasheet point {value} is not on the index {values}")
+    tables, constraints, internal = figures["tables"], figures["constraints"], figures["internal"]
+    caps = figures["capacitance"]
+    leakage = sorted(state["value"] for state in figures["leakage"])
+    return {"clk_q_rise": tables["clk_q_rise"][i][j], "clk_q_fall": tables["clk_q_fall"][i][j],
+            "q_rise_slew": tables["q_rise_slew"][i][j], "q_fall_slew": tables["q_fall_slew"][i][j],
+            "setup_rise": constraints["setup_rise"][a][b], "setup_fall": constraints["setup_fall"][a][b],
+            "hold_rise": constraints["hold_rise"][a][b], "hold_fall": constraints["hold_fall"][a][b],
+            "pulse_high": constraints["pulse_high"][a], "pulse_low": constraints["pulse_low"][a],
+            "clk_cap": (caps["CLK"]["rise"] + caps["CLK"]["fall"]) / 2,
+            "d_cap": (caps["D"]["rise"] + caps["D"]["fall"]) / 2,
+            "clk_energy": internal["CLK"]["rise"][i] + internal["CLK"]["fall"][i],
+            "q_energy": figures["power"]["clk_q_rise"][i][j] + figures["power"]["clk_q_fall"][i][j],
+            "leakage_median": leakage[len(leakage) // 2], "leakage_most": leakage[-1]}
+
+
+def _kit_liberty(library, cell, clock, data, load):
+    group = library.find("cell", cell)
+    pin_clock, pin_data, pin_q = group.find("pin", "CLK"), group.find("pin", "D"), group.find("pin", "Q")
+    arc = pin_q.find("timing", related_pin="CLK")
+    setup = pin_data.find("timing", timing_type="setup_rising")
+    hold = pin_data.find("timing", timing_type="hold_rising")
+    pulse = pin_clock.find("timing", timing_type="min_pulse_width")
+    power_clock = pin_clock.find("internal_power")
+    power_q = pin_q.find("internal_power", related_pin="CLK")
+    leakage = sorted(float(g.attributes["value"]) for g in group.groups if g.kind == "leakage_power")
+    return {"clk_q_rise": lookup(arc.find("cell_rise"), clock, load),
+            "clk_q_fall": lookup(arc.find("cell_fall"), clock, load),
+            "q_rise_slew": lookup(arc.find("rise_transition"), clock, load),
+            "q_fall_slew": lookup(arc.find("fall_transition"), clock, load),
+            "setup_rise": lookup(setup.find("rise_constraint"), clock, data),
+            "setup_fall": lookup(setup.find("fall_constraint"), clock, data),
+            "hold_rise": lookup(hold.find("rise_constraint"), clock, data),
+            "hold_fall": lookup(hold.find("fall_constraint"), clock, data),
+            "pulse_high": lookup(pulse.find("rise_constraint"), clock),
+            "pulse_low": lookup(pulse.find("fall_constraint"), clock),
+            "clk_cap": float(pin_clock.attributes["capacitance"]), "d_cap": float(pin_data.attributes["capacitance"]),
+            "clk_energy": lookup(power_clock.find("rise_power"), clock) + lookup(power_clock.find("fall_power"), clock),
+            "q_energy": lookup(power_q.find("rise_power"), clock, load) + lookup(power_q.find("fall_power"), clock, load),
+            "leakage_median": leakage[len(leakage) // 2], "leakage_most": leakage[-1],
+            "area": float(group.attributes["area"])}
+
+
+SHEET_ROWS = [("clock-to-Q, Q rising", "clk_q_rise", "ps", 1e3), ("clock-to-Q, Q falling", "clk_q_fall", "ps", 1e3),
+              ("Q transition, rising", "q_rise_slew", "ps", 1e3), ("Q transition, falling", "q_fall_slew", "ps", 1e3),
+              ("setup, D rising", "setup_rise", "ps", 1e3), ("setup, D falling", "setup_fall", "ps", 1e3),
+              ("hold, D rising", "hold_rise", "ps", 1e3), ("hold, D falling", "hold_fall", "ps", 1e3),
+              ("least CLK pulse, high", "pulse_high", "ps", 1e3), ("least CLK pulse, low", "pulse_low", "ps", 1e3),
+              ("CLK capacitance", "clk_cap", "fF", 1e3), ("D capacitance", "d_cap", "fF", 1e3),
+              ("CLK energy per cycle, Q unchanged", "clk_energy", "fJ", 1e3),
+              ("Q energy, one rise and one fall", "q_energy", "fJ", 1e3),
+              ("leakage, median state", "leakage_median", "pW", 1e3), ("leakage, largest state", "leakage_most", "pW", 1e3)]
+
+
+def flop_sheet(root, run, cell, kit):
+    """Datasheet of the flop CELL beside the kit flop KIT, both from the same benches."""
+    root = Path(root)
+    width, height = None, None
+    lef = root / "lef" / f"{cell}.lef"
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text() if lef.is_file() else "", re.M)
+    if not match:
+        raise WhipsError("datasheet", f"no SIZE in {lef}")
+    width, height = float(match.group(1)), float(match.group(2))
+    own_tt = _figures(root, SHEET_CORNERS[0], cell)
+    index = own_tt["index"]
+    middle = (len(index["clock_transition"]) - 1) // 2
+    clock, load = index["clock_transition"][middle], index["load"][middle]
+    data = index["constraint_input"][(len(index["constraint_input"]) - 1) // 2]
+    columns = {}
+    for corner in SHEET_CORNERS:
+        library = parse_liberty(kit_liberty(corner).read_text())
+        columns[corner] = (_at(_figures(root, corner, cell), clock, data, load),
+                           _at(_figures(root, corner, kit), clock, data, load),
+                           _kit_liberty(library, kit, clock, data, load))
+    kit_area = columns[SHEET_CORNERS[0]][2]["area"]
+    lines = [f"<!-- Generated by whips datasheet from {run}. Do not edit. -->", "", f"# {cell}", "",
+             f"Figures from {run}. Both flops were measured by the same `whips char` benches on the",
+             "netlists that `signoff extract` writes (ours with resistance, the kit's with capacitance only),",
+             f"at a CLK transition of {clock * 1e3:g} ps, a D transition of {data * 1e3:g} ps and a load of "
+             f"{load * 1e3:g} fF. The kit's own Liberty, made with other models, is printed beside for context.",
+             f"{cell} holds VDDV at 0.95 VDD and VSSV at 0.05 VDD, as its Liberty does.", "",
+             f"Area: {cell} {width * height:.2f} um2 ({width:.2f} um by {height:.2f} um), {kit} {kit_area:.2f} um2.", "",
+             "| figure | unit | " + " | ".join(f"{name} {corner.split('_')[0]}" for corner in SHEET_CORNERS
+                                             for name in (cell, kit, "kit Liberty")) + " |",
+             "|---|---|" + "---|" * (3 * len(SHEET_CORNERS))]
+    for label, key, unit, scale in SHEET_ROWS:
+        values = [f"{column[key] * scale:.4g}" for corner in SHEET_CORNERS for column in columns[corner]]
+        lines.append(f"| {label} | {unit} | " + " | ".join(values) + " |")
+    lines += ["", "Energies are internal: supply energy less leakage and less the load's CV2 on a rising Q.",
+              "The Q energy is that of the whole clock edge that moves Q.", ""]
+    return "\n".join(lines)
+
+
+def kit_liberty(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise WhipsError("datasheet", "PDK_ROOT is not set")
+    pdk = os.environ.get("PDK", "sky130A")
+    path = Path(root) / pdk / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+    if not path.is_file():
+        raise WhipsError("datasheet", f"no kit Liberty {path}")
+    return path

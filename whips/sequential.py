@@ -12,6 +12,10 @@ from whips.errors import WhipsError
 RAIL_SHARE = {"VDDV": 0.95, "VSSV": 0.05}
 SUPPLY_SHARE = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
 SOLVER = "klu method=gear trtol=0.15"
+# slews of the delay tables need a tighter relative tolerance than the searches: at the
+# default 1e-3 a 31 ps slew came out 8 % slow against a run at 2 ps steps
+DELAY_RELTOL = "3e-4"
+SEARCH_RELTOL = "1e-3"
 PRINT_STEP = "10p"
 LARGEST_STEP = "200p"
 # search reach either side of the start (ps): from the neighbouring point, then from the first guess
@@ -257,7 +261,7 @@ def delay_section(flop, entry):
     stored = expected_output(flop, events, initial)
     vdd = float(entry["vdd"])
     count = len(events)
-    lines = ["let i = 0", f"while i lt {len(flop.clock_transition)}",
+    lines = [f"option reltol={DELAY_RELTOL}", "let i = 0", f"while i lt {len(flop.clock_transition)}",
              "  let cr = clockramps[i]", "  let ir = inputramps[i]", "  let j = 0", f"  while j lt {len(flop.load)}",
              "    let cl = loads[j]", "    alter cload = $&cl"]
     body = stimulus(flop, events, initial)
@@ -295,7 +299,7 @@ def delay_section(flop, entry):
         previous = stored[k]
     body.append("destroy all")
     lines += ["    " + line for line in body]
-    lines += ["    let j = j + 1", "  end", "  let i = i + 1", "end"]
+    lines += ["    let j = j + 1", "  end", "  let i = i + 1", "end", f"option reltol={SEARCH_RELTOL}"]
     return lines
 
 

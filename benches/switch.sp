@@ -1,43 +1,0 @@
-* switch cells: on resistance at 50 mV across the switch and off current with the full supply across it
-
-* footer on: SLP_B high, VSSV 50 mV above VGND
-xnon non_slpb 0 0 non_vpb non_vpwr non_vssv whips__zswn_4
-vnon_slpb non_slpb 0 {vdd}
-vnon_vpb non_vpb 0 {vdd}
-vnon_vpwr non_vpwr 0 {vdd}
-vnon_vssv non_vssv 0 0.05
-
-* footer off: SLP_B low, VSSV at the supply
-xnoff noff_slpb 0 0 noff_vpb noff_vpwr noff_vssv whips__zswn_4
-vnoff_slpb noff_slpb 0 0
-vnoff_vpb noff_vpb 0 {vdd}
-vnoff_vpwr noff_vpwr 0 {vdd}
-vnoff_vssv noff_vssv 0 {vdd}
-
-* header on: SLP low, VDDV 50 mV below VPWR
-xpon pon_slp pon_vddv 0 0 pon_vpb pon_vpwr whips__zswp_4
-vpon_slp pon_slp 0 0
-vpon_vddv pon_vddv 0 {vdd - 0.05}
-vpon_vpb pon_vpb 0 {vdd}
-vpon_vpwr pon_vpwr 0 {vdd}
-
-* header off: SLP high, VDDV at ground
-xpoff poff_slp poff_vddv 0 0 poff_vpb poff_vpwr whips__zswp_4
-vpoff_slp poff_slp 0 {vdd}
-vpoff_vddv poff_vddv 0 0
-vpoff_vpb poff_vpb 0 {vdd}
-vpoff_vpwr poff_vpwr 0 {vdd}
-
-.control
-set num_threads=1
-op
-let zswn_4_ron = 0.05 / (-i(vnon_vssv))
-let zswn_4_off = -i(vnoff_vssv) * 1e12
-let zswp_4_ron = 0.05 / i(vpon_vddv)
-let zswp_4_off = i(vpoff_vddv) * 1e12
-echo zswn_4_ron_ohm = $&zswn_4_ron
-echo zswn_4_off_pa = $&zswn_4_off
-echo zswp_4_ron_ohm = $&zswp_4_ron
-echo zswp_4_off_pa = $&zswp_4_off
-.endc
-.end

@@ -1,0 +1,61 @@
+"""The committed flop Liberty beside hand calculations, and the Verilog specify values beside it."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from whips.datasheet import lookup, parse_liberty
+
+ROOT = Path(__file__).parent.parent
+CELL = "whips__tspcpf_1"
+# gate oxide of nfet_01v8 and pfet_01v8_hvt (toxe 4.148 nm in the kit's models)
+OXIDE_FF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3
+
+
+def liberty(corner="tt_025C_1v80"):
+    return parse_liberty((ROOT / "lib" / f"whips__{corner}.lib").read_text()).find("cell", CELL)
+
+
+def test_d_capacitance_against_gate_area():
+    # D drives XP1 (1 um) and XN1 (0.42 um), both at L = 0.15 um
+    hand = (1.0 + 0.42) * 0.15 * OXIDE_FF_PER_UM2
+    value = float(liberty().find("pin", "D").attributes["capacitance"]) * 1000
+    assert 0.7 < value / hand < 1.4, (value, hand)
+
+
+def test_clock_energy_falls_with_load_as_the_rail_droop_says():
+    # Q charges from VDDV at 0.95 VDD, and Liberty takes C VDD^2 off, so the internal energy of a
+    # rising Q falls with load by (1 - 0.95^2) VDD^2 per pF
+    cell = liberty()
+    table = cell.find("pin", "Q").find("internal_power", related_pin="CLK").find("rise_power")
+    loads = [float(v) for v in table.attributes["index_2"][0].split(",")]
+    clock = float(table.attributes["index_1"][0].split(",")[2])
+    slope = (lookup(table, clock, loads[-1]) - lookup(table, clock, loads[0])) / (loads[-1] - loads[0])
+    hand = (0.95 ** 2 - 1) * 1.8 ** 2
+    assert abs(slope - hand) < 0.3, (slope, hand)
+
+
+@pytest.mark.parametrize("check, timing_type, table", [
+    (r"\$setuphold\(posedge CLK, posedge D, ([-0-9.]+),", "setup_rising", "rise_constraint"),
+    (r"\$setuphold\(posedge CLK, negedge D, ([-0-9.]+),", "setup_rising", "fall_constraint"),
+    (r"\$setuphold\(posedge CLK, posedge D, [-0-9.]+, ([-0-9.]+)\)", "hold_rising", "rise_constraint"),
+    (r"\$setuphold\(posedge CLK, negedge D, [-0-9.]+, ([-0-9.]+)\)", "hold_rising", "fall_constraint")])
+def test_specify_constraints_are_the_liberty_middle_entries(check, timing_type, table):
+    text = (ROOT / "verilog" / "whips.v").read_text()
+    value = float(re.search(check, text).group(1))
+    group = liberty().find("pin", "D").find("timing", timing_type=timing_type).find(table)
+    index_1 = [float(v) for v in group.attributes["index_1"][0].split(",")]
+    index_2 = [float(v) for v in group.attributes["index_2"][0].split(",")]
+    assert value == pytest.approx(lookup(group, index_1[1], index_2[1]), abs=0.0006)
+
+
+def test_specify_delay_is_the_liberty_middle_entry():
+    text = (ROOT / "verilog" / "whips.v").read_text()
+    rise, fall = map(float, re.search(r"\(posedge CLK => \(Q \+: D\)\) = \(([0-9.]+), ([0-9.]+)\)", text).groups())
+    arc = liberty().find("pin", "Q").find("timing", related_pin="CLK")
+    group = arc.find("cell_rise")
+    index_1 = [float(v) for v in group.attributes["index_1"][0].split(",")]
+    index_2 = [float(v) for v in group.attributes["index_2"][0].split(",")]
+    assert rise == pytest.approx(lookup(group, index_1[2], index_2[2]), abs=0.0006)
+    assert fall == pytest.approx(lookup(arc.find("cell_fall"), index_1[2], index_2[2]), abs=0.0006)
