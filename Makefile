@@ -2,13 +2,14 @@
 PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
 CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
-# cells with Liberty views
+# cells with Liberty views, and the kit cells that their datasheets measure at one point
 CHAR_CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
+KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
 CASES = chain nand2 latch tspc tspcnf
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
-.PHONY: all template-check bench-check synth extract char liberty verilog views cases check test signoff clean
+.PHONY: all template-check bench-check synth extract char liberty verilog datasheet views cases check test signoff clean
 
 all: template-check bench-check synth extract char liberty verilog
 
@@ -42,7 +43,7 @@ endef
 $(foreach case,$(CASES),$(eval $(call case_rule,$(case))))
 
 extract: synth
-	$(call timed,extract) signoff extract signoff/whips.toml $(CELLS)
+	$(call timed,extract) signoff extract signoff/whips.toml $(CELLS) $(KIT_CELLS)
 
 # one ngspice session per cell and corner, the corners side by side
 char: extract
@@ -50,6 +51,7 @@ char: extract
 
 char-%:
 	$(WHIPS) char $(CHAR_CELLS) --corner $*
+	$(WHIPS) char $(KIT_CELLS) --corner $* --kit
 
 liberty: char
 	$(foreach corner,$(LIB_CORNERS),$(WHIPS) liberty $(CHAR_CELLS) --corner $(corner) --output build/lib/whips__$(corner).lib &&) true
@@ -57,6 +59,10 @@ liberty: char
 # models with specify values from the typical corner
 verilog: char
 	$(WHIPS) verilog $(CELLS) --corner tt_025C_1v80 --output build/verilog/whips.v
+
+# the flop's datasheet from this build; RUN names the run for the sheet
+datasheet: char
+	$(WHIPS) datasheet --cell whips__tspcpf_1 --run "$(RUN)"
 
 # refresh the committed views from build/ after a change that moves them
 views: all

@@ -77,7 +77,11 @@ key leaves signoff's pending list.
      - Each cell's TOML gives its own ranges, and a pulse-sensitive input is never ramped
        slower than a fraction of the least pulse width. The same limits go into the Liberty
        as max_transition and max_capacitance (architecture, "Characterisation").
-     - pending rows ``plan:cell:whips__pgen_1``, ``plan:command:whips_char_logic``
+     - ``[char]`` of whips__tspcpf_1 gives its ranges, and ``whips char`` stops when the
+       slowest CLK ramp exceeds half the least CLK pulse width at a corner ("Characterisation",
+       Index ranges). Signoff's liberty and arcs checks pass on the flop at both corners in the
+       run of commit 8b2943f. pgen_1, whose pulse the rule was made for, is pending
+       (``plan:cell:whips__pgen_1``)
    * - 7
      - An lvt footer folded to the kit's 0.65 um nfet height puts lvtn 0.185 um from the
        kit's hvtp, which starts at y = 1.25 um. lvtn.9 needs 0.38 um, so DRC fails against
@@ -193,10 +197,11 @@ rows that will judge it.
      - Cells with VDDV or VSSV pins are characterised and benched with VDDV at 0.95 VDD and
        VSSV at 0.05 VDD, the levels signoff's ``bias`` holds, and spec row block_rail_droop
        keeps the block within that droop.
-     - The flop bench holds VDDV at 0.95 VDD and VSSV at 0.05 VDD for its clock-to-Q and
-       stopped-clock runs, and signoff's logic check on whips__tspcpf_1 holds the same
-       levels through ``bias``. Pending rows ``plan:review:drooped_rails`` (no logic cell
-       is characterised yet) and ``whips:spec:block_*``
+     - The flop bench and ``whips char`` hold VDDV at 0.95 VDD and VSSV at 0.05 VDD, and
+       signoff's logic and arcs checks on whips__tspcpf_1 hold the same levels through
+       ``bias``; the arcs agree with the flop's Liberty in the run of commit 8b2943f.
+       Pending rows ``plan:review:drooped_rails`` (block_rail_droop) and
+       ``whips:spec:block_*``
    * - 17
      - The block gave one pgen_1, rated for four latch P pins and 5 fF, six P pins. The
        flow would buffer P, whose unequal edge delays can eat a 1.25 margin on a 60 ps

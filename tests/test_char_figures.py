@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from whips import spice
 from whips.datasheet import lookup, parse_liberty
 
 ROOT = Path(__file__).parent.parent
@@ -59,3 +60,26 @@ def test_specify_delay_is_the_liberty_middle_entry():
     index_2 = [float(v) for v in group.attributes["index_2"][0].split(",")]
     assert rise == pytest.approx(lookup(group, index_1[2], index_2[2]), abs=0.0006)
     assert fall == pytest.approx(lookup(arc.find("cell_fall"), index_1[2], index_2[2]), abs=0.0006)
+
+
+@pytest.mark.parametrize("rail", ["VDDV", "VSSV"])
+def test_rail_capacitance_against_small_signal(tmp_path, rail):
+    # signoff does not simulate an inout pin again, so a small-signal run at mid-swing stands beside
+    # the charge over the full swing, with the cell asleep as in characterisation
+    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make first"
+    entry = spice.corner(ROOT, "tt_025C_1v80")
+    vdd = entry["vdd"]
+    levels = {"CLK": 0, "D": 0, "SLP": vdd, "VGND": 0, "VNB": 0, "VPB": vdd, "VPWR": vdd,
+              "VDDV": 0.95 * vdd, "VSSV": 0.05 * vdd}
+    levels[rail] = f"{0.5 * vdd} ac 1"
+    ports = ["CLK", "D", "SLP", "Q", "VDDV", "VGND", "VNB", "VPB", "VPWR", "VSSV"]
+    lines = [spice.header(ROOT, entry, "rail capacitance, small signal"), f'.include "{netlist}"',
+             "x1 " + " ".join(p.lower() for p in ports) + f" {CELL}"]
+    lines += [f"v{p.lower()} {p.lower()} 0 {levels[p]}" for p in ports if p != "Q"]
+    lines += [".control", "ac lin 1 1meg 1meg",
+              f"let cap = abs(imag(i(v{rail.lower()}))) / (2 * 3.14159265358979 * 1e6) * 1e12",
+              "echo cap_pf = $&cap", ".endc", ".end", ""]
+    figures = spice.run("\n".join(lines), tmp_path, ["cap_pf"])
+    value = float(liberty().find("pin", rail).attributes["capacitance"])
+    assert 0.67 < value / figures["cap_pf"] < 1.5, (value, figures["cap_pf"])

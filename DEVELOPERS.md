@@ -22,9 +22,10 @@ doc/ci_budget.rst current.
 
 - A cell's CDL, Verilog model and TOML are written by hand. Its layout, GDS and LEF come
   from `whips synth` and are never edited.
-- Committed generated files say so in their first line. `make views` refreshes the LEF
-  and Liberty, `whips template` the template, and `whips datasheet --run "..."` the switch
-  datasheet from the last sign-off run, naming that run.
+- Committed generated files say so in their first line. `make views` refreshes the LEF,
+  Liberty and Verilog, `whips template` the template, `whips datasheet --run "..."` the
+  switch datasheet from the last sign-off run and `make datasheet RUN="..."` the flop's,
+  each naming its run.
 - Every unmet figure and every part of the plan that is not built yet stands in
   `signoff/pending` with a plain reason. A row under which nothing fails must go.
 - The generator's routing cases live in `tests/cases/cells`, each with a CDL and a TOML

@@ -31,8 +31,10 @@ SLP high clears Q and forces every internal node to its sleep level. It is 16.10
 0.05 VDD, the flop bench gave a clock-to-Q of 168 ps (Q rising) and 175 ps (Q falling) at
 tt_025C_1v80 and 267 and 272 ps at ss_100C_1v60, in a local `signoff run` of commit
 2d4c346 on 2026-12-20. The design notes "Phase-forcing TSPC flop" describe the circuit,
-its forced states and the bench. Its Liberty comes with the characterisation of logic
-cells.
+its forced states and the bench. `whips char` gives its Liberty at both corners, and
+`doc/datasheets/whips__tspcpf_1.md` sets it beside sky130_fd_sc_hd__dfxtp_1. Note that its
+CLK must be ramped in 35 ps or less, and that D must settle 558 ps before CLK at
+tt_025C_1v80 when it falls ("Characterisation").
 
 The second flop, the pulsed latches, the zigzag inverters and the clock gate are not drawn
 yet. What is missing is listed, with its reason, in `signoff/pending`.
@@ -42,11 +44,12 @@ yet. What is missing is listed, with its reason, in `signoff/pending`.
 The build needs the SKY130 kit under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout and
 Python 3.11. Install the package with `python3 -m pip install -e ".[test]"`, then:
 
-    make          # builds the library from source into build/: template check, layout, extraction, Liberty
+    make          # builds the library from source into build/: template check, layout, extraction, Liberty, Verilog
     make check    # the unit tests and signoff run signoff/whips.toml
 
-`make views` copies the freshly built LEF and Liberty into `lef/` and `lib/` after a
-change that moves them. Sign-off compares the committed views with the ones just built.
+`make views` copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and
+`verilog/whips.v` after a change that moves them. Sign-off compares the committed views
+with the ones just built.
 
 ## Sign-off
 
@@ -72,3 +75,8 @@ into `build/cases`, and `make check` has signoff judge them through `signoff/cas
 `whips char CELL --corner C` characterises a cell on the netlist that `signoff extract`
 writes, with the kit's models and start-up settings, one thread and the specification's
 simulator options, and `whips liberty` writes the library of a corner from those runs.
+`whips verilog` writes `verilog/whips.v`, the cells' models with specify blocks taken from
+the flop's tables at tt_025C_1v80. `doc/characterisation.rst` explains the benches, the
+searches and the index ranges. `whips char CELL --corner C --kit` runs the same benches on
+a kit cell described in `tech/kit`, at its datasheet point, and `make datasheet RUN="..."`
+writes the flop's datasheet beside it.
