@@ -1,9 +1,11 @@
+import copy
 from pathlib import Path
 
 import pytest
 
-from whips.layout import OPEN, SHARED, Gap, Geometry, build, units
-from whips.place import Placement
+from whips.errors import WhipsError
+from whips.layout import OPEN, SHARED, Gap, Geometry, Rect, box, build, units
+from whips.place import Column, Finger, Placement
 from whips.template import load_template
 
 from test_place import column
@@ -114,3 +116,94 @@ def test_dense_strip_beside_the_other_rail_keeps_li1_spacing(template):
     rail = geometry.height - units(template["rails"]["li1_half"])
     li1 = [r for r, owner in cell.shapes if owner == "Y" and r.layer == "locali"]
     assert max(r.y1 for r in li1) <= rail - geometry.rules["li1_space"]
+
+
+def lvt(gate, left, right):
+    return Column(gate, 0.15, {"n": Finger("XM", "n", "nfetlvt", gate, left, right, 0.45, 0.15)})
+
+
+def footer(template, gaps=(0, 0, 0), **options):
+    nets = ["VGND", "VSSV", "VGND", "VSSV", "VGND"]
+    columns = [lvt("SLP_B", nets[i], nets[i + 1]) for i in range(4)]
+    placement = Placement(columns, [Gap(SHARED, OPEN, extra) for extra in gaps], "OPTIMAL")
+    return build("footer", placement, template, **options)
+
+
+def licons(cell, net):
+    return [r for r, owner in cell.shapes if owner == net and r.layer == "ndiffc"]
+
+
+def test_dogbone_regions_take_two_rows_of_contacts(template):
+    geometry = Geometry(template)
+    rules = geometry.rules
+    cell = footer(template, dogbone=True)
+    bone = geometry.bone(units(0.15) // 2)
+    # gates four steps apart, so each shared region holds a contact beside each gate in both rows
+    assert [gap.extra for gap in cell.gaps] == [2, 2, 2]
+    assert cell.width == units(4.14)
+    assert len(licons(cell, "VGND")) == 8 and len(licons(cell, "VSSV")) == 8
+    upper = [r for r in licons(cell, "VGND") + licons(cell, "VSSV") if r.y0 > geometry.lvt[1] - rules["licon_size"]]
+    assert len(upper) == 8
+    for tall in cell.bones:
+        assert tall.y0 == geometry.lvt[1] and tall.y1 == geometry.nfet[1] == bone.top
+        for gate in cell.gates:
+            assert tall.gap(gate.shape) >= rules["poly_diff_space"]
+        assert all(r.x0 - tall.x0 >= rules["diff_licon_enclosure"] and tall.x1 - r.x1 >= rules["diff_licon_enclosure"]
+                   for r in upper if tall.x0 <= r.x0 <= tall.x1)
+
+
+def test_dogbone_gates_take_the_middle_contact_only(template):
+    cell = footer(template, dogbone=True)
+    assert {name for gate in cell.gates for name, _, _ in gate.legal} == {"middle"}
+
+
+def test_narrow_shared_dogbone_regions_are_widened(template):
+    # one step more than the least width does not hold two contacts in the upper row
+    cell = footer(template, gaps=(1, 2, 1), dogbone=True)
+    assert [gap.extra for gap in cell.gaps] == [2, 2, 2]
+
+
+def test_dogbone_rail_regions_reach_the_rail_on_their_own(template):
+    geometry = Geometry(template)
+    cell = footer(template, dogbone=True)
+    # the li1 nodes of track row 0 touch the VGND rail
+    for strip in cell.strips:
+        reaches = any(j == 0 for _, j in strip.nodes)
+        assert reaches == (strip.net == "VGND"), strip
+    straps = [r for r, owner in cell.shapes if owner == "VGND" and r.layer == "metal1"]
+    assert len(straps) == 3 and all(r.y0 == 0 for r in straps)
+    li1 = [r for r, owner in cell.shapes if owner == "VSSV" and r.layer == "locali"]
+    rail_top = units(template["rails"]["li1_half"])
+    assert min(r.y0 for r in li1) - rail_top >= geometry.rules["li1_space"]
+
+
+@pytest.mark.parametrize("shrink, clear", [(0, True), (1, False)])
+def test_upper_dogbone_li1_clears_a_middle_gate_contact(template, shrink, clear):
+    geometry = Geometry(template)
+    rules = geometry.rules
+    gate_half = units(0.15) // 2
+    bone = geometry.bone(gate_half)
+    li1_top = bone.upper + rules["licon_size"] // 2 + rules["li1_licon_enclosure_end"]
+    li1_x0 = gate_half + bone.upper_inset - shrink
+    pad = box("locali", 0, geometry.levels["middle"], *geometry.li1_pad)
+    upper = Rect("locali", li1_x0, li1_top - 40, li1_x0 + rules["licon_size"], li1_top)
+    assert (pad.gap(upper) >= rules["li1_space"]) is clear
+
+
+@pytest.mark.parametrize("top, fits", [(0.845, True), (0.84, False)])
+def test_dogbone_needs_room_for_the_upper_row(template, top, fits):
+    changed = copy.deepcopy(template)
+    changed["rows"]["nfet_y1"] = top
+    geometry = Geometry(changed)
+    if fits:
+        assert geometry.bone(units(0.15) // 2).top == units(top)
+    else:
+        with pytest.raises(WhipsError, match="no room for a second row"):
+            geometry.bone(units(0.15) // 2)
+
+
+def test_dogbone_leaves_standard_fingers_alone(template):
+    placement = Placement([column("A", ("VGND", "Y"), ("VPWR", "Y"), wp=1.0)], [], "OPTIMAL")
+    dense = build("dense", placement, template, dense=True)
+    dogbone = build("dogbone", placement, template, dogbone=True)
+    assert dense.shapes == dogbone.shapes and dogbone.bones == []

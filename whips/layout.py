@@ -51,6 +51,11 @@ class Strip:
     column: int
     rows: list
     shape: Rect
+    nodes: list = field(default_factory=list)   # (column, row) of the li1 grid nodes it covers
+
+    def __post_init__(self):
+        if not self.nodes:
+            self.nodes = [(self.column, j) for j in self.rows]
 
 
 @dataclass
@@ -88,6 +93,29 @@ class Group:
     levels: list = field(default_factory=list)
 
 
+@dataclass(frozen=True)
+class Bone:
+    """Contact rows of a dog-bone region, which grows above the lvt channel to take a second row.
+
+    Heights are absolute. The insets run from the nearest gate edge to the edge
+    of a contact in that row.
+    """
+    lower: int
+    upper: int
+    top: int
+    lower_inset: int
+    upper_inset: int
+
+    def reach(self, rules):
+        """How far an unshared region runs out from its gate."""
+        return max(self.lower_inset, self.upper_inset) + rules["licon_size"] + rules["diff_licon_enclosure_end"]
+
+    def least_gap(self, rules, other):
+        """Room between two gates for two contacts in each row, with OTHER the far gate's Bone."""
+        pair = 2 * rules["licon_size"] + rules["licon_space"]
+        return max(self.lower_inset + other.lower_inset, self.upper_inset + other.upper_inset) + pair
+
+
 @dataclass
 class Cell:
     name: str
@@ -105,6 +133,7 @@ class Cell:
     diffusion: list = field(default_factory=list)  # (Rect, polarity)
     psdm: list = field(default_factory=list)
     gaps: list = field(default_factory=list)
+    bones: list = field(default_factory=list)      # diffusion of dog-bone regions above the lvt row
 
     def column_x(self, column):
         return column * self.step
@@ -176,6 +205,34 @@ class Geometry:
         # psdm is raised to this height wherever no wide pfet needs it lower
         self.psdm_raised = high + half + r["poly_licon_psdm_space"]
 
+    def bone(self, gate_half):
+        """Contact rows of a dog-bone region beside lvt gates of half-length GATE_HALF.
+
+        The lower row sits in the lvt row and the upper one a licon pitch above it,
+        reaching past the channel into diffusion that keeps poly spacing from the
+        gate and stops at the top of the full nfet row (licon.14 from a middle
+        contact). The upper row also keeps its li1 clear of the li1 pad of a gate
+        contact at any height the gate may still take.
+        """
+        r = self.rules
+        half = r["licon_size"] // 2
+        lower = self.lvt[0] + r["diff_licon_enclosure"] + half
+        upper = lower + r["licon_size"] + r["licon_space"]
+        top = self.nfet[1]
+        if upper + half + r["diff_licon_enclosure_end"] > top:
+            raise WhipsError("layout", "the diffusion above the lvt row has no room for a second row of contacts")
+        inset = r["poly_diff_space"] + r["diff_licon_enclosure"]
+        li1_top = upper + half + r["li1_licon_enclosure_end"]
+        heights = [y for y in self.levels.values() if y - half - r["poly_licon_diff_space"] >= top]
+        if not heights:
+            raise WhipsError("layout", "no poly contact height clears the diffusion above the lvt row")
+        for y in heights:
+            rise = y - self.li1_pad[1] // 2 - li1_top
+            if rise < r["li1_space"]:
+                across = math.ceil(math.sqrt(r["li1_space"] ** 2 - max(rise, 0) ** 2))
+                inset = max(inset, self.li1_pad[0] // 2 - gate_half + across)
+        return Bone(lower, upper, top, r["gate_licon_space"], inset)
+
     def narrow(self, finger):
         """True where a finger leaves room for the low (nfet) or high (pfet) contact."""
         r = self.rules
@@ -224,20 +281,23 @@ class Gap:
         return self.n if polarity == "n" else self.p
 
 
-def build(name, placement, template, extra_sites=0, dense=False):
+def build(name, placement, template, extra_sites=0, dense=False, dogbone=False):
     """Draw the devices of PLACEMENT with EXTRA_SITES more sites at the right.
 
     A gap grows by a step wherever two diffusions of a row would come closer than
     their spacing, a shared row joins fingers of two widths with no step between
     them, or two gates of different nets two steps apart find no pair of contact
-    heights that keeps their poly pads apart.
+    heights that keeps their poly pads apart. With DOGBONE, the lvt fingers'
+    regions grow above the channel and a shared one grows until each of its two
+    contact rows holds a contact beside each gate.
     """
     geo = Geometry(template)
     gaps = list(placement.gaps)
     for _ in range(8 * len(gaps) + 1):
-        cell = _draw(name, placement.columns, gaps, geo, extra_sites, dense)
+        cell = _draw(name, placement.columns, gaps, geo, extra_sites, dense or dogbone, dogbone)
         short = sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo))
-                       | set(_uneven_gaps(placement.columns, gaps)))
+                       | set(_uneven_gaps(placement.columns, gaps))
+                       | set(_narrow_bones(cell, placement.columns, geo) if dogbone else ()))
         if not short:
             return cell
         for index in short:
@@ -246,7 +306,13 @@ def build(name, placement, template, extra_sites=0, dense=False):
     raise WhipsError("layout", "diffusion or poly contacts still collide after widening the gaps")
 
 
-def _draw(name, columns, gaps, geo, extra_sites, dense):
+def _bone_of(geo, finger, dogbone, gate_half):
+    if dogbone and finger.magic_type == "nfetlvt":
+        return geo.bone(gate_half)
+    return None
+
+
+def _draw(name, columns, gaps, geo, extra_sites, dense, dogbone=False):
     rules = geo.rules
     step = geo.step
 
@@ -279,6 +345,19 @@ def _draw(name, columns, gaps, geo, extra_sites, dense):
         shared_at.append(places)
     last = starts[-1][0] + starts[-1][1]
     width_needed = last * step + geo.diff_end + rules["diff_edge_margin"]
+    # an unshared dog-bone region at either end runs further out than its contact column
+    for index in (0, len(columns) - 1):
+        finger = columns[index].fingers.get("n")
+        gate_half = units(columns[index].l) // 2
+        bone = finger and _bone_of(geo, finger, dogbone, gate_half)
+        if not bone:
+            continue
+        start, span = starts[index]
+        gate_x = (2 * start + span) * step // 2
+        if index == 0 and gate_x - gate_half - bone.reach(rules) < rules["diff_edge_margin"]:
+            raise WhipsError("layout", "the first dog-bone region reaches past the cell edge margin")
+        if index == len(columns) - 1:
+            width_needed = max(width_needed, gate_x + gate_half + bone.reach(rules) + rules["diff_edge_margin"])
     sites = math.ceil(width_needed / geo.site) + extra_sites
     width = sites * geo.site
     cell = Cell(name, width, geo.height, width // step, len(geo.row_y), step, geo.row_y, gaps=list(gaps))
@@ -299,6 +378,11 @@ def _draw(name, columns, gaps, geo, extra_sites, dense):
             diff = "ndiff" if polarity == "n" else "pdiff"
             x0 = min(left_contact, start) * step - geo.diff_end
             x1 = max(right_contact, start + span) * step + geo.diff_end
+            bone = _bone_of(geo, finger, dogbone, gate_half)
+            if bone and not shared_left:
+                x0 = min(x0, gate_x - gate_half - bone.reach(rules))
+            if bone and not shared_right:
+                x1 = max(x1, gate_x + gate_half + bone.reach(rules))
             rect = Rect(diff, x0, low, x1, high)
             cell.shapes.append((rect, None))
             cell.diffusion.append((rect, polarity, index))
@@ -308,7 +392,7 @@ def _draw(name, columns, gaps, geo, extra_sites, dense):
                 cell.lvt_gates.append(fet)
             rows.append((low, high))
             for col, net in ((left_contact, finger.left), (right_contact, finger.right)):
-                terminals.setdefault((col, polarity), []).append((net, low, high, x0, x1))
+                terminals.setdefault((col, polarity), []).append((net, low, high, x0, x1, fet, bone))
         gate_columns.append((column.gate, start + span // 2, gate_x, gate_half, rows))
 
     # contacts and li1 strips
@@ -325,6 +409,9 @@ def _draw(name, columns, gaps, geo, extra_sites, dense):
         low = max(m[1] for m in under)
         high = min(m[2] for m in under)
         rail = "VGND" if polarity == "n" else "VPWR"
+        if all(m[6] for m in members):
+            _dogbone(cell, geo, col, net, members, rail)
+            continue
         centres, capped = _contact_rows(geo, low, high, dense, polarity if net != rail else None)
         if not centres:
             raise WhipsError("layout", f"the diffusion at column {col} is too narrow for a contact on a track row")
@@ -402,6 +489,139 @@ def _contact_rows(geo, low, high, dense, beside_rail):
     return centres, capped
 
 
+def _dogbone(cell, geo, col, net, members, rail):
+    """Contacts, li1 and rail straps of one dog-bone region.
+
+    Each row packs its contacts toward the gates: against both of them in a
+    shared region, else against the one gate. The region's own diffusion above
+    the lvt row keeps poly spacing from those gates. A region on the rail takes
+    li1 down to the rail and an mcon over each contact where mcon spacing allows,
+    with met1 into the rail, so the router has nothing to add there. A region of
+    another net keeps li1 spacing from the rail with its lower contacts enclosed
+    on the sides, and the router takes it to its stripe.
+    """
+    r = geo.rules
+    half = r["licon_size"] // 2
+    pitch = r["licon_size"] + r["licon_space"]
+    enclosure = r["li1_licon_enclosure_end"]
+    x = col * geo.step
+    low = max(m[1] for m in members)
+    high = min(m[2] for m in members)
+    x0 = min(m[3] for m in members)
+    x1 = max(m[4] for m in members)
+    beside = {}
+    for *_, fet, bone in members:
+        if fet.x1 <= x:
+            beside["left"] = (fet.x1, bone)
+        else:
+            beside["right"] = (fet.x0, bone)
+    bone = members[0][6]
+
+    # contact rows; a shared region too narrow for them is left for the next, wider try
+    if len(beside) == 2 and beside["right"][0] - beside["left"][0] < beside["left"][1].least_gap(r, beside["right"][1]):
+        return
+    rows = []
+    for y, inset in ((bone.lower, "lower_inset"), (bone.upper, "upper_inset")):
+        lo = beside["left"][0] + getattr(beside["left"][1], inset) + half if "left" in beside \
+            else x0 + r["diff_licon_enclosure_end"] + half
+        hi = beside["right"][0] - getattr(beside["right"][1], inset) - half if "right" in beside \
+            else x1 - r["diff_licon_enclosure_end"] - half
+        if hi < lo:
+            raise WhipsError("layout", f"the dog-bone region at column {col} has no room for a contact")
+        count = (hi - lo) // pitch + 1
+        if len(beside) == 2:
+            xs = [lo + (hi - lo) // 2] if count == 1 else [lo + i * (hi - lo) // (count - 1) for i in range(count)]
+        elif "left" in beside:
+            xs = [lo + i * pitch for i in range(count)]
+        else:
+            xs = [hi - i * pitch for i in range(count)]
+        rows.append((y, sorted(xs)))
+    (lower, lower_xs), (upper, upper_xs) = rows
+
+    # diffusion above the channel
+    left = beside["left"][0] + r["poly_diff_space"] if "left" in beside else x0
+    right = beside["right"][0] - r["poly_diff_space"] if "right" in beside else x1
+    tall = Rect("ndiff", left, high, right, bone.top)
+    cell.bones.append(tall)
+    cell.shapes.append((tall, None))
+    for y, xs in rows:
+        for cx in xs:
+            cell.shapes.append((box("ndiffc", cx, y, r["licon_size"], r["licon_size"]), net))
+
+    # li1 over the contacts
+    rail_li1 = units(geo.template["rails"]["li1_half"])
+    capped = net != rail and lower - half - enclosure < rail_li1 + r["li1_space"]
+    if capped and lower - half < rail_li1 + r["li1_space"]:
+        raise WhipsError("layout", f"the dog-bone contacts at column {col} sit too close to the rail for li1")
+    li1 = [Rect("locali", min(upper_xs + lower_xs) - half, lower - half, max(upper_xs + lower_xs) + half, upper + half)]
+    for cx in lower_xs:
+        size = (r["licon_size"] + 2 * enclosure, r["licon_size"]) if capped else \
+            (r["licon_size"], r["licon_size"] + 2 * enclosure)
+        li1.append(box("locali", cx, lower, *size))
+    for cx in upper_xs:
+        li1.append(box("locali", cx, upper, r["licon_size"], r["licon_size"] + 2 * enclosure))
+    if net == rail:
+        li1.append(_leg(geo, min(lower_xs) - half, max(lower_xs) + half, lower))
+        _straps(cell, geo, net, lower_xs, upper_xs, lower, upper + half + enclosure)
+    cell.shapes.extend((rect, net) for rect in li1)
+
+    # grid nodes the strip covers
+    node_half = r["li1_width"] // 2
+    nodes = sorted({(c, j) for c in range(1, cell.columns) for j, y in enumerate(geo.row_y)
+                    if any(rect.x0 <= c * geo.step - node_half and c * geo.step + node_half <= rect.x1
+                           and rect.y0 <= y - node_half and y + node_half <= rect.y1 for rect in li1)})
+    if not nodes:
+        raise WhipsError("layout", f"the dog-bone strip at column {col} covers no li1 grid node")
+    cell.strips.append(Strip(net, col, sorted({j for _, j in nodes}), li1[0], nodes))
+
+
+def _leg(geo, x0, x1, top):
+    """li1 from the lower contacts down onto the rail, wide enough to cover a grid node above the rail."""
+    half = geo.rules["li1_width"] // 2
+    step = geo.step
+    inside = [c for c in range(x0 // step, x1 // step + 2) if x0 <= c * step - half and c * step + half <= x1]
+    if not inside:
+        nearest = round((x0 + x1) / 2 / step) * step
+        x0, x1 = min(x0, nearest - half), max(x1, nearest + half)
+    rail_li1 = units(geo.template["rails"]["li1_half"])
+    return Rect("locali", x0, -rail_li1, x1, top)
+
+
+def _straps(cell, geo, net, lower_xs, upper_xs, lower, li1_top):
+    """mcons over the rail region's contacts, a row each, and met1 down into the rail."""
+    r = geo.rules
+    half = r["mcon_size"] // 2
+    pitch = r["mcon_size"] + r["mcon_space"]
+    cuts = []
+    for y, xs in ((lower, lower_xs), (lower + pitch, upper_xs)):
+        if y + half > li1_top:
+            continue
+        placed = []
+        for cx in xs:
+            if not placed or cx - placed[-1] >= pitch:
+                placed.append(cx)
+        cuts += [(cx, y) for cx in placed]
+    for cx, y in cuts:
+        cell.shapes.append((box("viali", cx, y, r["mcon_size"], r["mcon_size"]), net))
+    side = half + r["met1_mcon_enclosure_end"]
+    cell.shapes.append((Rect("metal1", min(cx for cx, _ in cuts) - side, 0, max(cx for cx, _ in cuts) + side,
+                             max(y for _, y in cuts) + half + r["met1_mcon_enclosure"]), net))
+
+
+def _narrow_bones(cell, columns, geo):
+    """Shared dog-bone regions too narrow for a contact beside each gate in both rows."""
+    found = []
+    for index, gap in enumerate(cell.gaps):
+        fingers = [columns[i].fingers.get("n") for i in (index, index + 1)]
+        if gap.n != SHARED or not all(f and f.magic_type == "nfetlvt" for f in fingers):
+            continue
+        left, right = cell.gates[index].shape, cell.gates[index + 1].shape
+        bones = [geo.bone((shape.x1 - shape.x0) // 2) for shape in (left, right)]
+        if right.x0 - left.x1 < bones[0].least_gap(geo.rules, bones[1]):
+            found.append(index)
+    return found
+
+
 def _uneven_gaps(columns, gaps):
     """Shared rows joining fingers of two widths with no step for the taller one's poly spacing."""
     found = []
@@ -450,7 +670,7 @@ def _legal_levels(cell, geo, col):
         if not contact.rows:
             continue
         ok = True
-        for rect, polarity, _ in cell.diffusion:
+        for rect, polarity in [(rect, p) for rect, p, _ in cell.diffusion] + [(rect, "n") for rect in cell.bones]:
             space = r["poly_licon_diff_space"] if polarity == "n" else r["poly_licon_pdiff_space"]
             if contact.licon.gap(rect) < space or contact.poly.gap(rect) < r["poly_diff_space"]:
                 ok = False

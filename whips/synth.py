@@ -51,7 +51,7 @@ def _terminals(cell, subckt, rules, template):
         nets.setdefault(terminal.net, []).append(terminal)
 
     for strip in cell.strips:
-        nodes = [("li1", strip.column, j) for j in strip.rows]
+        nodes = [("li1", c, j) for c, j in strip.nodes]
         add(Terminal(f"strip{strip.column}_{strip.rows[0]}", strip.net, nodes, list(nodes)))
     for index, group in enumerate(cell.groups):
         nodes = [("poly", index, level.name) for level in group.levels]
@@ -111,14 +111,14 @@ def _stripes(cell, template, subckt):
             for net, key in STRIPES.items() if net in subckt.ports]
 
 
-def route_cell(name, placement, template, subckt, rules, extra_sites, dense=False):
+def route_cell(name, placement, template, subckt, rules, extra_sites, contacts="tracks"):
     at_end = 0
     if extra_sites and len(placement.columns) > 1:
         geometry = Geometry(template)
         placement = widen(placement, extra_sites, geometry.site // geometry.step)
     else:
         at_end = extra_sites
-    cell = build(name, placement, template, at_end, dense)
+    cell = build(name, placement, template, at_end, contacts == "dense", contacts == "dogbone")
     cell.shapes.extend(_rails(cell, template, rules))
     cell.shapes.extend(_stripes(cell, template, subckt))
     nets = _terminals(cell, subckt, rules, template)
@@ -130,7 +130,7 @@ def route_cell(name, placement, template, subckt, rules, extra_sites, dense=Fals
         raise WhipsError("route", f"{cell.width / UNIT} um: {error.message}")
 
 
-def _place_and_route(name, columns, template, subckt, rules, dense, stages=None):
+def _place_and_route(name, columns, template, subckt, rules, contacts, stages=None):
     """The narrowest placement that routes: fewer nets across each gap first, then more sites.
 
     Every step is decided by proven solves and fixed counts, so each machine
@@ -140,7 +140,7 @@ def _place_and_route(name, columns, template, subckt, rules, dense, stages=None)
     placement = place(columns, template, stages=stages)
     for _ in range(MAX_REPLACEMENTS + 1):
         try:
-            cell, routed = route_cell(name, placement, template, subckt, rules, 0, dense)
+            cell, routed = route_cell(name, placement, template, subckt, rules, 0, contacts)
             return placement, cell, routed, 0
         except WhipsError as error:
             if error.stage != "route":
@@ -154,7 +154,7 @@ def _place_and_route(name, columns, template, subckt, rules, dense, stages=None)
         placement = sparser
     for extra_sites in range(1, MAX_EXTRA_SITES + 1):
         try:
-            cell, routed = route_cell(name, placement, template, subckt, rules, extra_sites, dense)
+            cell, routed = route_cell(name, placement, template, subckt, rules, extra_sites, contacts)
             return placement, cell, routed, extra_sites
         except WhipsError as error:
             if error.stage != "route":
@@ -175,14 +175,15 @@ def synthesize(root, name, cells=None, build_dir=None):
 
     columns = pair(fold(subckt.devices, template))
     contacts = data.get("layout", {}).get("contacts", "tracks")
-    if contacts not in ("tracks", "dense"):
-        raise WhipsError("synth", f"{name}: [layout] contacts must be \"tracks\" or \"dense\", not {contacts!r}")
+    if contacts not in ("tracks", "dense", "dogbone"):
+        raise WhipsError("synth", f"{name}: [layout] contacts must be \"tracks\", \"dense\" or \"dogbone\", "
+                                  f"not {contacts!r}")
     stages = data.get("layout", {}).get("stages")
     if stages is not None and not (isinstance(stages, list) and all(
             isinstance(stage, list) and stage and all(isinstance(device, str) for device in stage) for stage in stages)):
         raise WhipsError("synth", f"{name}: [layout] stages must be a list of lists of device names")
     placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules,
-                                                            contacts == "dense", stages)
+                                                            contacts, stages)
     width, height = cell.width, cell.height
     rails = template["rails"]
     met1_half = units(rails["met1_half"])
