@@ -37,7 +37,7 @@ def test_switch_cell_in_kit_style(tmp_path):
     assert "capacitance : 0.0027000000;" in text
     # the virtual rail is an inout signal pin with the mean of both swings
     assert 'pin ("VSSV") {\n            capacitance : 0.0016000000;\n            direction : "inout";' in text
-    assert "area : 7.5072000000;" in text
+    assert "area : 11.2608000000;" in text
     assert "voltage : 1.8000000000;" in text and "temperature : 25.0000000000;" in text
 
 

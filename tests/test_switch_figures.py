@@ -72,9 +72,9 @@ def test_footer_on_resistance_against_hand_calculation(tmp_path):
     # sheet resistance of the channel from a 1 um by 0.15 um device, then R = Rsq L / W
     per_square = figures["bare_ohm"] * 1.0 / 0.15
     channel = per_square * 0.15 / (4 * 0.45)
-    # the extraction's 185 ohm per ndiff contact: one contact in each of the five diffusion
-    # regions, VGND on the three outer and middle ones and VSSV on the two between
-    contacts = NDIFF_CONTACT_OHM / 3 + NDIFF_CONTACT_OHM / 2
+    # the extraction's 185 ohm per ndiff contact: eight on each side, VGND two in each outer
+    # region and four in the middle one, VSSV four in each of the two regions between
+    contacts = NDIFF_CONTACT_OHM / 8 + NDIFF_CONTACT_OHM / 8
     assert 0.75 < figures["cell_ohm"] / (channel + contacts) < 1.33
 
 

@@ -1,6 +1,7 @@
 import shutil
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from whips.errors import WhipsError
@@ -114,8 +115,24 @@ def test_garbled_cdl_fails_without_output(tmp_path):
 def test_unknown_contact_style_fails_without_output(tmp_path):
     root = project(tmp_path)
     toml = root / "cells/whips__zswn_4/whips__zswn_4.toml"
-    toml.write_text(toml.read_text().replace('contacts = "dense"', 'contacts = "loose"'))
+    toml.write_text(toml.read_text().replace('contacts = "dogbone"', 'contacts = "loose"'))
     refused(root, "whips__zswn_4", "synth", "loose")
+
+
+def test_footer_draws_dogbone_regions_in_one_piece(tmp_path):
+    root = project(tmp_path)
+    result = synthesize(root, "whips__zswn_4")
+    assert result["width"] == units(4.14) and result["extra_sites"] == 0
+    shapes = result["cell"].shapes + result["route"].shapes
+    for net in ("VGND", "VSSV", "SLP_B"):
+        assert pieces_of(shapes, net) == 1, net
+    # the rail regions reach the rail with their own li1 and met1, so the router adds no VGND metal
+    own = kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r, net in result["cell"].shapes
+                      if net == "VGND" and r.layer == "locali"])
+    routed = [r for r, net in result["route"].shapes if net == "VGND"]
+    assert {r.layer for r in routed} <= {"locali"}
+    assert (kdb.Region([kdb.Box(r.x0, r.y0, r.x1, r.y1) for r in routed]) - own).is_empty()
+    assert len([r for r, net in shapes if r.layer == "ndiffc"]) == 16
 
 
 def test_net_split_by_a_blocked_column_fails_without_output(tmp_path, monkeypatch):
