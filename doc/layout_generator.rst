@@ -154,8 +154,20 @@ A cell's TOML may ask for ``contacts = "dense"`` under ``[layout]``. Its diffusi
 contacts are then packed as tightly as licon spacing allows instead of sitting on the
 track rows, and an end contact beside the other rail takes its li1 enclosure on the
 sides (li.5 allows either pair of sides) to keep li1 spacing from that rail. The header
-gets three contacts in each 1 um finger instead of two. The footer's 0.45 um lvt fingers
-hold one contact either way.
+gets three contacts in each 1 um finger instead of two.
+
+A 0.45 um lvt finger holds one contact either way, which left the footer short of its
+on-resistance rows. ``contacts = "dogbone"`` packs contacts as ``"dense"`` does and
+makes every source and drain region of an lvt finger a dog-bone. The region grows above
+the channel to the top of the full nfet row, keeping poly spacing from its gates, and
+takes a second row of contacts one licon pitch above the first. A shared region is
+widened a step at a time until each row holds a contact beside each gate, which puts
+0.15 um gates four columns apart. The upper contacts keep their li1 clear of a gate
+contact's li1 pad at the middle height, the only height left beside the raised
+diffusion. A region on VGND takes li1 and met1 down into the rail (mcons over its
+contacts where mcon spacing allows), so the router finds it already joined. A region of
+another net takes its lower contacts' li1 enclosure on the sides, away from the rail,
+and is routed like any strip. "Switch cells" gives the footer's figures.
 
 Results
 -------
@@ -164,7 +176,8 @@ The routing cases are in ``tests/cases/cells`` and are drawn in CI and judged by
 ``signoff run signoff/cases.toml --only drc,abutment,lvs,lef``. All four passed all four
 checks in the CI run of commit 5f5274f on 2026-12-20. The widths and times below come
 from a local run of that commit on the same day, each ``whips synth`` pinned to one core
-(``taskset -c 0``).
+(``taskset -c 0``), except the footer's, which come from a local run of commit 4c256af
+after it took dog-bone regions.
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +209,9 @@ from a local run of that commit on the same day, each ``whips synth`` pinned to 
      - 17.3
    * - whips__zswn_4
      - 1 (4 fingers)
-     - 2.76
+     - 4.14
      -
-     - 1.9
+     - 1.7
    * - whips__zswp_4
      - 1 (4 fingers)
      - 3.68

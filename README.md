@@ -15,12 +15,12 @@ stripes inside each cell and are signal pins that the block's router joins.
 
 | cell | function | size (um) | on resistance, worst corner | off current, ff_100C_1v95 |
 |---|---|---|---|---|
-| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 2.76 x 2.72 | 1044 ohm at ss_100C_1v60 | 813 pA |
+| whips__zswn_4 | footer switch, four nfet_01v8_lvt fingers of 0.45 um from VSSV to VGND, on while SLP_B is high | 4.14 x 2.72 | 913 ohm at ss_100C_1v60 | 817 pA |
 | whips__zswp_4 | header switch, four pfet_01v8 fingers of 1 um at L = 0.25 um from VPWR to VDDV, on while SLP is low | 3.68 x 2.72 | 2163 ohm at ss_100C_1v60 | 31 pA |
 
-The figures come from the switch bench in the CI run of commit 5f5274f on 2026-12-20, on
-the netlists extracted with resistance. The footer's on resistance misses its rows (see
-`signoff/pending`). The datasheet (`doc/datasheets/switch_cells.md`) gives every
+The figures come from the switch bench on the netlists extracted with resistance, the
+header's in the CI run of commit 5f5274f on 2026-12-20 and the footer's in a local
+`signoff sim` of commit 4c256af on the same day. The datasheet (`doc/datasheets/switch_cells.md`) gives every
 corner and the pin capacitances, and `doc/switch_cells.rst` explains the limits.
 Liberty is in `lib/whips__tt_025C_1v80.lib` and `lib/whips__ss_100C_1v60.lib`. The
 ff_100C_1v95 corner carries specification rows only.
