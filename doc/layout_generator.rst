@@ -141,7 +141,7 @@ header) cannot, and at first it kept hvtp on both cell ends beside the gates. A 
 the cell in the next row, mirrored and shifted by whole sites, then met those pieces in a
 0.08 um sliver (hvtp.1), and with the pieces snapped to site edges it met them corner to
 corner (hvtp.1 and hvtp.2), both in signoff's abutment array once the flop joined the
-library. Such a cell now draws no hvtp at all, as the footer does, and only has to keep
+library. Such a cell now draws no hvtp at all, and only has to keep
 its gates the hvtp spacing from its sides, where a neighbour's hvtp ends. Two cells
 without hvtp placed exactly corner to corner in neighbouring rows would still touch the
 surrounding hvtp at one point. Signoff's array does not place them so, and we have not

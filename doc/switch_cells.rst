@@ -52,8 +52,8 @@ lower licons take their li1 enclosure on the sides (li.5). The router joins each
 region to the stripe through one mcon and one via1, and the four gate contacts by li1
 at y = 1.19 um.
 
-The header's pfet_01v8 gates cannot sit under hvtp, so its hvtp covers only the two
-ends of the cell, each piece 0.18 um clear of the nearest gate. Its gate pitch is three
+The header's pfet_01v8 gates cannot sit under hvtp, so the header draws none and keeps
+its gates the hvtp spacing from its sides ("Layout generator"). Its gate pitch is three
 columns (0.69 um), because a 0.25 um gate does not fit between contacts on the 0.46 um
 pitch. It packs three licons into each 1 um finger (its TOML asks for packed contacts)
 and the top one takes its li1 enclosure on the sides to keep li1 spacing from the VPWR

@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass, field
 import itertools
-import json
 from pathlib import Path
 
 from whips import nutmeg, spice
@@ -21,7 +20,6 @@ LARGEST_STEP = "200p"
 # search reach either side of the start (ps): from the neighbouring point, then from the first guess
 NEAR_REACH_PS = 31
 WIDE_REACH_PS = 1023
-DELAY_TABLES = ("clk_q_rise", "clk_q_fall", "q_rise_slew", "q_fall_slew")
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 PULSES = ("pulse_high", "pulse_low")
 # a pulse is never narrower than its own ramp
@@ -126,11 +124,11 @@ def states(flop):
     return found
 
 
-def _node_level(expression, stored, vdd, high):
+def _node_level(expression, stored, vdd):
     value = {"IQ": stored, "!IQ": 1 - stored, "0": 0, "1": 1}.get(str(expression))
     if value is None:
         raise WhipsError("char", f"unknown storage level {expression!r}")
-    return high if value else 0.0
+    return vdd if value else 0.0
 
 
 def leakage_deck(flop, entry, root, title):
@@ -150,7 +148,7 @@ def leakage_deck(flop, entry, root, title):
         nodes = flop.cleared if flop.clear and given[flop.clear] else flop.storage
         for node, expression in nodes.items():
             name = f"s{k}_{node.lower()}" if node == flop.output else f"xs{k}.{node.lower()}"
-            level = _node_level(expression, stored, vdd, vdd)
+            level = _node_level(expression, stored, vdd)
             sets[name] = level
         lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in sets.items()))
     return "\n".join(lines) + "\n"
