@@ -13,8 +13,7 @@ FIGURES = {"leakage_on_nw": 0.0, "leakage_off_nw": 0.0067, "control_rise_pf": 0.
            "control_fall_pf": 0.0028, "rail_rise_pf": 0.0015, "rail_fall_pf": 0.0017}
 
 
-def project(tmp_path, figures=FIGURES):
-    cell = "whips__zswn_4"
+def project(tmp_path, figures=FIGURES, cell="whips__zswn_4", kind="switch"):
     shutil.copytree(ROOT / "cells" / cell, tmp_path / "cells" / cell)
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "whips.limits.toml", tmp_path / "signoff")
@@ -23,7 +22,7 @@ def project(tmp_path, figures=FIGURES):
     folder = tmp_path / "build" / "char" / CORNER / cell
     folder.mkdir(parents=True)
     if figures is not None:
-        (folder / "figures.json").write_text(json.dumps({"kind": "switch", "figures": figures}))
+        (folder / "figures.json").write_text(json.dumps({"kind": kind, "figures": figures}))
     return tmp_path
 
 
@@ -93,16 +92,7 @@ def flop_figures(rows=2, columns=2, points=2):
 
 
 def flop_project(tmp_path, figures):
-    cell = "whips__tspcpf_1"
-    shutil.copytree(ROOT / "cells" / cell, tmp_path / "cells" / cell)
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "whips.limits.toml", tmp_path / "signoff")
-    (tmp_path / "build" / "lef").mkdir(parents=True)
-    shutil.copy(ROOT / "lef" / f"{cell}.lef", tmp_path / "build" / "lef")
-    folder = tmp_path / "build" / "char" / CORNER / cell
-    folder.mkdir(parents=True)
-    (folder / "figures.json").write_text(json.dumps({"kind": "flop", "figures": figures}))
-    return tmp_path
+    return project(tmp_path, figures, "whips__tspcpf_1", "flop")
 
 
 def test_flop_cell_in_kit_style(tmp_path):

@@ -8,6 +8,7 @@ from pathlib import Path
 import re
 
 from whips.errors import WhipsError
+from whips.liberty import characterisation
 
 SWITCHES = {
     "whips__zswn_4": ("zswn_4", "footer, VSSV to VGND, 4 x 0.45 um nfet_01v8_lvt"),
@@ -189,15 +190,9 @@ SHEET_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
 
 def _figures(root, corner, cell):
-    path = Path(root) / "build" / "char" / corner / cell / "figures.json"
-    if not path.is_file():
-        raise WhipsError("datasheet", f"no characterisation {path}")
-    try:
-        result = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise WhipsError("datasheet", f"{path}: {error}")
+    result = characterisation(root, corner, cell, "datasheet")
     if result.get("kind") != "flop":
-        raise WhipsError("datasheet", f"{path} is not a flop's characterisation")
+        raise WhipsError("datasheet", f"the characterisation of {cell} at {corner} is not a flop's")
     return result["figures"]
 
 

@@ -311,19 +311,24 @@ def flop_cell(cell, figures, data, area):
     return lines + ["    }"]
 
 
+def characterisation(root, corner, cell, stage="liberty"):
+    """What `whips char` wrote for CELL at CORNER."""
+    path = Path(root) / "build" / "char" / corner / cell / "figures.json"
+    if not path.is_file():
+        raise WhipsError(stage, f"no characterisation of {cell} at {corner} ({path})")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise WhipsError(stage, f"{path}: {error}")
+
+
 def write(root, corner_name, cells, output):
     root = Path(root)
     entry = spice.corner(root, corner_name)
     name = f"whips__{corner_name}"
     bodies, templates = [], set()
     for cell in sorted(cells):
-        path = root / "build" / "char" / corner_name / cell / "figures.json"
-        if not path.is_file():
-            raise WhipsError("liberty", f"no characterisation of {cell} at {corner_name} ({path})")
-        try:
-            result = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise WhipsError("liberty", f"{path}: {error}")
+        result = characterisation(root, corner_name, cell)
         _, data = read_cell(Path(root) / "cells", cell)
         width, height = lef_size(root / "build" / "lef" / f"{cell}.lef", cell)
         area = round(width * height, 6)

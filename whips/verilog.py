@@ -1,10 +1,10 @@
 """verilog/whips.v: the cells' models, each flop with a specify block from its Liberty figures."""
 
-import json
 from pathlib import Path
 import re
 
 from whips.errors import WhipsError
+from whips.liberty import characterisation
 from whips.synth import read_cell
 
 # the specify values are the table entries at this grid point: the middle of every index
@@ -64,14 +64,11 @@ def model(root, cell, corner):
     kind = data.get("cell", {}).get("kind")
     if kind != "flop":
         return text
-    figures = root / "build" / "char" / corner / cell / "figures.json"
-    if not figures.is_file():
-        raise WhipsError("verilog", f"no characterisation of {cell} at {corner} ({figures})")
+    result = characterisation(root, corner, cell, "verilog")
     try:
-        result = json.loads(figures.read_text())
         specify = flop_specify(data, result["figures"])
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise WhipsError("verilog", f"{figures}: {error!r}")
+    except (KeyError, TypeError) as error:
+        raise WhipsError("verilog", f"the characterisation of {cell} at {corner} lacks {error!r}")
     head, _, tail = text.rpartition("endmodule")
     return head.rstrip("\n") + "\n\n" + "\n".join(specify) + "\nendmodule" + tail
 
