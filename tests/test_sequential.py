@@ -94,3 +94,12 @@ def test_delay_sequence_gives_each_side_state_of_the_clear():
             seen.add((event.tag, levels["CLK"], levels["D"]))
         levels[event.pin] = event.level
     assert seen == {("clear_c1d1", 1, 1), ("clear_c1d0", 1, 0), ("clear_c0d1", 0, 1), ("clear_c0d0", 0, 0)}
+
+
+def test_guesses_must_be_kept_per_corner():
+    data = cell_data()
+    data["char"]["guess_ps"] = {"setup_rise": 200}
+    with pytest.raises(WhipsError):
+        flop(data)
+    data["char"]["guess_ps"] = {"tt_025C_1v80": {"setup_rise": 200}}
+    assert flop(data).guess_ps == {"tt_025C_1v80": {"setup_rise": 200.0}}

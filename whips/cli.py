@@ -3,6 +3,7 @@
 import os
 from pathlib import Path
 import sys
+import time
 
 import click
 
@@ -77,8 +78,9 @@ def char(cells, corners, kit, root):
     try:
         for corner in corners:
             for cell in cells:
+                start = time.monotonic()
                 result = characterise(Path(root), cell, corner, kit)
-                click.echo(f"{cell} {corner}: {summary(result)}")
+                click.echo(f"{cell} {corner}: {summary(result)} ({time.monotonic() - start:.1f} s wall)")
     except WhipsError as error:
         _fail(error)
 

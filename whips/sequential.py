@@ -17,7 +17,7 @@ DELAY_RELTOL = "3e-4"
 SEARCH_RELTOL = "1e-3"
 PRINT_STEP = "10p"
 LARGEST_STEP = "200p"
-# search reach either side of the start (ps): from the neighbouring point, then from the first guess
+# search reach either side of the start (ps): from a known start, then wide
 NEAR_REACH_PS = 31
 WIDE_REACH_PS = 1023
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
@@ -87,7 +87,10 @@ def flop_from(cell, ports, data, netlist):
     flop.constraint_load = char["load_pf"].index(char["constraint_load_pf"])
     flop.slot_ns = float(char["slot_ns"])
     flop.pulse_fraction = float(char.get("pulse_fraction", 0.5))
-    flop.guess_ps = {name: float(value) for name, value in char.get("guess_ps", {}).items()}
+    guesses = char.get("guess_ps", {})
+    if not isinstance(guesses, dict) or not all(isinstance(table, dict) for table in guesses.values()):
+        raise WhipsError("char", f"{cell}: [char] guess_ps must hold one table of guesses per corner")
+    flop.guess_ps = {corner: {arc: float(value) for arc, value in table.items()} for corner, table in guesses.items()}
     ramps = max(flop.clock_transition + flop.input_transition) / 0.6
     if ramps > 0.4 * flop.slot_ns:
         raise WhipsError("char", f"{cell}: slot_ns {flop.slot_ns} is too short for a {ramps:.3g} ns ramp")
@@ -394,7 +397,10 @@ def constraint_section(flop, entry, arc):
     body += [f'echo "@p {arc} $&i $&j"', f"let tend = {slots}*slot", f"tran {PRINT_STEP} $&tend 0 {LARGEST_STEP}",
              "let ok = 1"]
     body += checks + ["destroy all"]
-    guess = flop.guess_ps.get(arc, 0.0)
+    # a guess for this corner starts the first point with the near round, and no guess with the wide one
+    guess = flop.guess_ps.get(entry["name"], {}).get(arc)
+    first_known = 0 if guess is None else 1
+    guess = 0.0 if guess is None else guess
     rounds = [nutmeg.rounds_for(NEAR_REACH_PS, "known"), nutmeg.rounds_for(WIDE_REACH_PS)]
     count = len(flop.constraint_points)
     lines = [f"let cl = loads[{flop.constraint_load}]", "alter cload = $&cl",
@@ -403,14 +409,14 @@ def constraint_section(flop, entry, arc):
              "let im = i - 1", "let ip = i - 2"]
     if arc.startswith("pulse"):
         start = ["let known = 1",
-                 "if i eq 0", f"  let origin = {guess:g}", "  let known = 0", "end",
+                 "if i eq 0", f"  let origin = {guess:g}", f"  let known = {first_known}", "end",
                  "if i eq 1", "  let origin = row[im]", "end",
                  "if i gt 1", "  let origin = row[im] + (row[im] - row[ip]) * ratios[i]", "end"]
         inner += ["let j = 0", "let ir = cr"] + start + nutmeg.search(arc, "$&i", "0", "origin", rounds, body)
         inner += ["let row[i] = found"]
     else:
         start = ["let known = 1", "let jm = j - 1", "let jn = j - 2",
-                 "if (i eq 0) and (j eq 0)", f"  let origin = {guess:g}", "  let known = 0", "end",
+                 "if (i eq 0) and (j eq 0)", f"  let origin = {guess:g}", f"  let known = {first_known}", "end",
                  "if (i eq 0) and (j eq 1)", "  let origin = row[jm]", "end",
                  "if (i eq 0) and (j gt 1)", "  let origin = row[jm] + (row[jm] - row[jn]) * ratios[j]", "end",
                  "if (i gt 0) and (j eq 0)", "  let origin = last[j]", "end",
