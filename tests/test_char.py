@@ -59,3 +59,21 @@ def test_leakage_below_zero_beyond_the_floor_fails():
     with pytest.raises(WhipsError) as error:
         resolve_leakage("cell", "leakage_on_nw", -1.01e-5, 1e-5)
     assert "leakage_on_nw" in str(error.value)
+
+
+def test_kit_cell_needs_its_description_and_netlist(tmp_path):
+    from whips.char import kit_cell
+    with pytest.raises(WhipsError) as error:
+        kit_cell(tmp_path, "nokit_dff")
+    assert "no bench description" in str(error.value)
+    (tmp_path / "tech" / "kit").mkdir(parents=True)
+    (tmp_path / "tech" / "kit" / "nokit_dff.toml").write_text('[cell]\nkind = "flop"\n')
+    with pytest.raises(WhipsError) as error:
+        kit_cell(tmp_path, "nokit_dff")
+    assert "no extracted netlist" in str(error.value)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "nokit_dff.spice").write_text(".subckt other A Y\n.ends\n")
+    with pytest.raises(WhipsError):
+        kit_cell(tmp_path, "nokit_dff")
+    (tmp_path / "build" / "extracted" / "nokit_dff.spice").write_text(".subckt nokit_dff CLK D Q\n.ends\n")
+    assert kit_cell(tmp_path, "nokit_dff")[0] == ["CLK", "D", "Q"]

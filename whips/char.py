@@ -8,12 +8,11 @@ is run by a generated control script (whips.sequential).
 import json
 from pathlib import Path
 import re
-import tomllib
 
 from whips import sequential, spice
 from whips.errors import WhipsError
 from whips.liberty import SWITCH_FIGURES
-from whips.synth import read_cell
+from whips.synth import load_toml, read_cell
 
 RAMP_20_80_PS = 50.0       # input ramp between 20 % and 80 % of the supply
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -132,12 +131,7 @@ def check_limits(cell, figures, limits):
 def kit_cell(root, cell):
     """Ports (from its extracted netlist) and bench description (tech/kit) of a kit cell."""
     path = Path(root) / "tech" / "kit" / f"{cell}.toml"
-    if not path.is_file():
-        raise WhipsError("char", f"no bench description {path} for the kit cell {cell}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WhipsError("char", f"{path}: {error}")
+    data = load_toml(path, "char", f"no bench description {path} for the kit cell {cell}")
     netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise WhipsError("char", f"no extracted netlist {netlist}; run signoff extract first")

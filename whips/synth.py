@@ -18,17 +18,22 @@ MAX_EXTRA_SITES = 2
 MAX_REPLACEMENTS = 2
 
 
+def load_toml(path, stage, missing):
+    path = Path(path)
+    if not path.is_file():
+        raise WhipsError(stage, missing)
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WhipsError(stage, f"{path}: {error}")
+
+
 def read_cell(folder, name):
     folder = Path(folder) / name
     if not folder.is_dir():
         raise WhipsError("synth", f"unknown cell {name}: no folder {folder}")
     path = folder / f"{name}.toml"
-    if not path.is_file():
-        raise WhipsError("synth", f"cell {name} has no {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WhipsError("synth", f"{path}: {error}")
+    data = load_toml(path, "synth", f"cell {name} has no {path}")
     subckt = read_subckt(folder / f"{name}.cdl", name)
     pins = data.get("pins", {})
     for port in subckt.ports:
