@@ -66,15 +66,18 @@ and fights the driving stage at an edge only as long as the old value lasts.
      - CLK high, and for the pull-up X low
    * - X
      - CLK high, D falling after a captured 1
-     - XN11 (L = 0.5 um) through XN3, gated by Y
+     - XN11 (L = 0.5 um) gated by Y, on its own clocked foot XN12
      - CLK high and Y high
 
 Two details are worth knowing. The QB keeper borrows XN5 for its pull-down, so it has no
-path to VSSV while CLK is high and Y is low. The Y pull-down has its own clocked foot
-(XN10) instead of sharing node C with the X keeper, because a shared node connects Y to X
+path to VSSV while CLK is high and Y is low. The Y pull-down and the X keeper each have
+their own clocked foot (XN10 and XN12). A foot shared between the two connects Y to X
 through two keepers while CLK is low, and with D high the precharged Y then drained into
 X through XN1. We found that on the first schematic, where Y sat at 1.43 V before the edge
-and fell to 0.12 V after it.
+and fell to 0.12 V after it. The X keeper used to sit on node C, the foot of the Y
+evaluate stack. While CLK is low and Y high, XN11 is on, so a rising X also had to charge
+the diffusion of XN2 and XN3 through it, which made the setup time for D falling about
+60 ps longer at tt and 80 ps at ss ("Sizing").
 
 The X keeper is the one long device. At a rising edge with X high it pulls X down while
 Y discharges. At L = 0.15 um with a 0.65 um XN2 it won that race on the schematic, so Y
@@ -121,7 +124,7 @@ as the zigzag scheme requires.
      - XP0 (and through it XP1, XP3), XP5, XP8
      - off
    * - VSSV
-     - XN3, XN5, XN10
+     - XN3, XN5, XN10, XN12
      - off (CLK low, Y low)
    * - VPWR
      - XP4, XP6 with XP7
@@ -138,7 +141,7 @@ the clock gate's order (no LCLK edge while SLP is high).
 Sizing
 ------
 
-We sized the flop in two passes. On the schematic, with VDDV at 0.95 VDD and VSSV at
+We sized the flop in three passes. On the schematic, with VDDV at 0.95 VDD and VSSV at
 0.05 VDD, a first version came to 128 and 126 ps (rise and fall) at tt. The extracted
 netlist of that version, with resistance, gave 205 and 231 ps at tt and 349 and 363 ps at
 ss, well over the 180 and 320 ps rows. Removing every extracted resistor from that netlist
@@ -160,15 +163,134 @@ operating point of the two bare devices, run locally on 2026-12-20). What limits
 the race at a clock edge, where each one briefly fights the stage that drives its node,
 so they are kept as small as the models allow, and only XN11 needs a longer gate.
 
+The third pass was for the timing constraints. ``whips char`` (10 % clock-to-Q push-out,
+fastest ramps, 5 fF) gave the second version a setup time of 558 ps for D falling, a least
+CLK low pulse of 580 ps and a recovery of 649 ps at tt, and 865, 867 and 982 ps at ss.
+All three wait for a node to charge through the sleep cut-off XP0. For D falling, X rises
+through XP0, XP1 and XP2 in series. After a clear, and after a captured 0, Y precharges
+from 0 through XP0 and XP3, and at the next edge a Y that is not yet high enough loses
+QB to the Y pull-down keeper. We again scaled widths on the extracted netlist (commit
+9bdb06f) and characterised each version at tt_025C_1v80 and ss_100C_1v60 (local runs on
+2026-12-20). Each constraint column gives tt / ss. The clock-to-Q in the table is the
+characterised one, at a 10 ps CLK ramp and 5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - version
+     - setup, D falling (ps)
+     - CLK low pulse (ps)
+     - recovery (ps)
+     - clock-to-Q rise / fall at tt (ps)
+     - CLK capacitance, rising, at tt (fF)
+   * - second pass, as drawn
+     - 558 / 865
+     - 580 / 867
+     - 649 / 982
+     - 150.8 / 160.8
+     - 11.3
+   * - XN11 at L = 1 um (the ss run stopped in a hold search)
+     - 587 / -
+     - 627 / -
+     - 700 / -
+     - 150.7 / 159.7
+     - 11.3
+   * - XP0, XP1, XP2 and XP3 twice as wide
+     - 326 / 484
+     - 343 / 495
+     - 392 / 571
+     - 150.1 / 158.2
+     - 13.3
+   * - the same with XN11 on its own foot
+     - 258 / 389
+     - 337 / 483
+     - 387 / 558
+     - 151.6 / 158.5
+     - 13.8
+   * - XP0 5 um, XP1 and XP2 2 um, XP3 2.4 um, own foot
+     - 224 / 331
+     - 242 / 335
+     - 279 / 385
+     - 151.3 / 160.8
+     - 14.3
+   * - the same with XN11 on C
+     - 285 / 412
+     - 267 / 389
+     - 282 / 394
+     - 150.0 / 160.6
+     - 13.7
+   * - the same with own foot, XN2 and XN3 1.25 times wider
+     - 226 / 333
+     - 245 / 338
+     - 282 / 388
+     - 151.5 / 153.0
+     - 15.2
+
+A longer X keeper made the setup, the low pulse and the recovery worse at tt, so the
+keeper's race is not what limits them. The stage 1 pull-up is too weak for the load on X,
+and with XN11 on node C that load included the diffusion of XN2 and XN3 (see "Circuit").
+XP0 is the cheapest device to widen, because SLP is not a clock and XP0 serves both
+paths. XP3 is not, because its drain loads Y. At 2.4 um it left the characterised
+clock-to-Q at a 10 ps CLK ramp as it was, but the flop bench, with 50 ps ramps, gave a
+falling clock-to-Q at tt of 177.2 ps against 174.5 ps before. Making
+XN2 and XN3 1.25 times wider brought it back to 168.4 ps. Widening XN2 alone gave
+174.6 ps and XN3 alone 171.3 ps. The last row is what we drew (commit 969ca53). The drawn
+cell came out faster than its scaled netlist in clock-to-Q, recovery and the low pulse,
+and 11 ps slower in setup for D falling. ``whips char`` on its extracted netlist (local
+runs on 2026-12-20) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - setup, D rising / D falling
+     - 26 / 237 ps
+     - 49 / 357 ps
+   * - hold, D rising / D falling
+     - 35 / -176 ps
+     - 56 / -262 ps
+   * - recovery / removal of SLP
+     - 222 / -154 ps
+     - 330 / -222 ps
+   * - least CLK pulse, high / low
+     - 70 / 216 ps
+     - 109 / 327 ps
+   * - clock-to-Q, rise / fall (10 ps CLK ramp, 5 fF)
+     - 140.2 / 149.3 ps
+     - 214.9 / 227.1 ps
+   * - CLK capacitance, rise / fall
+     - 16.4 / 15.0 fF
+     - 16.0 / 14.6 fF
+   * - D capacitance, rise / fall
+     - 3.0 / 3.0 fF
+     - 3.0 / 2.9 fF
+
+The setup for D falling, the least low pulse and the recovery are 34 to 43 % of the
+second version's at both corners. The price is the clock load, 16 fF
+against 11 fF before and 1.8 fF for the kit's dfxtp_1, and a cell 2.76 um wider.
+
+We checked that the keepers are still weak enough by making every keeper device 1.25
+times wider (XN11 with XN12, XP8, XP9, XN9, XN10, XP6, XP7 and XN8) in the drawn
+netlist, which stands for a keeper 25 % stronger than the ss models expect. At
+ss_100C_1v60 every constraint search still found its boundary (setup for D falling
+378 ps, CLK low pulse 346 ps, recovery 357 ps), and the flop bench gave 238.8 and
+254.1 ps clock-to-Q with the forced and stopped-clock rows passing.
+
 Layout
 ------
 
-``whips synth whips__tspcpf_1`` places the cell in six stages from left to right (the
-``[layout] stages`` lists in the cell's TOML), because one placement model of all 30
-fingers did not prove its optimum within the placement work limit ("Layout generator").
-The cell is 21 columns and 16.10 um wide (43.8 um²), against 7.36 um (20.0 um²) for the
-kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18.9 s on one core (a local run of commit 2d4c346,
-pinned to one core).
+``whips synth whips__tspcpf_1`` places the cell in ten stages from left to right (the
+``[layout] stages`` lists in the cell's TOML), because one placement model of all 43
+fingers does not prove its optimum within the placement work limit ("Layout generator").
+The stages follow the columns rather than the devices. An nfet and a pfet finger on one
+gate net share a column, so two fingers of XN3 sit under XP2, the other three under XP3,
+and XN6 under a finger of XP0. Stage lists that ignored this either did not prove their
+placement or did not route, because the XN6 column pulled Y to the left end of the cell.
+The cell is 28 columns and 18.86 um wide (51.3 um²), against 7.36 um (20.0 um²) for the
+kit's sky130_fd_sc_hd__dfxtp_1. It draws in 18.5 s on one core (a local run of commit
+969ca53, pinned to one core).
 
 Flop bench
 ----------
@@ -215,7 +337,8 @@ own timing and ngspice ``meas``, which must agree within 2 %.
 Results
 -------
 
-``signoff run signoff/whips.toml`` on commit 2d4c346 (local, 2026-12-20) gave:
+The flop bench (``signoff sim signoff/whips.toml flop`` at each corner) on commit 969ca53
+(local, 2026-12-20) gave:
 
 .. list-table::
    :header-rows: 1
@@ -226,31 +349,34 @@ Results
      - ff_100C_1v95
      - limit
    * - clock-to-Q, Q rising
-     - 167.7 ps
-     - 267.2 ps
-     -
+     - 154.8 ps
+     - 230.3 ps
+     - 121.3 ps
      - 180 ps (tt), 320 ps (ss)
    * - clock-to-Q, Q falling
-     - 174.5 ps
-     - 271.7 ps
-     -
+     - 165.3 ps
+     - 246.0 ps
+     - 128.5 ps
      - 180 ps (tt), 320 ps (ss)
    * - forced error, over VDD
-     - 0.0087
-     - 0.0124
-     - 0.0084
+     - 0.0100
+     - 0.0140
+     - 0.0098
      - 0.1
    * - stopped-clock loss, over VDD
-     - 0.0029
-     - 0.0003
-     - 0.0026
+     - 0.0005
+     - 0.0018
+     - 0.0023
      - 0.1
 
-The falling clock-to-Q at tt is 5.5 ps inside its limit, so any change that adds wiring
-to Y, QB or Q should be benched before it is committed. signoff's logic check passes at
-all three corners with VDDV and VSSV held by ``bias``. The flop has no Liberty yet, so
-signoff's liberty and arcs items for it are pending until ``whips char`` characterises
-logic cells.
+The falling clock-to-Q at tt is 14.7 ps inside its limit, against 5.5 ps before the third
+sizing pass. The rising Q at ss gained the most (267.2 to 230.3 ps). Both rising edges of
+the clock-to-Q run come soon after Y was low, 0.7 ns after the clear and one CLK low
+phase after a captured 0, so the second version's recovery (982 ps) and least low pulse
+(867 ps) at ss had pushed both out. signoff's
+logic check passes at all three corners with VDDV and VSSV held by ``bias``. The flop has
+no Liberty yet, so signoff's liberty and arcs items for it are pending until ``whips
+char`` characterises logic cells.
 
 Against the paper
 -----------------
@@ -261,7 +387,9 @@ flop, from the inserted switches. Our reference is the routing case
 source on the real rails, drawn by the same generator (13.34 um wide against 16.10 um)
 and extracted with resistance by ``signoff extract signoff/cases.toml tspcnf``. We ran the
 bench's clock-to-Q stimulus on both extracted netlists of commit 3b600a7, locally on
-2026-12-20, with VDDV and VSSV tied to the rails where the row says so.
+2026-12-20, with VDDV and VSSV tied to the rails where the row says so. These runs are of
+the second sizing. The routing case has not followed the third pass yet, so it still has
+the narrower stage 1, Y precharge and evaluate stack and the X keeper on node C.
 
 .. list-table::
    :header-rows: 1
