@@ -144,8 +144,30 @@ corner (hvtp.1 and hvtp.2), both in signoff's abutment array once the flop joine
 library. Such a cell now draws no hvtp at all, and only has to keep
 its gates the hvtp spacing from its sides, where a neighbour's hvtp ends. Two cells
 without hvtp placed exactly corner to corner in neighbouring rows would still touch the
-surrounding hvtp at one point. Signoff's array does not place them so, and we have not
-checked that case on its own.
+surrounding hvtp at one point.
+
+That case now fails. Since the flop grew to 18.86 um, signoff's abutment array places two
+rows of whips__zswp_4 and sky130_fd_sc_hd__tapvpwrvgnd_1 that share VPWR one tap width
+apart, and the hvtp of two taps touches at one corner (hvtp.1 and hvtp.2 in the signoff
+run of commit ad4c8a7). Pieces of hvtp at the header's ends do not help. Its gates reach
+y = 2.485 um, so hvtp above them could be at most 0.055 um tall, and the hvtp-free part
+of the cell must run up to the VPWR edge. In rows that share that edge, a copy of the
+header shifted by the width of that part, rounded to whole sites, meets it corner to
+corner or less than 0.38 um away. We drew the hvtp alone for cells of 8 to 14 sites with
+end pieces of 0.38 to 0.92 um, shifted one row against the other by every whole number of
+sites up to 7.36 um either way, and checked hvtp width and spacing at 0.38 um (Euclidean,
+as the kit's KLayout deck does). Each case failed.
+
+Gates that run along the cell, with the 1 um channel width horizontal, would leave
+0.54 um of hvtp above them, which joins the band of the next row along its whole edge.
+Each finger then has a VDDV region of its own, though, and that raises the off current.
+With the drain areas and perimeters of that layout written into the extracted netlist
+of commit ad4c8a7, ngspice on the header bench deck that ``signoff sim`` writes gave
+9.41 pA at ss_100C_1v60 against the row's 5.9 pA (5.05 pA as drawn) and 35.4 pA at
+ff_100C_1v95 against 36 pA. The other way out keeps the drawn fingers but lowers them
+to y = 1.16 um or below, with the header's nwell grown down beneath them and kept 0.635 um
+from the cell sides (nwell.2a between two headers side by side). That leaves the kit's
+row template, and we have not drawn it.
 
 Contacts of the power switches
 ------------------------------
