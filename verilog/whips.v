@@ -19,13 +19,13 @@ module whips__tspcpf_1 (CLK, D, SLP, Q, VDDV, VGND, VNB, VPB, VPWR, VSSV);
   assign Q = state;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.154, 0.165);
-    (posedge SLP => (Q -: SLP)) = (0.244, 0.244);
-    $setuphold(posedge CLK, posedge D, 0.226, 0.039);
-    $setuphold(posedge CLK, negedge D, 0.582, -0.399);
-    $recrem(negedge SLP, posedge CLK, 0.672, -0.480);
-    $width(posedge CLK, 0.083);
-    $width(negedge CLK, 0.584);
+    (posedge CLK => (Q +: D)) = (0.144, 0.154);
+    (posedge SLP => (Q -: SLP)) = (0.287, 0.287);
+    $setuphold(posedge CLK, posedge D, 0.039, 0.023);
+    $setuphold(posedge CLK, negedge D, 0.263, -0.205);
+    $recrem(negedge SLP, posedge CLK, 0.249, -0.183);
+    $width(posedge CLK, 0.077);
+    $width(negedge CLK, 0.221);
   endspecify
 endmodule
 

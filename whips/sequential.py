@@ -11,10 +11,11 @@ from whips.errors import WhipsError
 RAIL_SHARE = {"VDDV": 0.95, "VSSV": 0.05}
 SUPPLY_SHARE = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
 SOLVER = "klu method=gear trtol=0.15"
-# slews of the delay tables need a tighter relative tolerance than the searches: at the
-# default 1e-3 a 31 ps slew came out 8 % slow against a run at 2 ps steps
-DELAY_RELTOL = "3e-4"
-SEARCH_RELTOL = "1e-3"
+# slews of the delay tables need a tighter relative tolerance: at the default 1e-3 a 31 ps
+# slew came out 8 % slow against a run at 2 ps steps. A search trial only passes or fails,
+# and trtol 1 moved no search result of the flop by more than 2 ps for a fifth less time.
+DELAY_OPTIONS = "reltol=3e-4 trtol=0.15"
+SEARCH_OPTIONS = "reltol=1e-3 trtol=1"
 PRINT_STEP = "10p"
 LARGEST_STEP = "200p"
 # search reach either side of the start (ps): from a known start, then wide
@@ -22,6 +23,7 @@ NEAR_REACH_PS = 31
 WIDE_REACH_PS = 1023
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 PULSES = ("pulse_high", "pulse_low")
+CLEAR_STATES = ("clear_c1d1", "clear_c1d0", "clear_c0d1", "clear_c0d0")
 # a pulse is never narrower than its own ramp
 PULSE_WIDTH = ["let width = x * 1e-12", "if width lt cr + 1e-12", "  let width = cr + 1e-12", "end"]
 
@@ -256,24 +258,32 @@ def supply_vector(flop, vdd):
     return f"let supply = -({' + '.join(terms)})"
 
 
-def delay_section(flop, entry):
-    """Nested loops over input transition and load: delays, slews, energies and pin charges."""
-    events, initial = delay_events(flop)
+def short_events(flop, state):
+    """Clock-to-Q both ways and one clear in STATE (such as "c0d1"), with the same history as the full sequence."""
+    clock, data, clear = flop.clock, flop.data, flop.clear
+    initial = {clock: 0, data: 0, clear: 1}
+    steps = [(clear, 0, "release_q0"), (data, 1, "d_rise_clk0"), (clock, 1, "clk_q_rise"), (clock, 0, "clk_fall_q1"),
+             (data, 0, "d_fall_clk0"), (clock, 1, "clk_q_fall"), (clock, 0, "clk_fall_q0"), (data, 1, ""),
+             (clock, 1, "")]
+    if state[1] == "0":
+        steps.append((clock, 0, ""))
+    if state[3] == "0":
+        steps.append((data, 0, ""))
+    steps.append((clear, 1, f"clear_{state}"))
+    return [Event(pin, level, f"{k + 1}*slot", tag) for k, (pin, level, tag) in enumerate(steps)], initial
+
+
+def _transient(flop, entry, events, initial, arc, after=()):
+    """One delay transient: stimulus, run, a measurement per event, then AFTER."""
     stored = expected_output(flop, events, initial)
-    vdd = float(entry["vdd"])
-    count = len(events)
-    lines = [f"option reltol={DELAY_RELTOL}", "let i = 0", f"while i lt {len(flop.clock_transition)}",
-             "  let cr = clockramps[i]", "  let ir = inputramps[i]", "  let j = 0", f"  while j lt {len(flop.load)}",
-             "    let cl = loads[j]", "    alter cload = $&cl"]
     body = stimulus(flop, events, initial)
-    body += ['echo "@p delay $&i $&j"', f"let tend = {count + 1}*slot", f"tran {PRINT_STEP} $&tend 0 {LARGEST_STEP}",
-             supply_vector(flop, vdd)]
+    body += [f'echo "@p {arc} $&i $&j"', f"let tend = {len(events) + 1}*slot",
+             f"tran {PRINT_STEP} $&tend 0 {LARGEST_STEP}", supply_vector(flop, float(entry["vdd"]))]
     output = f"v({flop.output.lower()})"
     previous = 0
     for k, event in enumerate(events):
-        start, end = f"{k + 0.5}*slot", f"{k + 1.5}*slot"
         tag = event.tag or f"event{k + 1}"
-        body += [f"let wa = {start}", f"let wb = {end}",
+        body += [f"let wa = {k + 0.5}*slot", f"let wb = {k + 1.5}*slot",
                  "meas tran ew integ supply from=$&wa to=$&wb",
                  "meas tran pa find supply at=$&wa",
                  "meas tran pb find supply at=$&wb",
@@ -297,11 +307,66 @@ def delay_section(flop, entry):
                 body += [f"if j eq {flop.constraint_load}", "  let refrise[i] = delay", "end"]
             if event.tag == "clk_q_fall":
                 body += [f"if j eq {flop.constraint_load}", "  let reffall[i] = delay", "end"]
+            if event.tag in CLEAR_STATES:
+                body.append(f"let {event.tag} = delay")
         previous = stored[k]
-    body.append("destroy all")
-    lines += ["    " + line for line in body]
-    lines += ["    let j = j + 1", "  end", "  let i = i + 1", "end", f"option reltol={SEARCH_RELTOL}"]
-    return lines
+    return body + list(after) + ["destroy all"]
+
+
+def full_points(flop):
+    """Points that run the full sequence: the first load at every transition, and both corners of the last."""
+    rows, columns = len(flop.clock_transition), len(flop.load)
+    points = [(i, 0) for i in range(rows)]
+    return points + [point for point in ((0, columns - 1), (rows - 1, columns - 1)) if point not in points]
+
+
+def delay_section(flop, entry):
+    """Delays, slews, energies and pin charges over the transition and load grid.
+
+    The full sequence, with the clear in all four side states and the energy of every
+    input edge, runs at the full points. Where one side state was the slowest clear at
+    all of them, the other points run only that clear, and otherwise the full sequence.
+    """
+    events, initial = delay_events(flop)
+    rows, columns = len(flop.clock_transition), len(flop.load)
+    point = ["let cr = clockramps[i]", "let ir = inputramps[i]", "let cl = loads[j]", "alter cload = $&cl"]
+    lines = [f"option {DELAY_OPTIONS}"]
+    if not flop.clear:
+        body = _transient(flop, entry, events, initial, "delay")
+        inner = point + ['echo "@m sequence $&i $&j -1"'] + body + ["let j = j + 1"]
+        lines += ["let i = 0", f"while i lt {rows}", "  let j = 0", f"  while j lt {columns}"]
+        lines += ["    " + line for line in inner] + ["  end", "  let i = i + 1", "end"]
+        return lines + [f"option {SEARCH_OPTIONS}"]
+
+    # full points, counting which side state clears slowest at each
+    full = full_points(flop)
+    tally = ["let dmax = " + CLEAR_STATES[0]]
+    for state in CLEAR_STATES[1:]:
+        tally += [f"if {state} gt dmax", f"  let dmax = {state}", "end"]
+    for number, state in enumerate(CLEAR_STATES):
+        tally += [f"if {state} eq dmax", f"  let wins[{number}] = wins[{number}] + 1", "end"]
+    body = _transient(flop, entry, events, initial, "delay", tally)
+    lines += [f"compose fulli values {' '.join(str(i) for i, _ in full)} 0",
+              f"compose fullj values {' '.join(str(j) for _, j in full)} 0",
+              "let k = 0", f"while k lt {len(full)}", "  let i = fulli[k]", "  let j = fullj[k]"]
+    lines += ["  " + line for line in point + ['echo "@m sequence $&i $&j -1"'] + body] + ["  let k = k + 1", "end"]
+    lines.append("let slow = -1")
+    for number in range(len(CLEAR_STATES)):
+        lines += [f"if wins[{number}] eq {len(full)}", f"  let slow = {number}", "end"]
+
+    # the other points
+    inner = list(point)
+    inner += ["if slow lt 0", '  echo "@m sequence $&i $&j -1"']
+    inner += ["  " + line for line in _transient(flop, entry, events, initial, "delay")] + ["end"]
+    for number, state in enumerate(CLEAR_STATES):
+        short, start = short_events(flop, state.removeprefix("clear_"))
+        inner += [f"if slow eq {number}", f'  echo "@m sequence $&i $&j {number}"']
+        inner += ["  " + line for line in _transient(flop, entry, short, start, "delay")] + ["end"]
+    condition = " or ".join(f"((i eq {i}) and (j eq {j}))" for i, j in full)
+    lines += ["let i = 0", f"while i lt {rows}", "  let j = 0", f"  while j lt {columns}",
+              f"    if not ({condition})"]
+    lines += ["      " + line for line in inner] + ["    end", "    let j = j + 1", "  end", "  let i = i + 1", "end"]
+    return lines + [f"option {SEARCH_OPTIONS}"]
 
 
 # constraint trials: each leaves ok = 1 when Q takes its new value within 10 % of the rails
@@ -487,10 +552,11 @@ def control(flop, entry, transient_file):
              f"compose loads values {values(f'{c:.6g}p' for c in flop.load)} 0",
              f"compose points values {values(str(p) for p in flop.constraint_points)} 0",
              f"let refrise = vector({count + 1}) * 0", f"let reffall = vector({count + 1}) * 0",
-             f"let row = vector({count + 1}) * 0", f"let last = vector({count + 1}) * 0"]
-    names = ("tend", "i", "j", "k", "im", "ip", "jm", "jn", "ci", "cj", "cr", "ir", "cl", "rr", "rf", "x", "step",
+             f"let row = vector({count + 1}) * 0", f"let last = vector({count + 1}) * 0",
+             f"let wins = vector({len(CLEAR_STATES) + 1}) * 0"]
+    names = ("tend", "slow", "dmax", "i", "j", "k", "im", "ip", "jm", "jn", "ci", "cj", "cr", "ir", "cl", "rr", "rf", "x", "step",
              "hi", "lo", "ok", "found", "known", "origin", "width")
-    lines += [f"let {name} = 0" for name in names]
+    lines += [f"let {name} = 0" for name in names + CLEAR_STATES]
     lines += leakage_control(flop, entry)
     lines += ["destroy all", f"source {transient_file}"]
     lines += delay_section(flop, entry)
@@ -517,8 +583,6 @@ def session(flop, entry, root, folder):
 
 # figures
 
-CLEAR_STATES = ("clear_c1d1", "clear_c1d0", "clear_c0d1", "clear_c0d0")
-
 
 def slowest(values):
     """(name, value) of the largest of VALUES, a dict name -> value; ties go to the first name in order."""
@@ -542,39 +606,36 @@ def figures(flop, entry, result):
     """Liberty figures (ns, pF, pJ, nW) from a session's RESULT, checked against the flop's function."""
     vdd = float(entry["vdd"])
     rows, columns = len(flop.clock_transition), len(flop.load)
-    events, initial = delay_events(flop)
-    stored = expected_output(flop, events, initial)
     high = levels(flop, vdd).get("VDDV", vdd)
 
+    # which sequence ran at each point: -1 the full one, else the short one of that side state
+    sequences = {}
+    for i in range(rows):
+        for j in range(columns):
+            number = nutmeg.measured(result, "sequence", i, j)
+            if number not in [-1] + list(range(len(CLEAR_STATES))) or (number >= 0 and not flop.clear):
+                raise WhipsError("char", f"{flop.name}: unknown delay sequence {number:g} at point ({i}, {j})")
+            if number >= 0:
+                events, initial = short_events(flop, CLEAR_STATES[int(number)].removeprefix("clear_"))
+            else:
+                events, initial = delay_events(flop)
+            sequences[i, j] = (int(number), events, expected_output(flop, events, initial))
+    full = [point for point, (number, _, _) in sorted(sequences.items()) if number < 0]
+
     # every window must end with Q where the function puts it
-    for k, event in enumerate(events):
-        tag = event.tag or f"event{k + 1}"
-        for i in range(rows):
-            for j in range(columns):
-                level = nutmeg.measured(result, f"level_{tag}", i, j)
-                target = high if stored[k] else 0.0
-                if abs(level - target) > 0.1 * vdd:
-                    raise WhipsError("char", f"{flop.name}: Q is {level:.3g} V after {tag} at point ({i}, {j}), "
-                                             f"not {target:.3g} V")
+    for (i, j), (_, events, stored) in sorted(sequences.items()):
+        for k, event in enumerate(events):
+            tag = event.tag or f"event{k + 1}"
+            level = nutmeg.measured(result, f"level_{tag}", i, j)
+            target = high if stored[k] else 0.0
+            if abs(level - target) > 0.1 * vdd:
+                raise WhipsError("char", f"{flop.name}: Q is {level:.3g} V after {tag} at point ({i}, {j}), "
+                                         f"not {target:.3g} V")
 
     tables = {"clk_q_rise": _grid(result, "delay_clk_q_rise", rows, columns, 1e9),
               "clk_q_fall": _grid(result, "delay_clk_q_fall", rows, columns, 1e9),
               "q_rise_slew": _grid(result, "slew_clk_q_rise", rows, columns, 1e9),
               "q_fall_slew": _grid(result, "slew_clk_q_fall", rows, columns, 1e9)}
-    side = {}
-    if flop.clear:
-        delay, slew = [], []
-        for i in range(rows):
-            delay.append([])
-            slew.append([])
-            for j in range(columns):
-                state, value = slowest({s: nutmeg.measured(result, f"delay_{s}", i, j) for s in CLEAR_STATES})
-                side[f"{i} {j}"] = state
-                delay[i].append(value * 1e9)
-                slew[i].append(slowest({s: nutmeg.measured(result, f"slew_{s}", i, j)
-                                        for s in CLEAR_STATES})[1] * 1e9)
-        tables["clear_q_fall"] = delay
-        tables["clear_q_fall_slew"] = slew
 
     # energies: supply energy less leakage, and less the load's CV2 where Q rises
     def energy(tag, i, j, rises=False):
@@ -585,21 +646,48 @@ def figures(flop, entry, result):
 
     power = {"clk_q_rise": [[energy("clk_q_rise", i, j, True) for j in range(columns)] for i in range(rows)],
              "clk_q_fall": [[energy("clk_q_fall", i, j) for j in range(columns)] for i in range(rows)]}
+
+    # clear: the slowest side state at each point, which must be the one the short points ran
+    side = {}
+    if flop.clear:
+        short = {number for number, _, _ in sequences.values() if number >= 0}
+        delay, slew, clear_power = [], [], []
+        for i in range(rows):
+            delay.append([])
+            slew.append([])
+            clear_power.append([])
+            for j in range(columns):
+                number = sequences[i, j][0]
+                measured = CLEAR_STATES if number < 0 else (CLEAR_STATES[number],)
+                state, value = slowest({s: nutmeg.measured(result, f"delay_{s}", i, j) for s in measured})
+                if number < 0 and short and state != CLEAR_STATES[min(short)]:
+                    raise WhipsError("char", f"{flop.name}: {state} clears slowest at point ({i}, {j}), but the "
+                                             f"short sequence ran {CLEAR_STATES[min(short)]}")
+                side[f"{i} {j}"] = state
+                delay[i].append(value * 1e9)
+                slew[i].append(slowest({s: nutmeg.measured(result, f"slew_{s}", i, j) for s in measured})[1] * 1e9)
+                clear_power[i].append(energy(state, i, j))
+        if len(short) > 1:
+            raise WhipsError("char", f"{flop.name}: the short sequence ran more than one side state")
+        tables["clear_q_fall"] = delay
+        tables["clear_q_fall_slew"] = slew
+        power["clear_q_fall"] = clear_power
+
+    # input pins, from the full points, where every edge of every pin ran
     pins = {flop.clock: (["clk_rise_q0"], ["clk_fall_q1", "clk_fall_q0", "clk_fall_d1"]),
             flop.data: (["d_rise_clk0", "d_rise_clk1"], ["d_fall_clk0", "d_fall_clk1"])}
     if flop.clear:
         pins[flop.clear] = (["clear_q0"], ["release_q0", "release_c1d1", "release_c1d0", "release_c0d1",
                                             "release_c0d0"])
-        power["clear_q_fall"] = [[_mean(energy(s, i, j) for s in CLEAR_STATES) for j in range(columns)]
-                                 for i in range(rows)]
     internal, capacitance = {}, {}
     for pin, (rising, falling) in pins.items():
-        internal[pin] = {"rise": [_mean(energy(t, i, j) for t in rising for j in range(columns)) for i in range(rows)],
-                         "fall": [_mean(energy(t, i, j) for t in falling for j in range(columns)) for i in range(rows)]}
-        rise = _mean(-nutmeg.measured(result, f"charge_{t}", i, j) / vdd
-                     for t in rising for i in range(rows) for j in range(columns))
-        fall = _mean(nutmeg.measured(result, f"charge_{t}", i, j) / vdd
-                     for t in falling for i in range(rows) for j in range(columns))
+        rows_of = {i: [j for k, j in full if k == i] for i in range(rows)}
+        if not all(rows_of.values()):
+            raise WhipsError("char", f"{flop.name}: a transition with no full sequence")
+        internal[pin] = {"rise": [_mean(energy(t, i, j) for t in rising for j in rows_of[i]) for i in range(rows)],
+                         "fall": [_mean(energy(t, i, j) for t in falling for j in rows_of[i]) for i in range(rows)]}
+        rise = _mean(-nutmeg.measured(result, f"charge_{t}", i, j) / vdd for t in rising for i, j in full)
+        fall = _mean(nutmeg.measured(result, f"charge_{t}", i, j) / vdd for t in falling for i, j in full)
         capacitance[pin] = {"rise": rise * 1e12, "fall": fall * 1e12}
     for port in RAIL_SHARE:
         if port in flop.ports and flop.clear:
