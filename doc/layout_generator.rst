@@ -122,8 +122,8 @@ writing nothing, once they are used up.
 Placement stages
 ----------------
 
-One placement model of the flop (16 columns of 52 flips at first, 21 columns in the drawn
-cell) did not prove its optimum within the work limit. The least width alone proved in about
+One placement model of the flop (16 columns of 52 flips at first, 21 columns in the cell
+as first drawn) did not prove its optimum within the work limit. The least width alone proved in about
 3 s, width and nets across a gap in 16 s, and the whole objective only after about 100
 units of deterministic time (114 s) against a limit of 20. Rather than raise the limit, a cell's TOML may list its
 devices in stages under ``[layout] stages``. Each column takes the earliest stage of its
@@ -240,8 +240,10 @@ after it took dog-bone regions.
      -
      - 2.0
 
-The library's flop, whips__tspcpf_1 (30 fingers in 21 columns, six placement stages),
-draws at 16.10 um in 18.9 s (a local run of commit 2d4c346), and the routing case tspcnf
+The library's flop, whips__tspcpf_1, drew at 16.10 um in 18.9 s with 30 fingers in 21
+columns and six placement stages (a local run of commit 2d4c346). After its third sizing it
+has 28 columns in ten stages and draws at 18.86 um in 18.5 s (a local run of commit
+969ca53). The routing case tspcnf
 (the same flop without its forcing devices, 19 columns) at 13.34 um in 10.1 s (commit
 89544b5, before it took the flop's last sizes), both on 2026-12-20 and pinned to one
 core. tspcnf first failed the generator's own checks at every

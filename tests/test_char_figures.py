@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from whips import spice
+from whips.cdl import read_subckt
 from whips.datasheet import lookup, parse_liberty
 
 ROOT = Path(__file__).parent.parent
@@ -19,8 +20,11 @@ def liberty(corner="tt_025C_1v80"):
 
 
 def test_d_capacitance_against_gate_area():
-    # D drives XP1 (1 um) and XN1 (0.42 um), both at L = 0.15 um
-    hand = (1.0 + 0.42) * 0.15 * OXIDE_FF_PER_UM2
+    # the gate area of every device that D drives, from the schematic
+    subckt = read_subckt(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL)
+    area = sum(device.w * device.l for device in subckt.devices if device.gate == "D")
+    assert area > 0
+    hand = area * OXIDE_FF_PER_UM2
     value = float(liberty().find("pin", "D").attributes["capacitance"]) * 1000
     assert 0.7 < value / hand < 1.4, (value, hand)
 

@@ -103,3 +103,112 @@ def test_guesses_must_be_kept_per_corner():
         flop(data)
     data["char"]["guess_ps"] = {"tt_025C_1v80": {"setup_rise": 200}}
     assert flop(data).guess_ps == {"tt_025C_1v80": {"setup_rise": 200.0}}
+
+
+@pytest.mark.parametrize("state", ["c1d1", "c1d0", "c0d1", "c0d0"])
+def test_short_sequence_clears_from_its_side_state(state):
+    bench = flop()
+    events, initial = sequential.short_events(bench, state)
+    stored = sequential.expected_output(bench, events, initial)
+    levels = dict(initial)
+    for event in events[:-1]:
+        levels[event.pin] = event.level
+    assert (levels["CLK"], levels["D"]) == (int(state[1]), int(state[3]))
+    assert events[-1].tag == f"clear_{state}" and stored[-2:] == [1, 0]
+    # the clock-to-Q events share their history with the full sequence
+    full, _ = sequential.delay_events(bench)
+    assert [(e.pin, e.level) for e in events[:6]] == [(e.pin, e.level) for e in full[:6]]
+
+
+def test_full_points_of_a_grid():
+    bench = flop()
+    assert sequential.full_points(bench) == [(0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (0, 4), (4, 4)]
+    data = cell_data()
+    for key in ("clock_transition_ns", "input_transition_ns", "load_pf"):
+        data["char"][key] = data["char"][key][:1]
+    data["char"]["constraint_points"] = [0]
+    data["char"]["constraint_load_pf"] = data["char"]["load_pf"][0]
+    assert sequential.full_points(flop(data)) == [(0, 0)]
+
+
+def synthetic_result(bench, entry, short_state, slowest_at_full):
+    """Every measurement a small grid needs, with the short sequence at the points that are not full."""
+    vdd = entry["vdd"]
+    result = {"m": {}, "s": {}, "t": []}
+    full = sequential.full_points(bench)
+    rows, columns = len(bench.clock_transition), len(bench.load)
+    for i in range(rows):
+        for j in range(columns):
+            number = -1 if (i, j) in full else sequential.CLEAR_STATES.index(f"clear_{short_state}")
+            result["m"]["sequence", i, j] = number
+            if number < 0:
+                events, initial = sequential.delay_events(bench)
+            else:
+                events, initial = sequential.short_events(bench, short_state)
+            stored = sequential.expected_output(bench, events, initial)
+            for k, event in enumerate(events):
+                tag = event.tag or f"event{k + 1}"
+                result["m"][f"level_{tag}", i, j] = 0.95 * vdd if stored[k] else 0.0
+                result["m"][f"energy_{tag}", i, j] = 1e-14
+                result["m"][f"charge_{tag}", i, j] = (-1e-15 if event.level else 1e-15) * vdd
+                slow = tag == f"clear_{slowest_at_full}" or (number >= 0 and tag.startswith("clear_c"))
+                result["m"][f"delay_{tag}", i, j] = 2.5e-10 if slow else 2.0e-10
+                result["m"][f"slew_{tag}", i, j] = 3e-11
+    for port in ("vddv", "vssv"):
+        result["m"][f"rail_{port}", 0, 0] = 5e-15
+    for k, (when, given, stored) in enumerate(sequential.states(bench)):
+        result["m"]["leakage", k, 0] = 0.01
+        result["m"]["leakage_q", k, 0] = 0.95 * vdd if stored else 0.0
+    for arc in sequential.arcs_of(bench):
+        for i in range(2):
+            for j in range(2):
+                result["s"][arc, i, j] = (200.0, 199.0)
+    assert any(number >= 0 for key, number in result["m"].items() if key[0] == "sequence") == (rows * columns > len(full))
+    return result
+
+
+def small_flop():
+    data = cell_data()
+    data["char"].update(clock_transition_ns=[0.01, 0.015, 0.02], input_transition_ns=[0.01, 0.015, 0.02],
+                        load_pf=[0.001, 0.002],
+                        constraint_points=[0, 1], constraint_load_pf=0.001, pulse_fraction=0.5)
+    return flop(data)
+
+
+def test_figures_take_the_slowest_clear():
+    bench = small_flop()
+    entry = spice.corner(ROOT, "tt_025C_1v80")
+    figures = sequential.figures(bench, entry, synthetic_result(bench, entry, "c0d1", "c0d1"))
+    assert set(figures["side_states"].values()) == {"clear_c0d1"} and len(figures["side_states"]) == 6
+    assert figures["tables"]["clear_q_fall"][0][0] == pytest.approx(0.25)
+
+
+def test_short_sequence_of_another_state_than_the_slowest_fails():
+    bench = small_flop()
+    entry = spice.corner(ROOT, "tt_025C_1v80")
+    with pytest.raises(WhipsError) as error:
+        sequential.figures(bench, entry, synthetic_result(bench, entry, "c1d1", "c0d1"))
+    assert "short sequence" in str(error.value)
+
+
+def test_q_level_off_its_rail_fails():
+    bench = small_flop()
+    entry = spice.corner(ROOT, "tt_025C_1v80")
+    result = synthetic_result(bench, entry, "c0d1", "c0d1")
+    result["m"]["level_clk_q_rise", 1, 1] = 0.5 * entry["vdd"]
+    with pytest.raises(WhipsError) as error:
+        sequential.figures(bench, entry, result)
+    assert "clk_q_rise at point (1, 1)" in str(error.value)
+
+
+def test_clock_ramp_just_past_its_share_of_the_least_pulse_fails():
+    # the synthetic least pulse is 0.2 ns and CLK ramps up to 0.02 ns
+    bench = small_flop()
+    entry = spice.corner(ROOT, "tt_025C_1v80")
+    result = synthetic_result(bench, entry, "c0d1", "c0d1")
+    bench.pulse_fraction = 0.1
+    sequential.figures(bench, entry, result)
+    bench.pulse_fraction = 0.0999
+    with pytest.raises(WhipsError) as error:
+        sequential.figures(bench, entry, result)
+    assert "least pulse width" in str(error.value)

@@ -21,10 +21,10 @@ module whips__tspcpf_1 (CLK, D, SLP, Q, VDDV, VGND, VNB, VPB, VPWR, VSSV);
   specify
     (posedge CLK => (Q +: D)) = (0.144, 0.154);
     (posedge SLP => (Q -: SLP)) = (0.287, 0.287);
-    $setuphold(posedge CLK, posedge D, 0.039, 0.023);
-    $setuphold(posedge CLK, negedge D, 0.263, -0.205);
-    $recrem(negedge SLP, posedge CLK, 0.249, -0.183);
-    $width(posedge CLK, 0.077);
+    $setuphold(posedge CLK, posedge D, 0.039, 0.022);
+    $setuphold(posedge CLK, negedge D, 0.261, -0.201);
+    $recrem(negedge SLP, posedge CLK, 0.246, -0.181);
+    $width(posedge CLK, 0.076);
     $width(negedge CLK, 0.221);
   endspecify
 endmodule
