@@ -30,9 +30,10 @@ over the grid itself and prints one line per result.
      - power from every source of each copy, with nodesets on Q and the storage nodes that
        the cell's TOML names; a Q that settles away from its state stops the run
    * - delay
-     - one transient per point of the 5 by 5 grid, 31 events two slots apart
-     - clock-to-Q and Q slew, clear-to-Q in its four side states, the internal energy of
-       every event and the charge of every input edge
+     - one transient per point of the 5 by 5 grid: 31 events one slot apart at seven full
+       points, twelve at the others
+     - clock-to-Q and Q slew, clear-to-Q in its side states, the internal energy of every
+       event and the charge of every input edge
    * - constraints
      - fixed-step searches, one per point of each 3 by 3 table
      - setup and hold for D rising and falling, recovery and removal of SLP, least CLK
@@ -77,8 +78,7 @@ and 80 % of VDD, as the kit's Liberty has them.
    * - clock-to-Q
      - CLK at 50 % to Q at 50 %, Q having been captured one slot before
    * - clear-to-Q
-     - SLP rising to Q falling, the slowest of the four side states of CLK and D at each
-       point (the slew is the slowest of the four on its own)
+     - SLP rising to Q falling, in the slowest side state of CLK and D (see below)
    * - constraint
      - the least offset at which Q reaches its new value within 10 % of the rails by the end
        of the slot and crosses 50 % no later than 1.1 times the clock-to-Q at that CLK
@@ -87,13 +87,23 @@ and 80 % of VDD, as the kit's Liberty has them.
      - both a rising and a falling Q must pass through a CLK pulse of that width; a pulse is
        never narrower than its own ramp
    * - internal energy
-     - supply energy over a two-slot window around the event, less the mean static power at
-       the window's ends, less C VDD\ :sup:`2` of the load where Q rises
+     - supply energy over a one-slot window around the event, less the mean static power at
+       the window's ends, less C VDD\ :sup:`2` of the load where Q rises; the clear's is
+       that of its slowest side state
    * - pin capacitance
      - charge from the input's source over its edge, divided by VDD, averaged over every
-       edge of that pin on the grid
+       edge of that pin at the full points
    * - leakage
      - operating point of each state
+
+The clear is measured in all four side states of CLK and D at the seven full points: the
+first load at every transition and the last load at the first and last transitions. These
+points also run every edge of every input, once with each other input level that matters,
+for the input pins' energies and capacitances. Where one side state clears slowest at all
+seven (CLK low with D high, for whips__tspcpf_1), the other eighteen points run only the
+two clock-to-Q edges and a clear in that state, which halves the loop. Where the full points
+disagree, every point runs the full sequence. ``whips char`` stops if a full point's slowest
+state is not the one the short points ran.
 
 The Q energy of the CLK arc is the whole energy of the edge that moves Q, because that is
 what signoff's arcs check simulates. The kit's Liberty keeps only the part beyond the CLK
@@ -126,7 +136,7 @@ router keeps the block inside what was characterised.
    * - index
      - whips__tspcpf_1
    * - CLK transition
-     - 10, 15, 20, 30 and 35 ps
+     - 10, 15, 20, 25 and 30 ps
    * - D and SLP transition
      - 10, 30, 60, 120 and 250 ps
    * - load
@@ -136,26 +146,28 @@ router keeps the block inside what was characterised.
 
 CLK of the TSPC flop is pulse-sensitive, so it is never ramped slower than half its least
 pulse width at that corner. The command checks this after the pulse search and stops if the
-range breaks it. The least CLK pulse is 75 ps high at tt_025C_1v80, so CLK stops at 35 ps.
+range breaks it. The least CLK pulse is 70 ps high at tt_025C_1v80, so CLK stops at 30 ps.
 That is sharp for a clock tree, and the block's clock tree will have to meet it.
 
 Solver settings
 ---------------
 
-The transients use KLU, Gear integration, trtol 0.15 and steps of at most 200 ps. The delay
-loop tightens reltol to 3e-4. At the default 1e-3 a 31 ps Q slew at ss_100C_1v60 came out
-8 % slow against a run with 2 ps steps, and signoff's arcs check allows 5 %. At 3e-4 the
-largest slew error against the 2 ps run was 2.6 %, for about a tenth more time. The
-searches keep 1e-3, because a trial only passes or fails.
+The transients use KLU, Gear integration and steps of at most 200 ps. The delay loop sets
+reltol to 3e-4 and trtol to 0.15. At the default reltol of 1e-3 a 31 ps Q slew at
+ss_100C_1v60 came out 8 % slow against a run with 2 ps steps, and signoff's arcs check
+allows 5 %. At 3e-4 the largest slew error against the 2 ps run was 2.6 %, for about a
+tenth more time. The searches keep reltol at 1e-3 and take trtol 1, because a trial only
+passes or fails. Against trtol 0.15 that moved no result of the first grid point by more
+than 2 ps at tt_025C_1v80 and took a fifth less time.
 
 Results
 -------
 
-The figures below come from the ``make char`` run of commit 8b2943f on 2026-12-20, at the
-first grid point (10 ps ramps, clock-to-Q at 0.5 fF, constraints at 5 fF). Signoff's run
-of the same commit (``--only logic,liberty,arcs,rebuilt``) passed all 50 arcs items of both
-corners. Its clock-to-Q and slews were within 0.5 % of the tables, and its Q energy was
-52.2 fJ against our 51.4 fJ.
+The figures below come from the ``make views`` run of commit d8af972 on 2026-12-20, at
+the first grid point (10 ps ramps, clock-to-Q at 0.5 fF, constraints at 5 fF). They are of
+the flop's third sizing ("Phase-forcing TSPC flop"). The second sizing had a setup of 558 ps for D
+falling, a low pulse of 580 ps and a recovery of 649 ps at tt_025C_1v80, because X rose
+through three narrow pfet_01v8_hvt in series and lost at the clock edge against its keeper.
 
 .. list-table::
    :header-rows: 1
@@ -164,44 +176,42 @@ corners. Its clock-to-Q and slews were within 0.5 % of the tables, and its Q ene
      - tt_025C_1v80
      - ss_100C_1v60
    * - clock-to-Q, Q rising and falling
-     - 118 and 148 ps
-     - 187 and 230 ps
+     - 109 and 137 ps
+     - 169 and 209 ps
    * - setup, D rising and falling
-     - 208 and 558 ps
-     - 358 and 865 ps
+     - 26 and 238 ps
+     - 50 and 359 ps
    * - hold, D rising and falling
-     - 49 and -369 ps
-     - 95 and -558 ps
+     - 34 and -175 ps
+     - 55 and -260 ps
    * - recovery and removal of SLP
-     - 649 and -453 ps
-     - 982 and -652 ps
+     - 223 and -154 ps
+     - 330 and -222 ps
    * - least CLK pulse, high and low
-     - 75 and 580 ps
-     - 120 and 867 ps
-   * - CLK capacitance
-     - 11.2 fF
-     - 10.9 fF
+     - 70 and 218 ps
+     - 109 and 330 ps
+   * - CLK capacitance, rising and falling
+     - 16.6 and 15.2 fF
+     - 16.2 and 14.8 fF
 
-The setup for D falling, the low CLK pulse and the recovery are long. X rises through three
-pfet_01v8_hvt in series (XP0, XP1 and XP2), and at the rising CLK edge a half-risen X loses
-against its keeper XN11, so the flop keeps the old value. Y precharges after a clear through
-XP0 and XP3, which sets the recovery. The CLK capacitance is about five times that of
-sky130_fd_sc_hd__dfxtp_1. The datasheet (``doc/datasheets/whips__tspcpf_1.md``) sets these
-beside the kit's flop.
+The CLK capacitance is about eight times that of sky130_fd_sc_hd__dfxtp_1, and the D
+falling setup is still about twice the kit flop's. The flop's datasheet sets these beside
+the kit's flop.
 
 Two leakage states of the flop sit near 1 uW at tt_025C_1v80: CLK, D and Q high awake, and
 CLK high asleep. In both an on device ties VSSV, held at 0.05 VDD by the bench, to a node
 that another on device holds at VGND. The Liberty keeps these figures, because signoff
-simulates the same bias, and its mean leakage is therefore 237 nW. In a block the footer
+simulates the same bias, and its mean leakage is therefore 209 nW. In a block the footer
 sets VSSV, which sits at VGND at rest.
 
 Run time
 --------
 
-A local ``make char`` of commit 8b2943f took 97.8 s of wall time and 189 s of core time
-for both corners side by side, each session about 95 s, of which the delay loop takes about
-40 s and 411 search trials the rest. The kit's flop at the datasheet point takes about 9 s
-per corner. ``doc/ci_budget.rst`` has the figures of the CI run.
+The ``make views`` run of commit d8af972 characterised whips__tspcpf_1 in 102.2 s of wall
+time at tt_025C_1v80 and 91.8 s at ss_100C_1v60, the two corners side by side on an
+otherwise quiet machine. Before the short sequence and the looser search tolerance the same
+flop took 163 s at tt_025C_1v80. The kit's flop at its datasheet point takes about 3 s
+per corner. "CI budget" has the figures of the CI run.
 
 Cross-checks
 ------------
@@ -209,7 +219,7 @@ Cross-checks
 Signoff's arcs check simulates the delays, slews, constraints, input capacitances, energies
 and leakage of the flop again. ``tests/test_char_figures.py`` sets the rest, and one figure
 of each other kind, beside a hand calculation or a second run. A local run on the Liberty of
-commit 8b2943f gave:
+commit 011ad7d gave:
 
 .. list-table::
    :header-rows: 1
@@ -218,18 +228,18 @@ commit 8b2943f gave:
      - Liberty
      - beside it
    * - D capacitance, tt
-     - 1.95 fF
-     - 1.77 fF from the gate area of XP1 and XN1 and the models' oxide (4.148 nm)
+     - 3.02 fF
+     - 3.02 fF from the gate area of XP1 and XN1 and the models' oxide (4.148 nm)
    * - change of the Q rise energy with load, tt
      - -0.22 pJ per pF
      - -0.32 pJ per pF, (0.95\ :sup:`2` - 1) VDD\ :sup:`2`, because Q charges from VDDV and
        the Liberty takes C VDD\ :sup:`2` off
    * - VDDV capacitance asleep, tt
-     - 5.11 fF
-     - 4.64 fF, small signal at VDD / 2
+     - 7.86 fF
+     - 7.30 fF, small signal at VDD / 2
    * - VSSV capacitance asleep, tt
-     - 6.77 fF
-     - 6.29 fF, small signal at VDD / 2
+     - 7.93 fF
+     - 7.36 fF, small signal at VDD / 2
 
 The specify values of ``verilog/whips.v`` are compared with the Liberty's middle entries in
 the same test file.

@@ -80,7 +80,7 @@ key leaves signoff's pending list.
      - ``[char]`` of whips__tspcpf_1 gives its ranges, and ``whips char`` stops when the
        slowest CLK ramp exceeds half the least CLK pulse width at a corner ("Characterisation",
        Index ranges). Signoff's liberty and arcs checks pass on the flop at both corners in the
-       run of commit 8b2943f. pgen_1, whose pulse the rule was made for, is pending
+       run of commit 011ad7d. pgen_1, whose pulse the rule was made for, is pending
        (``plan:cell:whips__pgen_1``)
    * - 7
      - An lvt footer folded to the kit's 0.65 um nfet height puts lvtn 0.185 um from the
@@ -199,7 +199,7 @@ rows that will judge it.
        keeps the block within that droop.
      - The flop bench and ``whips char`` hold VDDV at 0.95 VDD and VSSV at 0.05 VDD, and
        signoff's logic and arcs checks on whips__tspcpf_1 hold the same levels through
-       ``bias``; the arcs agree with the flop's Liberty in the run of commit 8b2943f.
+       ``bias``; the arcs agree with the flop's Liberty in the run of commit 011ad7d.
        Pending rows ``plan:review:drooped_rails`` (block_rail_droop) and
        ``whips:spec:block_*``
    * - 17

@@ -25,15 +25,15 @@ Liberty is in `lib/whips__tt_025C_1v80.lib` and `lib/whips__ss_100C_1v60.lib`. T
 ff_100C_1v95 corner carries specification rows only.
 
 whips__tspcpf_1 is the phase-forcing TSPC flop: Q takes D at the rising edge of CLK, and
-SLP high clears Q and forces every internal node to its sleep level. It is 16.10 um by
+SLP high clears Q and forces every internal node to its sleep level. It is 18.86 um by
 2.72 um. On its netlist extracted with resistance, with VDDV at 0.95 VDD and VSSV at
-0.05 VDD, the flop bench gave a clock-to-Q of 168 ps (Q rising) and 175 ps (Q falling) at
-tt_025C_1v80 and 267 and 272 ps at ss_100C_1v60, in a local `signoff run` of commit
-2d4c346 on 2026-12-20. The design notes "Phase-forcing TSPC flop" describe the circuit,
-its forced states and the bench. `whips char` gives its Liberty at both corners, and
-`doc/datasheets/whips__tspcpf_1.md` sets it beside sky130_fd_sc_hd__dfxtp_1. Note that its
-CLK must be ramped in 35 ps or less, and that D must settle 558 ps before CLK at
-tt_025C_1v80 when it falls ("Characterisation").
+0.05 VDD, the flop bench gave a clock-to-Q of 155 ps (Q rising) and 165 ps (Q falling) at
+tt_025C_1v80 and 230 and 246 ps at ss_100C_1v60, in a local `signoff sim` of commit
+969ca53 on 2026-12-20. The design notes "Phase-forcing TSPC flop" describe the circuit,
+its forced states and the bench. `whips char` gives its Liberty at both corners, and its
+datasheet sets it beside sky130_fd_sc_hd__dfxtp_1. Note that its CLK must be ramped in
+30 ps or less, and that D must settle 238 ps before CLK at tt_025C_1v80 when it falls
+(design notes "Characterisation").
 
 The second flop, the pulsed latches, the zigzag inverters and the clock gate are not drawn
 yet. What is missing is listed, with its reason, in `signoff/pending`.
@@ -75,7 +75,7 @@ into `build/cases`, and `make check` has signoff judge them through `signoff/cas
 writes, with the kit's models and start-up settings, one thread and the specification's
 simulator options, and `whips liberty` writes the library of a corner from those runs.
 `whips verilog` writes `verilog/whips.v`, the cells' models with specify blocks taken from
-the flop's tables at tt_025C_1v80. `doc/characterisation.rst` explains the benches, the
-searches and the index ranges. `whips char CELL --corner C --kit` runs the same benches on
+the flop's tables at tt_025C_1v80. The design notes "Characterisation" explain the benches,
+the searches and the index ranges. `whips char CELL --corner C --kit` runs the same benches on
 a kit cell described in `tech/kit`, at its datasheet point, and `make datasheet RUN="..."`
 writes the flop's datasheet beside it.
