@@ -157,8 +157,10 @@ reltol to 3e-4 and trtol to 0.15. At the default reltol of 1e-3 a 31 ps Q slew a
 ss_100C_1v60 came out 8 % slow against a run with 2 ps steps, and signoff's arcs check
 allows 5 %. At 3e-4 the largest slew error against the 2 ps run was 2.6 %, for about a
 tenth more time. The searches keep reltol at 1e-3 and take trtol 1, because a trial only
-passes or fails. Against trtol 0.15 that moved no result of the first grid point by more
-than 2 ps at tt_025C_1v80 and took a fifth less time.
+passes or fails. Against trtol 0.15 that moved no result of the flop's first grid point by
+more than 2 ps at tt_025C_1v80 and 3 ps at ss_100C_1v60, and took a fifth less time. The
+kit's flop at its datasheet point moved by up to 9 ps at ss_100C_1v60 (setup for D rising,
+153 against 144 ps).
 
 Results
 -------
@@ -207,11 +209,10 @@ sets VSSV, which sits at VGND at rest.
 Run time
 --------
 
-The ``make views`` run of commit d8af972 characterised whips__tspcpf_1 in 102.2 s of wall
-time at tt_025C_1v80 and 91.8 s at ss_100C_1v60, the two corners side by side on an
-otherwise quiet machine. Before the short sequence and the looser search tolerance the same
-flop took 163 s at tt_025C_1v80. The kit's flop at its datasheet point takes about 3 s
-per corner. "CI budget" has the figures of the CI run.
+The CI run of commit fbd9891 characterised whips__tspcpf_1 in 88.7 s at tt_025C_1v80 and
+86.6 s at ss_100C_1v60, the two corners side by side on two cores ("CI budget"). Before the
+short sequence and the looser search tolerance the same flop took 163 s at tt_025C_1v80 in
+a local run. The kit's flop at its datasheet point takes 3 to 5 s per corner.
 
 Cross-checks
 ------------

@@ -399,7 +399,7 @@ def _check(flop, rising, edge, end, reference):
             f"let tz = {end}", f"meas tran qe find {output} at=$&tz", f"let ok = ok * {condition}"]
 
 
-def trial(flop, arc, vdd):
+def trial(flop, arc):
     """Events, end slot and checks of one trial of ARC at offset x (ps)."""
     clock, data, clear = flop.clock, flop.data, flop.clear
     offset = "x * 1e-12"
@@ -454,7 +454,7 @@ def constraint_section(flop, entry, arc):
     The start is the neighbour's result moved by the step between the two
     points before it, so most points need only the near round.
     """
-    events, initial, slots, setup, checks = trial(flop, arc, float(entry["vdd"]))
+    events, initial, slots, setup, checks = trial(flop, arc)
     steps = flop.clock_transition if arc.startswith("pulse") else flop.input_transition
     values = [steps[p] for p in flop.constraint_points]
     ratios = [0.0, 0.0] + [(values[k] - values[k - 1]) / (values[k - 1] - values[k - 2]) for k in range(2, len(values))]
