@@ -59,3 +59,9 @@ def test_attributes_are_read():
 def test_garbled_liberty_fails(text):
     with pytest.raises(WhipsError):
         parse_liberty(text)
+
+
+def test_stray_character_fails_naming_its_line():
+    with pytest.raises(WhipsError) as error:
+        parse_liberty(LIBRARY.replace("area : 20.0;", "area : 20.0 %;"))
+    assert "line 5" in str(error.value)

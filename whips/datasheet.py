@@ -80,7 +80,7 @@ def switch_sheet(root, run):
 
 # flop datasheets beside the kit's counterpart
 
-LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z_][A-Za-z0-9_.\[\]]*|-?[0-9][0-9.eE+-]*|[{}();:,]|\\\n')
+LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z_][A-Za-z0-9_.\[\]]*|-?[0-9][0-9.eE+-]*|[{}();:,]|\\\n|\s+')
 
 
 @dataclass
@@ -102,8 +102,17 @@ class Group:
 
 def parse_liberty(text):
     """The group tree of a Liberty file; complex attributes such as values() become lists of strings."""
-    tokens = [token for token in LIBERTY_TOKEN.findall(re.sub(r"/\*.*?\*/", "", text, flags=re.S))
-              if token != "\\\n"]
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    tokens, end = [], 0
+    for match in LIBERTY_TOKEN.finditer(text):
+        if match.start() != end:
+            break
+        end = match.end()
+        if match.group() != "\\\n" and not match.group().isspace():
+            tokens.append(match.group())
+    if end != len(text):
+        line = text.count("\n", 0, end) + 1
+        raise WhipsError("datasheet", f"the Liberty does not read at line {line}: {text[end:end + 20]!r}")
     position = 0
 
     def take():

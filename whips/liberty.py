@@ -68,35 +68,30 @@ def header(name, entry, templates=()):
         "    slew_upper_threshold_pct_fall : 80.000000000;",
         "    slew_upper_threshold_pct_rise : 80.000000000;",
     ]
-    for template in sorted(templates):
-        lines += TEMPLATES[template[0]](*template[1:])
+    for kind, *sizes in sorted(templates):
+        lines += template(kind, *sizes)
     return lines
 
 
-def _positions(count):
-    return '"' + ", ".join(str(k + 1) for k in range(count)) + '"'
-
-
+# template kind: group, name pattern and the variables of its index
 TEMPLATES = {
-    "power_inputs": lambda n: [f'    power_lut_template ("power_inputs_{n}") {{',
-                               '        variable_1 : "input_transition_time";',
-                               f"        index_1({_positions(n)});", "    }"],
-    "power_outputs": lambda n, m: [f'    power_lut_template ("power_outputs_{n}_{m}") {{',
-                                   '        variable_1 : "input_transition_time";',
-                                   '        variable_2 : "total_output_net_capacitance";',
-                                   f"        index_1({_positions(n)});", f"        index_2({_positions(m)});", "    }"],
-    "constraint": lambda n: [f'    lu_table_template ("constraint_{n}_0_1") {{',
-                             '        variable_1 : "related_pin_transition";',
-                             f"        index_1({_positions(n)});", "    }"],
-    "del": lambda n, m: [f'    lu_table_template ("del_1_{n}_{m}") {{',
-                         '        variable_1 : "input_net_transition";',
-                         '        variable_2 : "total_output_net_capacitance";',
-                         f"        index_1({_positions(n)});", f"        index_2({_positions(m)});", "    }"],
-    "vio": lambda n, m: [f'    lu_table_template ("vio_{n}_{m}_1") {{',
-                         '        variable_1 : "related_pin_transition";',
-                         '        variable_2 : "constrained_pin_transition";',
-                         f"        index_1({_positions(n)});", f"        index_2({_positions(m)});", "    }"],
+    "power_inputs": ("power_lut_template", "power_inputs_{}", ("input_transition_time",)),
+    "power_outputs": ("power_lut_template", "power_outputs_{}_{}",
+                      ("input_transition_time", "total_output_net_capacitance")),
+    "constraint": ("lu_table_template", "constraint_{}_0_1", ("related_pin_transition",)),
+    "del": ("lu_table_template", "del_1_{}_{}", ("input_net_transition", "total_output_net_capacitance")),
+    "vio": ("lu_table_template", "vio_{}_{}_1", ("related_pin_transition", "constrained_pin_transition")),
 }
+
+
+def template(kind, *sizes):
+    group, name, variables = TEMPLATES[kind]
+    lines = [f'    {group} ("{name.format(*sizes)}") {{']
+    lines += [f'        variable_{k + 1} : "{variable}";' for k, variable in enumerate(variables)]
+    for k, size in enumerate(sizes):
+        positions = ", ".join(str(n + 1) for n in range(size))
+        lines.append(f'        index_{k + 1}("{positions}");')
+    return lines + ["    }"]
 
 
 PG_PINS = [
