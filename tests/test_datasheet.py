@@ -63,5 +63,6 @@ def test_garbled_liberty_fails(text):
 
 def test_stray_character_fails_naming_its_line():
     with pytest.raises(WhipsError) as error:
-        parse_liberty(LIBRARY.replace("area : 20.0;", "area : 20.0 %;"))
+        parse_liberty(LIBRARY.replace("area : 20.0;", "area : 20.0 %;").replace("/* two arcs of one pin */",
+                                                                                  "/* two arcs\n of one pin */"))
     assert "line 5" in str(error.value)

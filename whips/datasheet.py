@@ -102,7 +102,8 @@ class Group:
 
 def parse_liberty(text):
     """The group tree of a Liberty file; complex attributes such as values() become lists of strings."""
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    # comments go, their line breaks stay, so errors name the file's own line
+    text = re.sub(r"/\*.*?\*/", lambda comment: "\n" * comment.group().count("\n"), text, flags=re.S)
     tokens, end = [], 0
     for match in LIBERTY_TOKEN.finditer(text):
         if match.start() != end:
