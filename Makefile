@@ -1,7 +1,7 @@
 # WHIPS library build
 PYTHON ?= python3
 WHIPS = $(PYTHON) -m whips.cli
-CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
+CELLS = whips__tspcpf_1 whips__pgen_1 whips__plat_1 whips__zswn_4 whips__zswp_4
 # cells with Liberty views, and the kit cells that their datasheets measure at one point
 CHAR_CELLS = whips__tspcpf_1 whips__zswn_4 whips__zswp_4
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
@@ -19,11 +19,13 @@ template-check:
 	$(call timed,template) $(WHIPS) template --output build/template.toml
 	cmp build/template.toml tech/template.toml
 
-# the committed flop bench must be what its generator writes today
+# the committed flop and pulse benches must be what their generators write today
 bench-check:
 	@mkdir -p build
 	$(PYTHON) -m whips.flop deck > build/flop.sp
 	cmp build/flop.sp benches/flop.sp
+	$(PYTHON) -m whips.pulse deck > build/pulse.sp
+	cmp build/pulse.sp benches/pulse.sp
 
 synth: $(CELLS:%=build/gds/%.gds)
 

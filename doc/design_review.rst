@@ -23,8 +23,9 @@ key leaves signoff's pending list.
      - The ss limits are 1.8 times tt (tspcpf 320 ps, plat 590 ps, plret 650 ps) in the
        ``*_clkq_*_ss`` rows. With our models the kit's dfxtp_1 schematic slows by 1.58
        (219 to 347 ps), so the kit's Liberty ratio comes from older models.
-     - the flop bench's ``tspcpf_1_clkq_*`` rows at tt and ss; pending rows
-       ``whips:spec:tspcpf_2_*``, ``whips:spec:plat_*``, ``whips:spec:plret_1_*``
+     - the flop bench's ``tspcpf_1_clkq_*`` rows and the pulse bench's ``plat_1_clkq_*``
+       rows at tt and ss; pending rows ``whips:spec:tspcpf_2_*``, ``whips:spec:plat_2_*``,
+       ``whips:spec:plret_1_*``
    * - 2
      - With the clock stopped low, one node of the TSPC output stage has no DC path and
        floats to mid-rail. The Q inverter then draws microamps at idle, the leakage ratio
@@ -126,7 +127,9 @@ key leaves signoff's pending list.
      - medium
      - The upper pulse width bounds are 220 ps at tt, 450 ps at ss and 170 ps at ff. Hold
        is left to timing analysis with the Liberty.
-     - pending rows ``whips:spec:pgen_1_*``, ``whips:spec:plat_*``,
+     - the pulse bench's ``pgen_1_width_*`` rows at all three corners and
+       ``plat_1_pulse_margin``, with the least writing width found on an ideal pulse
+       ("Pulse generator and pulsed latch"); pending rows ``whips:spec:plat_2_*``,
        ``whips:spec:plret_1_*``
    * - 12
      - The probe's ff idle current did not fit the device table, and the ff block limit of
@@ -187,7 +190,10 @@ rows that will judge it.
      - pgen_1 latches EN while CLK is low, as the kit's dlclkp_1 does, and its Liberty gives
        EN setup and hold against rising CLK. Spec row pgen_1_enable_errors counts false
        and cut pulses with EN moving in both phases.
-     - pending rows ``plan:review:pgen_1_enable_latch``, ``whips:spec:pgen_1_*``
+     - whips__pgen_1 latches EN while CLK is low, and the pulse bench's enable run moves EN
+       in both CLK phases for row pgen_1_enable_errors at all three corners. The Liberty
+       setup and hold of EN are pending (``plan:review:pgen_1_enable_latch``,
+       ``whips:liberty:whips__pgen_1/*``)
    * - 16
      - The plan left open what feeds VDDV and VSSV in characterisation and in the pulse
        bench. On ideal rails the Liberty would be up to 1.2 times optimistic against the
@@ -210,4 +216,5 @@ rows that will judge it.
      - The fifth bit has its own pgen_1 on PEN, every P net is dont_touch for repair and
        clock-tree steps, and spec row block_pulse_margin measures the width at each latch
        P pin of the extracted block.
-     - pending rows ``plan:review:pgen_1_fanout``, ``whips:spec:block_*``
+     - the pulse bench loads pgen_1 with exactly its rating (four plat_1 P pins and 5 fF);
+       pending rows ``plan:review:pgen_1_fanout``, ``whips:spec:block_*``

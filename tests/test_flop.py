@@ -1,11 +1,10 @@
-import bisect
-
 import pytest
 
+from piecewise import sample
 from whips import flop
 from whips.errors import WhipsError
-from whips.flop import (FORCED, clock_edges, clock_to_q, crossing, figures, forced_error, hold_loss,
-                        main, read_table, storage_problems, vector)
+from whips.flop import FORCED, figures, forced_error, hold_loss, main, storage_problems
+from whips.waves import clock_edges, clock_to_q, crossing, read_table, vector
 
 VDD = 1.8
 PS = 1e-12
@@ -24,16 +23,7 @@ def wave(times, first, changes):
     for t, new in changes:
         points += [(t, level * VDD), (t + RAMP, new * VDD)]
         level = new
-    corners = [t for t, _ in points]
-    values = []
-    for t in times:
-        k = bisect.bisect_right(corners, t)
-        if k == len(points):
-            values.append(points[-1][1])
-        else:
-            (t0, v0), (t1, v1) = points[k - 1], points[k]
-            values.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
-    return values
+    return sample(times, points)
 
 
 def clkq_waves(rise, fall):
@@ -182,7 +172,7 @@ def test_read_table_fails_on_a_bad_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(WhipsError) as error:
         read_table(path)
-    assert error.value.stage == "flop"
+    assert error.value.stage == "waves"
 
 
 # forced states, holds and storage

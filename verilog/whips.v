@@ -2,6 +2,48 @@
 // Specify values are the Liberty table entries at the middle of each index, in ns.
 `timescale 1ns / 1ps
 
+// Pulse generator: EN passes a latch while CLK is low, and each rising CLK with the
+// latched enable high gives a pulse on P of width PULSE
+module whips__pgen_1 (CLK, EN, P, VGND, VNB, VPB, VPWR);
+  input CLK, EN;
+  output P;
+  inout VGND, VNB, VPB, VPWR;
+
+  parameter PULSE = 0.15;
+
+  reg enable;
+  reg pulse;
+
+  always @*
+    if (!CLK)
+      enable = EN;
+
+  initial pulse = 1'b0;
+
+  always @(posedge CLK)
+    if (enable) begin
+      pulse <= 1'b1;
+      pulse <= #(PULSE) 1'b0;
+    end
+
+  assign P = pulse;
+endmodule
+
+// Static latch, transparent while P is high
+module whips__plat_1 (D, P, Q, VGND, VNB, VPB, VPWR);
+  input D, P;
+  output Q;
+  inout VGND, VNB, VPB, VPWR;
+
+  reg state;
+
+  always @*
+    if (P)
+      state = D;
+
+  assign Q = state;
+endmodule
+
 // Rising-edge flop with asynchronous clear: SLP high clears Q
 module whips__tspcpf_1 (CLK, D, SLP, Q, VDDV, VGND, VNB, VPB, VPWR, VSSV);
   input CLK, D, SLP;

@@ -1,0 +1,156 @@
+Pulse generator and pulsed latch
+================================
+
+whips__pgen_1 and whips__plat_1 make the library's second kind of register. The pulse
+generator gives a short pulse on P at each rising CLK at which its enable, latched while
+CLK is low, is high. Each whips__plat_1 is a static latch that is transparent while P is
+high, so one pgen_1 and four plat_1 behave like four rising-edge flops that share their
+clock stage. The gated pipeline uses them as its output register, because the latches must
+take one more word after the input flops' clock has stopped (Min et al., Fig. 4). Both
+cells sit on VPWR and VGND throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - direction
+     - function
+   * - whips__pgen_1
+     - CLK
+     - input
+     - clock, rising edge
+   * - whips__pgen_1
+     - EN
+     - input
+     - enable, sampled while CLK is low
+   * - whips__pgen_1
+     - P
+     - output
+     - pulse clock, rated for four plat_1 P pins and 5 fF of wire
+   * - whips__plat_1
+     - P
+     - input
+     - latch enable, transparent while high
+   * - whips__plat_1
+     - D
+     - input
+     - data
+   * - whips__plat_1
+     - Q
+     - output
+     - data out
+
+P is a clock net. It must be driven only by pgen_1 and never buffered, because a buffer
+delays the two edges of P by different amounts and eats the pulse margin.
+
+Pulse generator
+---------------
+
+Device names are the ones in ``cells/whips__pgen_1/whips__pgen_1.cdl``.
+
+#. The enable latch (XP1, XP2, XN1, XN2, with the clock inverter XN0, XP0) is a clocked
+   inverter that is transparent while CLK is low, as in the kit's dlclkp_1. ENL (XN3, XP3)
+   is the latched enable, and a clocked keeper (XP4, XP5, XN4, XN5) holds ENB while CLK is
+   high. EN may therefore change in either CLK phase outside its setup and hold.
+#. G (XP6, XP7, XN6, XN7) is the NAND of CLK and ENL. It falls at a rising CLK only while
+   the latched enable is high, so the width chain behind it is quiet while EN is low.
+#. The width chain is three inverters (D1, D2, D3) and ARM, the inverse of D3. ARM is high
+   at rest and falls four gate delays after G.
+#. PB (XP12 to XP14, XN12 to XN14) is low while CLK, ARM and ENL are all high, and the
+   driver (XN15, XP15) makes P its inverse. A rising CLK pulls PB down at once, so P rises
+   two gate delays after CLK. P falls when ARM falls and the 4 um pull-up XP14 lifts PB.
+   CLK sits next to PB in the pull-down stack, so the nodes below it are already discharged
+   when CLK rises.
+
+The pulse width is therefore the delay through G, the three chain inverters and ARM,
+plus the end of the pulse through PB and P, less the start through the same two stages.
+When CLK falls, G rises and the chain arms itself again during the low phase.
+
+We first put ENL into the chain instead of into PB, with ARM as the NOR of D3 and ENB. The
+two series pull-ups of that NOR had to charge the large gates of the PB stage, and at
+ss_100C_1v60 ARM took about 600 ps to rise. EN then needed more than 900 ps of setup,
+and a pulse that followed another started up to 20 ps late, because ARM had not risen
+fully when the next edge came. With ENL in the PB stage, EN reaches P through three gates
+and every pulse starts from the same state.
+
+Pulsed latch
+------------
+
+Device names are the ones in ``cells/whips__plat_1/whips__plat_1.cdl``.
+
+D drives an inverter (XN1, XP1), and a transmission gate (XN2, XP2) passes its output to
+the storage node X while P is high. The P inverter (XN0, XP0) drives the gate's pfet. The
+output inverter (XN5, XP5) drives Q from X, and a clocked keeper (XP3, XP4, XN3, XN4)
+drives X from Q while P is low, so Q closes the storage loop. The keeper is off while P is
+high and never fights a write.
+
+We dropped the separate feedback inverter that the kit's latches use and took the keeper's
+input from Q instead. That cut the load on X, which the transmission gate must charge in
+the pulse, and it cut the least writing P width from 118 ps to 106 ps at tt_025C_1v80.
+The price is that a disturbance on Q while P is low reaches the keeper directly. The D
+inverter has a 2 um pull-up, because X rises through the transmission gate from DB, and
+with a 1 um pull-up the Q-falling clock-to-Q was 30 ps slower.
+
+Sizing on the extracted cells
+-----------------------------
+
+The first sizing, done on the schematic, gave a 153 ps pulse and 229 ps of clock-to-Q at
+tt_025C_1v80. The same circuit drawn and extracted gave 289 ps and 385 ps, because the
+source and drain areas and the wiring, about 9 fF in the latch and 20 fF in the pulse
+generator, slow every stage by 1.5 to 1.9 times. Both cells were then sized on the netlists
+that ``signoff extract`` writes, one change at a time in a copy of the repository. The
+pulse must stay inside a window that is narrow at the fast corner: 45 to 170 ps at
+ff_100C_1v95, against a least writing width of the latch near 90 ps there. The widths
+and clock-to-Q below come from that final sizing.
+
+Bench
+-----
+
+``benches/pulse.sp`` is written by ``python3 -m whips.pulse deck``, and
+``python3 -m whips.pulse`` is its post script. One pgen_1 drives four plat_1 P pins and
+5 fF, each Q drives 5 fF, and every input is a straight ramp of 50 ps from 20 % to 80 % of
+the supply. The deck has three parts.
+
+#. Clock-to-Q: six rising edges 2 ns apart with EN high. Two latches take D and two its
+   inverse, and D turns over 1.2 ns after each edge. The first edge only sets the latches.
+   The width figure is the narrowest and the widest pulse at the six edges, and
+   clock-to-Q is the slowest of the four latches at the other five, rising and falling
+   apart, from CLK at pgen_1 to Q, both at 50 %.
+#. Enable: twenty-one edges 2 ns apart with EN moving once per cycle at six offsets from
+   the rising edge, three in each CLK phase, rising and falling at each, and four cycles in
+   which EN pulses inside one phase and returns. EN keeps 500 ps before and 100 ps after
+   every rising edge, which we state because whips char does not give pgen_1 a setup and
+   hold yet. A search with a 13 fF load found EN falling needs about 300 ps of setup at
+   tt_025C_1v80 and 450 ps at ss_100C_1v60, and the hold is negative at every corner. The
+   error count is every pulse or runt (P above 10 % of the supply) at an edge where EN
+   was low, every edge where EN was high without exactly one pulse inside the width window
+   of that corner, and every pulse before the first edge.
+#. Least writing width: a lone plat_1 on an ideal P pulse. A 1 ns pulse gives the
+   reference delays from P to Q, and a search with a fixed number of trials (a halving
+   step from 64 ps, ending on a 1 ps bracket) finds the least pulse after which Q has
+   crossed half the supply within 1.1 times the reference delay and ends within 10 % of
+   its new rail, for Q rising and falling in one transient. The margin is the narrowest
+   pulse of the clock-to-Q part over that width.
+
+A latch that does not take its word, or an edge without a whole pulse, leaves the figures
+that depend on it unprinted and names the reason in the post's log, so the rows that need
+them fail as not measured. A missing or garbled file fails the whole run.
+
+The unit tests set the bench beside two decks of our own at tt_025C_1v80. ngspice's own
+``meas`` on one pgen_1 with four plat_1 gives the same pulse widths within 2 %, and a
+sweep of ideal pulses 1 ps apart around the searched width finds the same least writing
+width within 1 ps.
+
+Results
+-------
+
+FIGURES
+
+The deliberate test fault that cuts the width chain to one inverter (the fault entry
+``pgen_1_one_stage_chain``) must fail row plat_1_pulse_margin. FAULT
+
+Area
+----
+
+AREA
