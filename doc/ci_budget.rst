@@ -6,8 +6,9 @@ cores, so everything after them must fit in 100 core-minutes. We measure every s
 the whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an
 empty HOME, and the Makefile prints each stage's wall and CPU time as ``stage NAME: ...``.
 
-The figures below come from the CI run of commit fbd9891 on 2026-12-20, pinned to cores
-0 and 1, with nothing else running on the machine. Core time is user plus system time.
+The figures below come from the CI run of commit 18143d7 on 2026-12-20, a clean clone with
+an empty HOME and the whole ``.ci/run`` pinned to cores 0 and 1 (``taskset -c 0,1``). Core
+time is user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -19,26 +20,26 @@ The figures below come from the CI run of commit fbd9891 on 2026-12-20, pinned t
      - what ran
    * - installs
      - 5 min wall
-     - 13 s
+     - 21 s
      -
      - apt-get (make, patch, time, util-linux) and the pinned Python packages
    * - template check and synth
      - 8 core-min
-     - 60.1 s
-     - 61.0 s
-     - three of eleven cells (the flop 22.0 s) and the five routing cases (the TSPC-shaped
-       case 17.8 s, the flop without forcing devices 8.3 s), one after the other
+     - 102.5 s
+     - 102.4 s
+     - five of eleven cells (the flop 31.5 s, whips__pgen_1 14.7 s, whips__plat_1 7.0 s)
+       and the five routing cases (the TSPC-shaped case 22.8 s), one after the other
    * - extract
      - 2 core-min
-     - 3.9 s
-     - 6.1 s
-     - ``signoff extract`` on the three cells and on sky130_fd_sc_hd__dfxtp_1
+     - 6.0 s
+     - 10.1 s
+     - ``signoff extract`` on the five cells and on sky130_fd_sc_hd__dfxtp_1
    * - characterisation
      - 25 core-min
-     - 98.7 s
-     - 193.3 s
+     - 161.6 s
+     - 305.5 s
      - ``whips char`` at tt_025C_1v80 and ss_100C_1v60 side by side, one ngspice session per
-       cell and corner (table below)
+       cell and corner; pgen_1 and plat_1 have no characterisation yet
    * - block place and route
      - 6 core-min
      -
@@ -46,21 +47,23 @@ The figures below come from the CI run of commit fbd9891 on 2026-12-20, pinned t
      - not built yet (pending row ``plan:command:make_block``)
    * - sign-off run
      - 55 core-min
-     - 299.0 s
-     - 483.6 s
-     - ``signoff run signoff/whips.toml`` whole (282.1 s wall, of which the spec check took
-       280 s, most of it the flop bench at three corners, with abutment, arcs and logic
-       running beside it), and ``signoff run signoff/cases.toml --only
-       drc,abutment,lvs,lef`` on the routing cases (16.9 s wall); no fault entries yet
+     - 751.4 s
+     - 1322.6 s
+     - ``signoff run signoff/whips.toml`` whole (732.0 s wall, 1292.4 core-s), with the
+       pulse bench at three corners and the fault entry pgen_1_one_stage_chain (195 s,
+       which redraws the faulted pgen_1 in 30 s and runs the pulse bench at three corners
+       again), and ``signoff run signoff/cases.toml --only drc,abutment,lvs,lef`` on the
+       routing cases (19.4 s wall)
    * - unit tests
      - 4 core-min
-     - 76.6 s
-     - 76.7 s
-     - 261 pytest cases; the routing cases are each drawn once more, and ngspice runs at tt
-       set the flop bench's figures and the flop's Liberty beside second decks
+     - 187.5 s
+     - 187.1 s
+     - 340 pytest cases; the routing cases are each drawn once more, and ngspice runs at tt
+       set the flop bench, the pulse bench and the flop's Liberty beside second decks (the
+       pulse bench deck alone takes about 80 s of it)
    * - whole ``.ci/run``
      - 60 min wall
-     - 556 s
+     - 1235 s
      -
      - the lines above plus make's own work
 
@@ -147,7 +150,13 @@ Every case must draw in under 60 s on one core. A local run of commit 5f5274f on
      - 3.68
      -
 
-With three of eleven cells drawn and one logic cell characterised, the run uses about 14
-percent of its 100 core-minutes. The stages that will grow are characterisation (eight
-more logic cells at two corners), the sign-off run once the benches and the four fault
-entries land, and block place and route.
+With five of eleven cells drawn, one logic cell characterised and one fault entry, the
+run uses about 32 of its 100 core-minutes (1928 core-seconds after the installs). The
+sign-off run is now the largest line. Inside it the spec check took 536 s of wall time, of
+which the pulse bench is about 80 s of one core per corner, the logic check 473 s and the
+abutment check 253 s, with the checks sharing the two cores. The pulse bench runs each
+transient at a largest step of 20 ps and each search trial at 10 ps, which took it from
+224 s to 71 s of one core at tt_025C_1v80 with widths and delays within 0.3 % (local runs
+on 2026-12-20). The stages that will grow are characterisation (eight more logic cells at
+two corners), the sign-off run as the benches and the three other fault entries land, and
+block place and route.

@@ -258,3 +258,25 @@ tracks. The first and last contacts sit 0.46 um from the cell edge, where the ki
 at about 0.26 um, because contacts stay on the routing columns. Wide gates of two nets
 sit 0.69 um apart where the kit's nand2_1 puts its contacts outside the gate pair. The
 TSPC-shaped case also spends four columns on each 0.5 um keeper gate.
+
+The pulsed register's cells came next. whips__plat_1 (12 devices, no stages) draws at
+6.90 um in 7.0 s, and whips__pgen_1 (32 devices, 29 columns) at 19.78 um in 14.7 s with the
+thirteen stages in its TOML, both in the CI run of commit 18143d7 on two cores. One model
+of all of pgen_1's fingers did not prove its placement within the work limit, and a first
+table in signal order drew the final sizes only with two sites added, in 71 s. The table
+now in the TOML gives the latch and keeper a stage per gate column and puts the clock
+inverter right of the latch. While sizing the two cells on their extracted netlists we met
+three layouts that did not draw, and we kept the sizes that did:
+
+- plat_1 with the transmission gate's pfet and the D inverter's pull-up each folded into
+  two fingers of 1 um and a 1 um nfet in the P inverter did not route at 7.82 to 9.20 um
+  (nets P, X, Q and DB still in conflict), while the same without the wider P inverter
+  drew at 7.82 um;
+- plat_1 as drawn but with a 0.42 um nfet in its P inverter failed the generator's own
+  check at every width from 6.90 to 7.82 um, with li1 of net DB closer to itself than
+  0.17 um at (5.635, 1.660) um, which the closing of each net's own metal should have
+  filled;
+- pgen_1 with its PB stage's nfets folded into four fingers of 0.65 um did not prove its
+  placement.
+
+The second is a defect of the generator and is not fixed yet.

@@ -67,12 +67,15 @@ The pulse width is therefore the delay through G, the three chain inverters and 
 plus the end of the pulse through PB and P, less the start through the same two stages.
 When CLK falls, G rises and the chain arms itself again during the low phase.
 
-We first put ENL into the chain instead of into PB, with ARM as the NOR of D3 and ENB. The
-two series pull-ups of that NOR had to charge the large gates of the PB stage, and at
-ss_100C_1v60 ARM took about 600 ps to rise. EN then needed more than 900 ps of setup,
-and a pulse that followed another started up to 20 ps late, because ARM had not risen
-fully when the next edge came. With ENL in the PB stage, EN reaches P through three gates
-and every pulse starts from the same state.
+We first gated the chain instead of PB, with ARM as the NOR of D3 and ENB, and later as
+an inverter after a NAND of D2 and ENL. Either way EN had to reach ARM through the chain's
+last stages, and ARM had to charge the large gates of the PB stage. At ss_100C_1v60 EN
+took about 600 ps to reach ARM, and EN rising 900 ps before an edge still gave a runt
+pulse. With the NOR, a pulse that followed another also started 20 ps later than one after
+a disabled edge, which we put down to ARM rising slowly through the two series pull-ups.
+With ENL in the PB stage, EN reaches P through three gates and every pulse starts from the
+same state. The third nfet in the PB stack cost about 10 ps of clock-to-Q, which the latch
+below won back.
 
 Pulsed latch
 ------------
@@ -121,8 +124,10 @@ the supply. The deck has three parts.
    the rising edge, three in each CLK phase, rising and falling at each, and four cycles in
    which EN pulses inside one phase and returns. EN keeps 500 ps before and 100 ps after
    every rising edge, which we state because whips char does not give pgen_1 a setup and
-   hold yet. A search with a 13 fF load found EN falling needs about 300 ps of setup at
-   tt_025C_1v80 and 450 ps at ss_100C_1v60, and the hold is negative at every corner. The
+   hold yet. A sweep of EN against one edge, with 13 fF on P, found that EN falling needs
+   250 to 300 ps of setup at tt_025C_1v80, 350 to 400 ps at ss_100C_1v60 and 150 to 200 ps
+   at ff_100C_1v95, and that EN rising within about 150 ps of the edge (250 ps at ss)
+   stretches the pulse by more than 10 %. The hold is negative at every corner. The
    error count is every pulse or runt (P above 10 % of the supply) at an edge where EN
    was low, every edge where EN was high without exactly one pulse inside the width window
    of that corner, and every pulse before the first edge.
@@ -145,12 +150,97 @@ width within 1 ps.
 Results
 -------
 
-FIGURES
+The figures come from the pulse bench in the CI run of commit 18143d7 on 2026-12-20,
+pinned to two cores, on the netlists that ``signoff extract`` writes with resistance. A
+local sign-off run of the same sources gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_100C_1v95
+     - limits (tt, ss, ff)
+   * - pulse width, narrowest and widest (ps)
+     - 203.3, 204.4
+     - 299.2, 304.6
+     - 163.9, 165.1
+     - 60 to 220, 100 to 450, 45 to 170
+   * - least writing P width of plat_1 (ps)
+     - 106
+     - 149
+     - 86
+     -
+   * - margin, narrowest pulse over least writing width
+     - 1.92
+     - 2.01
+     - 1.91
+     - at least 1.25
+   * - clock-to-Q from CLK, Q rising (ps)
+     - 299.0
+     - 450.4
+     - 236.8
+     - 330, 590, none
+   * - clock-to-Q from CLK, Q falling (ps)
+     - 312.0
+     - 476.5
+     - 240.3
+     - 330, 590, none
+   * - enable errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+The two rows with the least room are the pulse width at ff_100C_1v95, 5 ps inside its
+upper bound, and the Q-falling clock-to-Q at tt_025C_1v80, 18 ps inside its bound. A
+wider pulse would help the margin, which has plenty of room, but not the fast corner's
+window, so any later change to the P load or the chain must be checked there first.
 
 The deliberate test fault that cuts the width chain to one inverter (the fault entry
-``pgen_1_one_stage_chain``) must fail row plat_1_pulse_margin. FAULT
+``pgen_1_one_stage_chain``) must fail row plat_1_pulse_margin. In the same run the faulted
+cell drew at 17.94 um, and its pulses were 111 to 113 ps wide at tt_025C_1v80, 168 to 172 ps at ss_100C_1v60
+and 89 to 91 ps at ff_100C_1v95, for margins of 1.05, 1.13 and 1.03. The row failed at all
+three corners.
 
 Area
 ----
 
-AREA
+The pulse generator is shared by four latches, so a four-bit register of pgen_1 and four
+plat_1 is set beside four of the kit's flops. Areas are the drawn cell outlines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - kit cell
+     - kit area (um2)
+   * - whips__pgen_1
+     - 19.78 x 2.72
+     - 53.80
+     - sky130_fd_sc_hd__dlclkp_1
+     - 17.52
+   * - whips__plat_1
+     - 6.90 x 2.72
+     - 18.77
+     - sky130_fd_sc_hd__dlxtp_1
+     - 15.01
+   * - per bit, a quarter of pgen_1 and one plat_1
+     -
+     - 32.22
+     - sky130_fd_sc_hd__dfxtp_1
+     - 20.02
+   * - whips__tspcpf_1, for comparison
+     - 18.86 x 2.72
+     - 51.30
+     - sky130_fd_sc_hd__dfxtp_1
+     - 20.02
+
+A bit of the pulsed register takes 1.61 times the area of the kit's flop, against 2.56
+times for the TSPC flop. Most of pgen_1's width is in its P driver and PB stage (nine
+1.95 um nfet fingers in series stacks and 10 um of pfet), which the extracted load of four
+latches needs. The stretch rows pgen_1_area_goal and plat_1_area_goal are not met and
+stand on the pending list.

@@ -34,9 +34,14 @@ doc/ci_budget.rst current.
   `signoff/whips.toml` keeps only library cells. A case that fails stays listed, under
   `cases:CHECK:ITEM` in `signoff/pending`.
 - Solver runs use a fixed seed, one worker and a work limit by count, never by seconds.
-- `benches/flop.sp` is written by `python3 -m whips.flop deck`, and `make bench-check`
-  fails when the committed deck differs. After a change to the bench, write it again and
-  commit both. A new flop cell joins the bench through `CELLS` in `whips/flop.py`.
+- `benches/flop.sp` is written by `python3 -m whips.flop deck` and `benches/pulse.sp` by
+  `python3 -m whips.pulse deck`, and `make bench-check` fails when a committed deck
+  differs. After a change to a bench, write it again and commit both. A new flop cell joins
+  the flop bench through `CELLS` in `whips/flop.py`, and a new pulsed latch the pulse bench
+  through `LATCHES` in `whips/pulse.py`.
+- The pulse generator's width must stay inside the window at ff_100C_1v95, where it has
+  the least room. Run `signoff sim signoff/whips.toml pulse --corner ff_100C_1v95` after
+  any change to pgen_1, plat_1 or the P load.
 - `tests/cases/cells/tspcnf` is whips__tspcpf_1 without its forcing devices. Besides
   testing the generator, its extracted netlist is the reference for the flop's
   clock-to-Q penalty, so keep its devices and sizes in step with the flop's.

@@ -35,8 +35,21 @@ datasheet sets it beside sky130_fd_sc_hd__dfxtp_1. Note that its CLK must be ram
 30 ps or less, and that D must settle 238 ps before CLK at tt_025C_1v80 when it falls
 (design notes "Characterisation").
 
-The second flop, the pulsed latches, the zigzag inverters and the clock gate are not drawn
-yet. What is missing is listed, with its reason, in `signoff/pending`.
+whips__pgen_1 and whips__plat_1 make a pulsed register. pgen_1 gives a pulse on P at
+each rising CLK at which EN, latched while CLK is low, is high, and one pgen_1 drives the P
+pins of up to four plat_1, static latches that are transparent while P is high. P must
+come straight from pgen_1, never through a buffer. In the CI run of commit 18143d7 on
+2026-12-20, on the extracted cells with four latches and 5 fF on P, the pulse was 203 to
+204 ps wide at tt_025C_1v80 (164 to 165 ps at ff_100C_1v95), 1.9 times the least pulse
+that writes a latch at every corner, and CLK to Q took 299 ps (Q rising) and 312 ps
+(Q falling) at tt_025C_1v80 and 450 and 477 ps at ss_100C_1v60. pgen_1 is 19.78 um wide
+and plat_1 6.90 um. EN must settle 500 ps before the rising CLK edge and stay 100 ps after
+it until the Liberty gives its own figures. The design notes "Pulse generator and pulsed
+latch" describe both cells and the pulse bench. Their Liberty views are not written yet.
+
+The second flop, the retention latch, the second pulsed latch, the zigzag inverters and
+the clock gate are not drawn yet. What is missing is listed, with its reason, in
+`signoff/pending`.
 
 ## Setting up
 
