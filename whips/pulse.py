@@ -1,10 +1,4 @@
-"""Pulse bench: the deck for signoff and the figures taken from what it writes.
-
-whips__pgen_1 drives four latch P pins and 5 fF of wire. The deck runs clock-to-Q with
-EN held high, then a run that moves EN in both CLK phases, and last a fixed-step
-search for the least ideal P pulse that still writes a lone latch. `python3 -m
-whips.pulse` reads the waveforms and the search back after the deck.
-"""
+"""Pulse bench: the deck for signoff and the figures taken from what it writes."""
 
 import math
 import os
@@ -14,7 +8,7 @@ import tomllib
 
 from whips import nutmeg
 from whips.errors import WhipsError
-from whips.waves import clock_edges, clock_to_q, crossing, read_table, vector
+from whips.waves import clock_edges, clock_to_q, read_table, vector
 
 GENERATOR = "whips__pgen_1"
 LATCHES = ["whips__plat_1"]
@@ -31,7 +25,7 @@ DATA_AFTER_NS = 1.2
 # does not characterise pgen_1 yet, so these are stated, above the searched ones
 SETUP_PS = 500
 HOLD_PS = 100
-# EN moves this far outside setup and hold, and this far from the falling CLK edge
+# EN moves this far outside its setup and hold, and GUARD_PS from the falling CLK edge
 EDGE_GUARD_PS = 20
 GUARD_PS = 100
 # largest time steps; the solver takes smaller ones at every edge by itself, and at 5 ps and
@@ -241,7 +235,7 @@ def deck():
 # figures
 
 def excursions(times, p, vdd):
-    """Every stretch of P above RUNT_FRAC of VDD: (start, end, 50 % width or None, crossings).
+    """Every stretch of P above RUNT_FRAC of VDD: (start, end, 50 % width or None).
 
     A stretch that never reaches half the supply is a runt and has no width. One that
     crosses half the supply more than once each way, or is still high at the end, fails.
@@ -262,8 +256,8 @@ def excursions(times, p, vdd):
     result = []
     for first, last in found:
         span = times[first - 1], times[last]
-        ups = [t for t in _crossings(times, p, half, first, last, True)]
-        downs = [t for t in _crossings(times, p, half, first, last, False)]
+        ups = _crossings(times, p, half, first, last, True)
+        downs = _crossings(times, p, half, first, last, False)
         if not ups and not downs:
             result.append((span[0], span[1], None))
         elif len(ups) == 1 and len(downs) == 1 and downs[0] > ups[0]:
