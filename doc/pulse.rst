@@ -105,7 +105,11 @@ generator, slow every stage by 1.5 to 1.9 times. Both cells were then sized on t
 that ``signoff extract`` writes, one change at a time in a copy of the repository. The
 pulse must stay inside a window that is narrow at the fast corner: 45 to 170 ps at
 ff_100C_1v95, against a least writing width of the latch near 90 ps there. The widths
-and clock-to-Q below come from that final sizing.
+and clock-to-Q below come from that final sizing. The figures of the sizing, in this
+section and the two above it, come from local runs on 2026-12-20 of the pulse deck and of
+a smaller design testbench, on copies of the cells drawn and extracted outside the
+repository, and the EN sweep in "Bench" from the same kind of run on the cells as
+committed.
 
 Bench
 -----
@@ -126,8 +130,8 @@ the supply. The deck has three parts.
    every rising edge, which we state because whips char does not give pgen_1 a setup and
    hold yet. A sweep of EN against one edge, with 13 fF on P, found that EN falling needs
    250 to 300 ps of setup at tt_025C_1v80, 350 to 400 ps at ss_100C_1v60 and 150 to 200 ps
-   at ff_100C_1v95, and that EN rising within about 150 ps of the edge (250 ps at ss)
-   stretches the pulse by more than 10 %. The hold is negative at every corner. The
+   at ff_100C_1v95, and that EN rising less than about 150 ps before the edge stretches
+   the pulse by up to 15 %. The hold is negative at every corner. The
    error count is every pulse or runt (P above 10 % of the supply) at an edge where EN
    was low, every edge where EN was high without exactly one pulse inside the width window
    of that corner, and every pulse before the first edge.
