@@ -1,6 +1,6 @@
 import pytest
 
-from piecewise import sample
+from benchkit import sample
 from whips import flop
 from whips.errors import WhipsError
 from whips.flop import FORCED, figures, forced_error, hold_loss, main, storage_problems
@@ -261,6 +261,7 @@ def test_main_prints_the_deck(capsys):
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(bench(tmp_path)))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_1v80")
     assert main([]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["tspcpf_1_clkq_rise_ps", "tspcpf_1_clkq_fall_ps",

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from benchkit import extracted, pwl
 from whips import flop, spice
 
 ROOT = Path(__file__).parent.parent
@@ -12,12 +13,6 @@ CORNER = "tt_025C_1v80"
 CELL = "whips__tspcpf_1"
 RAMP_NS = 0.05 / 0.6    # 50 ps from 20 % to 80 % of the supply
 AGREE = 0.02
-
-
-def extracted(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert path.is_file(), f"{path} is missing: run `signoff extract signoff/whips.toml {cell}` first"
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -35,10 +30,6 @@ def bench(tmp_path_factory, entry):
     rises = [flop.clock_to_q(times, clock, q, vdd, edge, True) for edge in (1, 3)]
     falls = [flop.clock_to_q(times, clock, q, vdd, edge, False) for edge in (2, 4)]
     return {"rise_ps": max(rises) * 1e12, "fall_ps": max(falls) * 1e12}
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
 
 
 def clock_points(edges, vdd):

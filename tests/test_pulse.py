@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from piecewise import sample
+from benchkit import sample
 from whips import pulse
 from whips.errors import WhipsError
 from whips.pulse import clkq_figures, enable_errors, excursions, figures, main, width_window, widths

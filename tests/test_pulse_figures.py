@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from benchkit import extracted, pwl
 from whips import pulse, spice
 
 ROOT = Path(__file__).parent.parent
@@ -12,16 +13,6 @@ GENERATOR = "whips__pgen_1"
 LATCH = "whips__plat_1"
 RAMP_NS = 0.05 / 0.6    # 50 ps from 20 % to 80 % of the supply
 AGREE = 0.02
-
-
-def extracted(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert path.is_file(), f"{path} is missing: run `signoff extract signoff/whips.toml {cell}` first"
-    return path
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
 
 
 @pytest.fixture(scope="module")

@@ -4,12 +4,12 @@ The bench stands in for signoff's arcs check on the switch cells, so the Liberty
 capacitance and leakage are compared here. These tests read build/extracted from `make`.
 """
 
-import math
 import re
 from pathlib import Path
 
 import pytest
 
+from benchkit import extracted
 from whips import spice
 
 ROOT = Path(__file__).parent.parent
@@ -31,12 +31,6 @@ def liberty_value(block, pattern):
     match = re.search(pattern, block, re.S)
     assert match, f"no {pattern} in the Liberty"
     return float(match.group(1))
-
-
-def extracted(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert path.is_file(), f"{path} is missing: run make first"
-    return path
 
 
 def simulate(tmp_path, corner, body, names):

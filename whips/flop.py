@@ -8,11 +8,11 @@ nodes with wrdata, and `python3 -m whips.flop` reads them back after the deck.
 """
 
 import math
-import os
 from pathlib import Path
 import random
 import sys
 
+from whips import post
 from whips.errors import WhipsError
 from whips.waves import clock_to_q, crossing, read_table, vector, window
 
@@ -238,24 +238,8 @@ def nodes(table, name):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv == ["deck"]:
-        sys.stdout.write(deck())
-        return 0
-    try:
-        if argv:
-            raise WhipsError("flop", "usage: python3 -m whips.flop [deck]")
-        folder = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if not folder or not vdd:
-            raise WhipsError("flop", "SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        found = figures(folder, float(vdd))
-    except (WhipsError, ValueError) as error:
-        print(f"whips flop: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("flop", deck, lambda folder, vdd, corner: (figures(folder, vdd), []),
+                     sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Pulse bench: the deck for signoff and the figures taken from what it writes."""
 
 import math
-import os
 from pathlib import Path
 import sys
-import tomllib
 
-from whips import nutmeg
+from whips import nutmeg, post, spice
 from whips.errors import WhipsError
 from whips.waves import clock_edges, clock_to_q, read_table, vector
 
@@ -35,7 +33,6 @@ TRIAL_STEP = "10p"
 RUNT_FRAC = 0.1
 PUSH_OUT = 1.1
 SETTLE_FRAC = 0.1
-LIMITS = Path("signoff") / "whips.limits.toml"
 SOURCES = ("clk", "en", "d", "db", "pi", "di")
 # least-width search (ps): a near round from START_PS, then a wide one
 START_PS = 128
@@ -338,10 +335,7 @@ def _level_at(times, values, at):
 
 def width_window(root, corner):
     """(least, greatest) pulse width in ps that the specification allows at CORNER."""
-    path = Path(root) / LIMITS
-    if not path.is_file():
-        raise WhipsError("pulse", f"no specification {path}")
-    rows = [row for row in tomllib.loads(path.read_text()).get("spec", [])
+    rows = [row for row in spice.specification(root).get("spec", [])
             if row.get("figure") == f"pulse.{short(GENERATOR)}_width_ps" and corner in row.get("corners", [corner])]
     if not rows or any("min" not in row or "max" not in row for row in rows):
         raise WhipsError("pulse", f"the specification bounds no {short(GENERATOR)} pulse width at {corner}")
@@ -415,28 +409,7 @@ def figures(folder, vdd, corner, root="."):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv == ["deck"]:
-        sys.stdout.write(deck())
-        return 0
-    try:
-        if argv:
-            raise WhipsError("pulse", "usage: python3 -m whips.pulse [deck]")
-        folder = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder or not vdd or not corner:
-            raise WhipsError("pulse", "SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
-        found, problems = figures(folder, float(vdd), corner)
-    except (WhipsError, ValueError) as error:
-        print(f"whips pulse: {error}", file=sys.stderr)
-        return 1
-    for problem in problems:
-        print(f"whips pulse: not measured, {problem}", file=sys.stderr)
-    for name, value in found.items():
-        for each in value if isinstance(value, list) else [value]:
-            print(f"{name} = {each:.6g}")
-    return 0
+    return post.main("pulse", deck, figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":
