@@ -84,15 +84,18 @@ Liberty limit, or a P net that reaches anything but latch P pins.
 Results
 -------
 
-The figures come from ``make block`` on commit 36b2f49, run locally on 2026-12-20 on
-cores 2 to 7, and from ``python3 -m whips.blockreport`` and ``python3 -m whips.timing`` on
-what it wrote. The flow took 120 s of wall time and 156 s of CPU time.
+The figures come from ``make block`` on the tree of the commit that brought cut gates
+into the generator and redrew whips__plat_1 at 5.98 um ("Layout generator", Density cases),
+run locally on 2026-12-21 on cores 2 to 4 beside other work, and from
+``python3 -m whips.blockreport`` and ``python3 -m whips.timing`` on what it wrote. The flow
+took 262 s of wall time and 497 s of CPU time there; doc/ci_budget.rst gives the CI
+figure.
 
 .. image:: block.png
    :width: 600
 
 The picture is ``python3 blocks/zpipe/render.py build/block/zpipe.gds doc/block.png``:
-diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 59.2 um square.
+diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 58.8 um square.
 
 .. list-table::
    :header-rows: 1
@@ -100,16 +103,16 @@ diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 59.2 um squa
    * - figure
      - value
    * - die and core area
-     - 3499 um2 and 2978 um2
+     - 3461 um2 and 2805 um2
    * - cell area and utilisation
-     - 1280 um2, 43.0 % of the core
+     - 1266 um2, 45.1 % of the core
    * - routed wirelength
-     - 865 um (865.06 um summed from the routed DEF's segments)
+     - 835 um (835.4 um summed from the routed DEF's segments)
    * - routing violations
      - 0
    * - cells the flow added
-     - seven clkbuf_8 in the clock tree, five dlygate4sd3_1 for hold at ss_100C_1v60, and
-       one inv_6, buf_6 and buf_4 from repair
+     - seven clkbuf_8 in the clock tree, and one clkbuf_4, clkbuf_2, inv_6 and two buf_1
+       from repair; no hold buffer
 
 .. list-table::
    :header-rows: 1
@@ -120,21 +123,25 @@ diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 59.2 um squa
      - CLK slew at the flops (Liberty range)
      - P slew at the latches (Liberty range)
    * - tt_025C_1v80
-     - 2.597 ns at OUT[2]
-     - 0.583 ns at latch1/D
-     - 93 to 98 ps (20 to 270 ps)
-     - 35 to 57 ps (20 to 100 ps)
+     - 2.594 ns at OUT[1]
+     - 0.568 ns at latch2/D
+     - 93 to 96 ps (20 to 270 ps)
+     - 38 to 65 ps (20 to 100 ps)
    * - ss_100C_1v60
-     - 2.195 ns at OUT[2]
-     - 0.431 ns at pgen0/EN
-     - 144 to 151 ps (20 to 270 ps)
-     - 51 to 79 ps (20 to 100 ps)
+     - 2.194 ns at OUT[1]
+     - 0.440 ns at pgen0/EN
+     - 144 to 149 ps (20 to 270 ps)
+     - 55 to 90 ps (20 to 100 ps)
 
 No max_transition or max_capacitance limit is broken at either corner, both P nets reach
 only latch P pins (four on pulse0 and one on pulse1), and no buffer sits on either. The
-CLK pins of the two pgen_1 see 37 and 62 ps. signoff's routed check on the same build
-(``signoff run signoff/whips.toml --only routed,lvs,drc``) passed, with the block's DRC
-and LVS clean and every row cell of the library in it.
+CLK pins of the two pgen_1 see 36 to 38 ps at tt_025C_1v80 and 61 to 63 ps at
+ss_100C_1v60. The four latches on pulse0 see 90 ps of P slew at ss_100C_1v60, against the
+100 ps that plat_1's table reaches; before the redraw they saw 79 ps (make block on commit
+36b2f49), so the redrawn latch loads its P net more and the margin is now 10 ps. signoff's
+routed check on the same build (a whole ``signoff run signoff/whips.toml``, local, on
+2026-12-21) passed, with the block's DRC and LVS clean and every row cell of the library
+in it.
 
 The parasitics come from the platform's one set of extraction rules and are used at both
 corners. The block is not yet listed as a cell of the sign-off configuration with a CDL of

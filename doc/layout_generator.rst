@@ -70,6 +70,49 @@ gates of one net form a group that is contacted once and joined by a poly strap.
 is raised over narrow pfets and kept on the kit's band over wide ones, with every piece
 at least 0.38 um wide.
 
+Cut gates
+---------
+
+The nfet and pfet of a transmission gate or of a clocked inverter have gates of a net and
+its inverse (a clock and the clock inverted) and share one diffusion net. Hand layouts
+stack them on one column and cut the poly between the rows. ``whips synth`` finds such
+pairs: an nfet gated by A and a pfet gated by B share a column where an inverter drives B
+from A or A from B (an nfet to VGND or VSSV and a pfet to VPWR or VDDV, both gated by the
+one net, on the same output), the two fingers have a diffusion net other than a rail in
+common, and both fit the two contact heights of a cut gate. The nfet piece takes the low
+or middle height. The pfet piece takes a top height of 1.71 um, the highest at which its
+li1 pad keeps 0.17 um from the li1 over the lowest contact of the top track row
+(y = 2.21 um). That limits the pfet to 0.455 um (licon.14 from the top contact, and psdm
+enclosure above the licon.9 spacing from it) and the nfet to 0.49 um, the low contact's
+limit. Over each top contact psdm is cut back to 1.905 um across 0.39 um (licon.9 each
+side). Cuts closer than 0.38 um join, a cut within 0.38 um of a cell side runs to it, and
+a pfet that a cut would leave without its psdm enclosure stops the command.
+
+A cut gate's pieces hold the low and top heights, and a gate two steps away can stagger
+with neither, so a cut gate sits a step from each neighbour. The generator places every
+cell twice, with gates paired by net and with cut gates, draws both before routing and
+keeps the cut gates only where the cell comes out narrower.
+
+Contacts beside a side or a break
+---------------------------------
+
+A gate may also take its contact a column to its left or right, over the diffusion contact
+column between the rows, on a short poly jog at the contact's height. The pad and the jog
+must keep poly spacing from every other gate's poly, which a gate two steps away never
+allows, so only a gate beside a cell side or a diffusion break can move its contact out.
+This is how the kit's nand2_1 contacts its two gates. The power switches, whose packed and
+dog-bone contacts leave no room between the rows, keep every contact on its gate's column.
+The router sees each such height as one more poly node (``middle+1`` and the like) and the
+jog as its shape.
+
+After a cell is drawn, each step that the placement put into a gap of shared or open rows
+is taken out again, left to right, wherever the cell is still clean without it (no
+diffusion, poly contact or uneven-row rule broken). The placement model counts a step for
+two gates of different nets that cannot stagger on their own columns, and a moved contact
+makes some of those steps needless. The router tries this tightened cell first only where
+it is at least a site narrower; at the same width it routes the cell as placed, which
+keeps more room.
+
 Placement
 ---------
 
@@ -116,13 +159,25 @@ met1 and poly spacing between and within nets, width, li1 and met1 island area, 
 spacing, and every net in one piece through its cuts. A pin is an li1 node on a kit
 track point, and the block's router must be able to reach it ("Pin access").
 
-When a cell does not route, the generator first places it again with fewer nets across
-its busiest gap (at most two times), then adds a site at a time (at most two). A new site
-goes into the gap that the most signal nets cross (the leftmost of equal ones), not at
-the cell's end, because the router runs short of tracks in the middle of a cell. The
-second site goes into the next busiest gap. Each of these steps is decided by a proven
+When the narrowest placement does not route (tightened, then as placed), the generator
+makes the other placements it may try: where the cell's TOML gives no stages, a placement
+in signal order (below), and up to two placements with fewer nets across the busiest gap,
+each sparser than the last. It draws each of them, and the narrowest one again with one
+site more and with two, and each other one likewise, and routes these drawings narrowest
+first, drawings of equal width in the order just given. A new site goes into the gap that the most signal nets cross (the leftmost of equal ones),
+not at the cell's end, because the router runs short of tracks in the middle of a cell.
+The second site goes into the next busiest gap. Each of these steps is decided by a proven
 solve and a fixed count, so every machine takes the same steps. The command fails,
 writing nothing, once they are used up.
+
+The placement in signal order takes its stages from the netlist. Devices joined through
+source or drain by any net but a rail form a channel-connected group (an inverter, or a
+transmission gate with the inverter that drives it and the keeper on its output). A group
+that one of the cell's input pins gates comes first; a group comes one place after the
+first group that drives one of its gate nets; equal groups keep the schematic's order,
+and groups that no input reaches come last. A netlist in which no input pin gates any
+device fails the command. The placement model then keeps the stages in that order, as it
+does for a TOML's stages.
 
 Pin access
 ----------
@@ -430,3 +485,94 @@ three layouts that did not draw, and we kept the sizes that did:
   placement.
 
 The second is a defect of the generator and is not fixed yet.
+
+Density cases
+-------------
+
+An issue of 2026-12-20 drew netlists shaped like the kit's cells (the same devices and
+sizes, the kit's 0.36 um special nfets drawn at 0.42 um) and found the generator's cells
+1.4 to 1.7 times the width of hand layouts of the same devices, with the master-slave flops
+not routing at all. We wrote such netlists of our own as cases in ``tests/cases/cells``:
+inv, nand2 (the case above), dlatch (a latch with D and clock inverters, the devices of
+dlxtp_1), clkgate (an enable latch and an AND, those of dlclkp_1), msflop (those of
+dfxtp_1) and msflopr (those of dfrtp_1). The hand-layout widths are the issue's. The
+widths before come from local runs on 2026-12-21 of commit 2556cc6, and the widths now from
+a local ``make cases`` on 2026-12-21 of the working tree that adds cut gates, moved
+contacts, tightening and the signal-order placement (six jobs on cores 2 to 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - devices
+     - hand layout (um)
+     - before (um)
+     - now (um)
+   * - inv
+     - 2
+     - 1.38
+     - 1.38
+     - 1.38
+   * - nand2
+     - 4
+     - 1.38
+     - 2.30
+     - 1.84
+   * - dlatch
+     - 18
+     - 5.52
+     - 8.28
+     - 7.36
+   * - clkgate
+     - 20
+     - 6.44
+     - 8.74
+     - 7.82
+   * - msflop
+     - 24
+     - 7.36
+     - no routing at 10.58 to 11.50
+     - no routing at 8.74 to 10.58
+   * - msflopr
+     - 28
+     - 9.20
+     - no routing
+     - no routing at 10.12 and wider
+
+The older cases moved too: chain from 2.30 to 1.84 um, tspc from 11.04 to 10.58 um, and
+latch and tspcnf kept 5.98 and 13.34 um. Of the library's cells, whips__plat_1 went from
+6.90 um (eight columns, two breaks) to 5.98 um (nine columns, no break, its clocked keeper
+on a cut gate), 16.27 um\ :sup:`2` against 15.01 um\ :sup:`2` for the kit's dlxtp_1.
+whips__tspcpf_1 (18.86 um) and whips__pgen_1 (19.78 um) kept their widths, but their routing
+changed with the moved contacts, so both were characterised again with plat_1 (a local
+``make views`` on 2026-12-21, 693 s of characterisation).
+
+``tests/test_density.py`` holds each drawn case to its width now, and lists as misses
+(strict xfail) nand2, dlatch and clkgate, which are still wider than the hand layouts, and
+the two flops, which still find no routing at their first placement.
+
+The flops fail in the router, not in the placement. Each cut gate of a flop carries one
+clock on its nfet piece and the other on its pfet piece, and the two swap from one cut
+gate to the next (the master's transmission gate and its keeper), so CB and CT cross at
+every pair, and each piece's li1 pad leaves only one free track row beside it. In every
+attempt that the generator makes on msflop, CB and CT are still in conflict after 60
+rounds, and in the signal-order placement with two sites added the last conflict was two
+mcons of the two clocks one row apart in one cut gate's column. Runs outside the product
+on 2026-12-21 (working tree, one core each) showed what does and does not move it:
+
+- 120 and 200 rounds in place of 60 did not route the narrowest placement or the
+  signal-order one at its own width (10.12 um as placed) or with one site more (10.58 um);
+  200 rounds routed the signal-order placement with two sites added, at 11.04 um;
+- a faster or slower growth of the congestion cost (1.2 or 2.0 in place of 1.5), a history
+  step of 0.5 or 2.0 in place of 1.0, and a selection from the pool every round changed
+  which nets stayed in conflict but routed nothing;
+- li1 pads with their enclosure on the sides as a second choice for every poly contact,
+  and moved contacts for the pieces of cut gates, left only CB and CT in conflict but did
+  not route;
+- stages written by hand in the order of the kit's flop (clock inverters, D inverter,
+  master gate and keeper, master inverter, slave gate and keeper, the two output
+  inverters, one stage per column) routed at 10.58 um, two sites added, within 60 rounds.
+
+None of these is in the product: the round limit stays at 60 because a longer limit is not
+the fallback the architecture allows, and the hand-written order is a case of stages,
+which msflop is meant to do without.

@@ -303,13 +303,13 @@ plat_1 is set beside four of the kit's flops. Areas are the drawn cell outlines.
      - sky130_fd_sc_hd__dlclkp_1
      - 17.52
    * - whips__plat_1
-     - 6.90 x 2.72
-     - 18.77
+     - 5.98 x 2.72
+     - 16.27
      - sky130_fd_sc_hd__dlxtp_1
      - 15.01
    * - per bit, a quarter of pgen_1 and one plat_1
      -
-     - 32.22
+     - 29.72
      - sky130_fd_sc_hd__dfxtp_1
      - 20.02
    * - whips__tspcpf_1, for comparison
@@ -318,8 +318,9 @@ plat_1 is set beside four of the kit's flops. Areas are the drawn cell outlines.
      - sky130_fd_sc_hd__dfxtp_1
      - 20.02
 
-A bit of the pulsed register takes 1.61 times the area of the kit's flop, against 2.56
-times for the TSPC flop. Most of pgen_1's width is in its P driver and PB stage (nine
+A bit of the pulsed register takes 1.48 times the area of the kit's flop, against 2.56
+times for the TSPC flop. plat_1 drew at 6.90 um until the generator learnt cut gates
+("Layout generator", Cut gates); it now puts its clocked keeper on one. Most of pgen_1's width is in its P driver and PB stage (nine
 1.95 um nfet fingers in series stacks and 10 um of pfet), which the extracted load of four
 latches needs. The stretch rows pgen_1_area_goal and plat_1_area_goal are not met and
 stand on the pending list.

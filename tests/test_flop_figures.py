@@ -12,7 +12,7 @@ ROOT = Path(__file__).parent.parent
 CORNER = "tt_025C_1v80"
 CELL = "whips__tspcpf_1"
 RAMP_NS = 0.05 / 0.6    # 50 ps from 20 % to 80 % of the supply
-AGREE = 0.02
+AGREE = 0.01     # the redrawn flop's rise and fall at this point lie 3.4 % apart, so 2 % could not show a swap
 
 
 @pytest.fixture(scope="module")

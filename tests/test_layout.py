@@ -66,12 +66,44 @@ def test_psdm_pieces_are_an_implant_width_wide(template):
         assert rect.x1 - rect.x0 >= geometry.rules["implant_width"]
 
 
+def wide_row(*nets):
+    ends = list(zip(("VGND",) + nets, nets + ("VGND",)))
+    return [column(gate, (a, b), (a, b), wn=0.65, wp=1.0) for gate, (a, b) in zip("CABD", ends)]
+
+
 def test_wide_gates_of_two_nets_are_moved_a_step_apart(template):
+    # A and B sit between C and D, so neither contact can move out over a diffusion contact
+    columns = wide_row("W", "X", "Y")
+    cell = build("crowded", Placement(columns, [Gap(SHARED, SHARED, 0)] * 3, "OPTIMAL"), template)
+    assert cell.gaps[1].extra == 1
+    assert cell.gates[2].column - cell.gates[1].column == 3
+
+
+def test_wide_gates_at_the_cell_sides_move_their_contacts_out(template):
     columns = [column("A", ("VGND", "Y"), ("VPWR", "Y"), wn=0.65, wp=1.0),
                column("B", ("Y", "Z"), ("Y", "Z"), wn=0.65, wp=1.0)]
-    cell = build("crowded", Placement(columns, [Gap(SHARED, SHARED, 0)], "OPTIMAL"), template)
-    assert cell.gaps[0].extra == 1
-    assert cell.gates[1].column - cell.gates[0].column == 3
+    cell = build("sides", Placement(columns, [Gap(SHARED, SHARED, 0)], "OPTIMAL"), template)
+    assert cell.gaps[0].extra == 0
+    assert "middle-1" in [n for n, _, _ in cell.gates[0].legal]
+    assert "middle+1" in [n for n, _, _ in cell.gates[1].legal]
+    # a move toward the other gate would put the pad a step from its poly
+    assert "middle+1" not in [n for n, _, _ in cell.gates[0].legal]
+    assert "middle-1" not in [n for n, _, _ in cell.gates[1].legal]
+
+
+def test_tightening_takes_out_a_step_that_the_sides_make_needless(template):
+    columns = [column("A", ("VGND", "Y"), ("VPWR", "Y"), wn=0.65, wp=1.0),
+               column("B", ("Y", "Z"), ("Y", "Z"), wn=0.65, wp=1.0)]
+    placement = Placement(columns, [Gap(SHARED, SHARED, 1)], "OPTIMAL")
+    assert build("loose", placement, template).gaps[0].extra == 1
+    assert build("tight", placement, template, tighten=True).gaps[0].extra == 0
+
+
+def test_tightening_keeps_a_step_that_the_middle_gates_need(template):
+    columns = wide_row("W", "X", "Y")
+    placement = Placement(columns, [Gap(SHARED, SHARED, 0), Gap(SHARED, SHARED, 1), Gap(SHARED, SHARED, 0)],
+                          "OPTIMAL")
+    assert build("kept", placement, template, tighten=True).gaps[1].extra == 1
 
 
 def test_narrow_gates_of_two_nets_stay_two_steps_apart(template):

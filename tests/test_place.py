@@ -5,7 +5,7 @@ import pytest
 from whips.cdl import read_subckt
 from whips.errors import WhipsError
 from whips.layout import BREAK, OPEN, SHARED, Gap, Geometry
-from whips.place import Column, Finger, Placement, fold, gap_between, needs_break, pair, place, stage_of, widen
+from whips.place import Column, Finger, Placement, flow_stages, fold, gap_between, needs_break, pair, place, stage_of, widen
 from whips.template import load_template
 
 ROOT = Path(__file__).parent.parent
@@ -174,3 +174,49 @@ def test_widen_takes_the_leftmost_of_equal_gaps_and_skips_rails():
     placement = spread(column("A", ("Y", "X")), column("B", ("X", "VSSV"), ("VDDV", "VPWR")),
                        column("B", ("VSSV", "Z"), ("VPWR", "VDDV")))
     assert [g.extra for g in widen(placement, 1, 2).gaps] == [3, 0]
+
+
+# stages in signal order
+
+def test_flow_stages_of_the_master_slave_flop(template):
+    path = CASES / "cells/msflop/msflop.cdl"
+    subckt = read_subckt(path, "msflop")
+    columns = pair(fold(subckt.devices, template), Geometry(template))
+    stages = flow_stages(columns, ["CLK", "D"], [d.name for d in subckt.devices])
+    # the clock inverter, the D inverter with the master, the second clock inverter, the slave,
+    # then the two output inverters
+    assert [sorted(stage)[0] for stage in stages] == ["XN1", "XN3", "XN2", "XN10", "XN9", "XN12"]
+    assert sorted(stages[1]) == ["XN3", "XN4", "XN6", "XN7", "XP3", "XP4", "XP6", "XP7"]
+
+
+def two_inverters():
+    return [column("A", ("VGND", "Y"), ("VPWR", "Y")), column("B", ("VGND", "Z"), ("VPWR", "Z")),
+            column("Y", ("VGND", "W"), ("VPWR", "W"))]
+
+
+def names(stages):
+    return [stage[0] for stage in stages]
+
+
+def test_flow_stages_keep_the_schematic_order_among_equals_both_orders():
+    columns = two_inverters()
+    for column_, name in zip(columns, ("I1", "I2", "I3")):
+        for f in column_.fingers.values():
+            f.device = name
+    assert names(flow_stages(columns, ["A", "B"], ["I1", "I2", "I3"])) == ["I1", "I2", "I3"]
+    assert names(flow_stages(columns, ["A", "B"], ["I2", "I1", "I3"])) == ["I2", "I1", "I3"]
+
+
+def test_flow_stages_put_a_group_that_no_input_reaches_last():
+    columns = two_inverters()
+    for column_, name in zip(columns, ("I1", "I2", "I3")):
+        for f in column_.fingers.values():
+            f.device = name
+    # B is not an input, so only A's inverter and the one it drives are reached
+    assert names(flow_stages(columns, ["A"], ["I2", "I1", "I3"])) == ["I1", "I3", "I2"]
+
+
+@pytest.mark.parametrize("inputs", [[], ["NOPIN"]])
+def test_flow_stages_refuse_inputs_that_reach_no_gate(inputs):
+    with pytest.raises(WhipsError, match="no start"):
+        flow_stages(two_inverters(), inputs)

@@ -34,9 +34,9 @@ def refused(root, cell, stage, words):
     assert not any(path.exists() for path in outputs(root, cell))
 
 
-NAMES = ["chain", "nand2", "latch", "tspc", "tspcnf"]
+NAMES = ["chain", "nand2", "latch", "tspc", "tspcnf", "dlatch"]
 PINS = {"chain": ["A", "Z"], "nand2": ["A", "B", "Y"], "latch": ["D", "P", "Q"], "tspc": ["CLK", "D", "Q", "SLP"],
-        "tspcnf": ["CLK", "D", "Q"]}
+        "tspcnf": ["CLK", "D", "Q"], "dlatch": ["D", "G", "Q"]}
 
 
 @pytest.fixture(scope="module")
@@ -154,11 +154,11 @@ def test_a_cell_that_needs_room_grows_by_a_site(tmp_path, monkeypatch):
     route_cell = whips.synth.route_cell
     tried = []
 
-    def narrow_fails(name, placement, template, subckt, rules, extra_sites, dense=False):
+    def narrow_fails(name, placement, template, subckt, rules, extra_sites, contacts="tracks", tighten=False):
         tried.append(extra_sites)
         if extra_sites == 0:
             raise WhipsError("route", "no routing without conflicts (planted)")
-        return route_cell(name, placement, template, subckt, rules, extra_sites, dense)
+        return route_cell(name, placement, template, subckt, rules, extra_sites, contacts, tighten)
 
     monkeypatch.setattr(whips.synth, "route_cell", narrow_fails)
     result = synthesize(root, "chain")
@@ -170,7 +170,7 @@ def test_a_cell_that_never_routes_fails_after_its_last_site(tmp_path, monkeypatc
     root = project(tmp_path, ("chain",), CASES)
     tried = []
 
-    def always_fails(name, placement, template, subckt, rules, extra_sites, dense=False):
+    def always_fails(name, placement, template, subckt, rules, extra_sites, contacts="tracks", tighten=False):
         tried.append(extra_sites)
         raise WhipsError("route", "no routing without conflicts (planted)")
 
@@ -363,3 +363,22 @@ def test_pin_boxed_in_by_other_met1_fails(gap, routes):
     else:
         with pytest.raises(WhipsError, match="with room for a via and stub"):
             route(cell, rules, nets)
+
+
+def test_after_the_first_placement_the_narrowest_drawing_goes_first(tmp_path, monkeypatch):
+    root = project(tmp_path, ("latch",), CASES)
+    tried = []
+
+    def always_fails(name, placement, template, subckt, rules, extra_sites, contacts="tracks", tighten=False):
+        cell = whips.synth.draw_cell(name, placement, template, extra_sites, contacts, tighten)
+        tried.append((cell.width, extra_sites))
+        raise WhipsError("route", "no routing without conflicts (planted)")
+
+    monkeypatch.setattr(whips.synth, "route_cell", always_fails)
+    with pytest.raises(WhipsError) as error:
+        synthesize(root, "latch")
+    assert "stages in signal order" in str(error.value)
+    first = [width for width, extra in tried if extra == 0][:1]
+    later = [width for width, _ in tried[len(first):]]
+    assert later == sorted(later) and len(later) > 4
+    assert max(extra for _, extra in tried) == whips.synth.MAX_EXTRA_SITES

@@ -44,10 +44,10 @@ module whips__plat_1 (D, P, Q, VGND, VNB, VPB, VPWR);
   assign Q = state;
 
   specify
-    (D => Q) = (0.172, 0.172);
-    (posedge P => (Q +: D)) = (0.142, 0.155);
-    $setuphold(negedge P, posedge D, 0.142, -0.117);
-    $setuphold(negedge P, negedge D, 0.104, -0.077);
+    (D => Q) = (0.168, 0.174);
+    (posedge P => (Q +: D)) = (0.142, 0.157);
+    $setuphold(negedge P, posedge D, 0.137, -0.112);
+    $setuphold(negedge P, negedge D, 0.105, -0.073);
     $width(posedge P, 0.111);
   endspecify
 endmodule
@@ -69,13 +69,13 @@ module whips__tspcpf_1 (CLK, D, SLP, Q, VDDV, VGND, VNB, VPB, VPWR, VSSV);
   assign Q = state;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.172, 0.180);
-    (posedge SLP => (Q -: SLP)) = (0.287, 0.287);
-    $setuphold(posedge CLK, posedge D, 0.014, 0.057);
-    $setuphold(posedge CLK, negedge D, 0.282, -0.238);
-    $recrem(negedge SLP, posedge CLK, 0.254, -0.213);
+    (posedge CLK => (Q +: D)) = (0.176, 0.180);
+    (posedge SLP => (Q -: SLP)) = (0.288, 0.288);
+    $setuphold(posedge CLK, posedge D, 0.017, 0.056);
+    $setuphold(posedge CLK, negedge D, 0.280, -0.236);
+    $recrem(negedge SLP, posedge CLK, 0.255, -0.215);
     $width(posedge CLK, 0.151);
-    $width(negedge CLK, 0.259);
+    $width(negedge CLK, 0.260);
   endspecify
 endmodule
 

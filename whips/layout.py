@@ -83,6 +83,8 @@ class Gate:
     column: int          # routing column of its poly contacts
     shape: Rect          # the gate's poly line
     legal: list = field(default_factory=list)   # (level name, y, Contact)
+    part: str = "both"   # the rows it crosses: both, or n or p for one piece of a cut gate
+    index: int = 0       # its placement column
 
 
 @dataclass
@@ -136,6 +138,7 @@ class Cell:
     nwell: list = field(default_factory=list)      # nwell grown down under standard-vt pfets
     gaps: list = field(default_factory=list)
     bones: list = field(default_factory=list)      # diffusion of dog-bone regions past the lvt channel
+    split_columns: list = field(default_factory=list)  # routing columns of cut gates
 
     def column_x(self, column):
         return column * self.step
@@ -207,6 +210,10 @@ class Geometry:
         rise = math.ceil(math.sqrt(max(r["poly_space"] ** 2 - across ** 2, 0)))
         high = low + pad_height + rise
         self.levels = {"low": low, "middle": middle, "high": high}
+        # the pfet piece of a cut gate takes its contact as high as the li1 over the lowest contact
+        # of the top track row allows; the nfet piece takes the low or middle height below it
+        top_row = max(y for y in self.row_y if y + self.licon_reach <= self.pfet[1])
+        self.top = top_row - half - r["li1_licon_enclosure_end"] - r["li1_space"] - pad_half
         self.pad = (pad_width, pad_height)
         self.li1_pad = (r["li1_width"], r["licon_size"] + 2 * r["li1_licon_enclosure_end"])
         # psdm is raised to this height wherever no wide pfet needs it lower
@@ -271,6 +278,25 @@ class Geometry:
         return (low >= self.levels["high"] + r["poly_licon_pdiff_space"] + half
                 and low - r["psdm_diff_enclosure"] >= self.psdm_raised)
 
+    def split_fits(self, finger):
+        """True where a finger may be one row of a cut gate: its contacts clear the piece heights.
+
+        An nfet leaves room for the low contact. A high-vt pfet keeps licon.14
+        from the top contact and psdm enclosure above the licon.9 spacing from it.
+        """
+        r = self.rules
+        half = r["licon_size"] // 2
+        low, high = self.diff_rows(finger)
+        if finger.polarity == "n":
+            return finger.magic_type == "nfet" and self.narrow(finger)
+        return (finger.magic_type != "pfet" and low >= self.top + r["poly_licon_pdiff_space"] + half
+                and low - r["psdm_diff_enclosure"] >= self.split_psdm)
+
+    @property
+    def split_psdm(self):
+        """Least height of psdm over the top contact of a cut gate."""
+        return self.top + self.rules["licon_size"] // 2 + self.rules["poly_licon_psdm_space"]
+
     def gate_steps(self, length):
         """Columns from one diffusion contact to the next across a gate of this length."""
         reach = 2 * (self.rules["gate_licon_space"] + self.rules["licon_size"] // 2) + units(length)
@@ -319,7 +345,7 @@ class Gap:
         return self.n if polarity == "n" else self.p
 
 
-def build(name, placement, template, extra_sites=0, dense=False, dogbone=False):
+def build(name, placement, template, extra_sites=0, dense=False, dogbone=False, tighten=False):
     """Draw the devices of PLACEMENT with EXTRA_SITES more sites at the right.
 
     A gap grows by a step wherever two diffusions of a row would come closer than
@@ -327,21 +353,44 @@ def build(name, placement, template, extra_sites=0, dense=False, dogbone=False):
     them, or two gates of different nets two steps apart find no pair of contact
     heights that keeps their poly pads apart. With DOGBONE, the lvt fingers'
     regions grow above the channel and a shared one grows until each of its two
-    contact rows holds a contact beside each gate.
+    contact rows holds a contact beside each gate. With TIGHTEN, each step that
+    the placement put into a gap of shared or open rows is then taken out again,
+    left to right, wherever the cell is still clean without it (a gate whose
+    contact moves out over a diffusion contact beside a break or a cell side
+    needs no step).
     """
     geo = Geometry(template)
     gaps = list(placement.gaps)
+
+    def short_of(cell, trial):
+        return sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo))
+                      | set(_uneven_gaps(placement.columns, trial))
+                      | set(_narrow_bones(cell, placement.columns, geo) if dogbone else ()))
+
     for _ in range(8 * len(gaps) + 1):
         cell = _draw(name, placement.columns, gaps, geo, extra_sites, dense or dogbone, dogbone)
-        short = sorted(set(_close_diffusions(cell, geo)) | set(_crowded_gaps(cell, geo))
-                       | set(_uneven_gaps(placement.columns, gaps))
-                       | set(_narrow_bones(cell, placement.columns, geo) if dogbone else ()))
+        short = short_of(cell, gaps)
         if not short:
-            return cell
+            break
         for index in short:
             gap = gaps[index]
             gaps[index] = Gap(gap.n, gap.p, gap.extra + 1)
-    raise WhipsError("layout", "diffusion or poly contacts still collide after widening the gaps")
+    else:
+        raise WhipsError("layout", "diffusion or poly contacts still collide after widening the gaps")
+    if not tighten:
+        return cell
+    for index, gap in enumerate(gaps):
+        if gap.extra == 0 or BREAK in (gap.n, gap.p):
+            continue
+        trial = list(gaps)
+        trial[index] = Gap(gap.n, gap.p, gap.extra - 1)
+        try:
+            narrower = _draw(name, placement.columns, trial, geo, extra_sites, dense or dogbone, dogbone)
+        except WhipsError:
+            continue
+        if not short_of(narrower, trial):
+            gaps, cell = trial, narrower
+    return cell
 
 
 def _bone_of(geo, finger, dogbone, gate_half):
@@ -435,7 +484,13 @@ def _draw(name, columns, gaps, geo, extra_sites, dense, dogbone=False):
             for col, net in ((left_contact, finger.left), (right_contact, finger.right)):
                 terminals.setdefault((col, polarity), []).append((net, low, high, x0, x1, fet, bone))
         svt = any(finger.magic_type == "pfet" for finger in column.fingers.values())
-        gate_columns.append((column.gate, start + span // 2, gate_x, gate_half, rows, svt))
+        if column.split:
+            cell.split_columns.append(start + span // 2)
+            for polarity, finger in sorted(column.fingers.items()):
+                gate_columns.append((finger.gate, start + span // 2, gate_x, gate_half, [geo.diff_rows(finger)],
+                                     False, polarity, index))
+        else:
+            gate_columns.append((column.gate, start + span // 2, gate_x, gate_half, rows, svt, "both", index))
 
     # contacts and li1 strips
     enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
@@ -481,8 +536,10 @@ def _draw(name, columns, gaps, geo, extra_sites, dense, dogbone=False):
     cell.nwell = _svt_nwell(cell, geo)
 
     # gates, their groups and the heights their contacts may take
-    for net, col, gate_x, gate_half, rows, svt in gate_columns:
-        levels = _legal_levels(cell, geo, col, svt)
+    for net, col, gate_x, gate_half, rows, svt, part, index in gate_columns:
+        levels = _legal_levels(cell, geo, col, svt, part)
+        if part != "both" and not levels:
+            raise WhipsError("layout", f"the {part} piece of the cut gate at column {col} has no legal contact height")
         low = min(r[0] for r in rows) - rules["poly_endcap"]
         high = max(r[1] for r in rows) + rules["poly_endcap"]
         for _, y, _ in levels:
@@ -490,7 +547,11 @@ def _draw(name, columns, gaps, geo, extra_sites, dense, dogbone=False):
             high = max(high, y)
         poly = Rect("poly", gate_x - gate_half, low, gate_x + gate_half, high)
         cell.shapes.append((poly, net))
-        cell.gates.append(Gate(net, col, poly, levels))
+        cell.gates.append(Gate(net, col, poly, levels, part, index))
+    # packed and dog-bone contacts (the power switches) keep every gate contact on its own column
+    for gate in cell.gates if not dense else ():
+        if gate.part == "both":
+            gate.legal += _shifted_levels(cell, geo, gate)
     cell.groups = _groups(cell, geo)
     return cell
 
@@ -693,7 +754,10 @@ def _narrow_bones(cell, columns, geo):
         fingers = [columns[i].fingers.get("n") for i in (index, index + 1)]
         if gap.n != SHARED or not all(f and f.magic_type == "nfetlvt" for f in fingers):
             continue
-        left, right = cell.gates[index].shape, cell.gates[index + 1].shape
+        first = {}
+        for gate in cell.gates:
+            first.setdefault(gate.index, gate)
+        left, right = first[index].shape, first[index + 1].shape
         bones = [geo.bone((shape.x1 - shape.x0) // 2) for shape in (left, right)]
         if right.x0 - left.x1 < bones[0].least_gap(geo.rules, bones[1]):
             found.append(index)
@@ -739,14 +803,51 @@ def _contact(geo, col, y):
     return Contact(col, licon, poly, li1, rows)
 
 
-def _legal_levels(cell, geo, col, svt=False):
+def _shifted_levels(cell, geo, gate):
+    """Levels at which the gate's contact sits a column to its left or right, on a poly jog.
+
+    The contact then lies over a diffusion contact column, between the rows,
+    which only a column beside a break or a cell side leaves free: the pad and
+    its jog keep poly spacing from every other gate's poly. The levels are
+    named after the height and the move, such as middle+1.
+    """
+    r = geo.rules
+    half = r["poly_width"] // 2
+    found = []
+    for name, y, _ in list(gate.legal):
+        for move in (-1, 1):
+            col = gate.column + move
+            if col < 1 or col >= cell.columns:
+                continue
+            legal = _legal_levels(cell, geo, col, levels={f"{name}{move:+d}": y})
+            if not legal:
+                continue
+            contact = legal[0][2]
+            jog = Rect("poly", min(gate.shape.x0, contact.poly.x0), y - half,
+                       max(gate.shape.x1, contact.poly.x1), y + half)
+            if all(other.shape.gap(shape) >= r["poly_space"] for other in cell.gates if other is not gate
+                   for shape in (jog, contact.poly)):
+                found.append(legal[0])
+    return found
+
+
+def _legal_levels(cell, geo, col, svt=False, part="both", levels=None):
     """Levels (name, Contact) at which a poly contact of the gate at COL clears diffusion and psdm.
 
     A gate over standard-vt pfets may also take the level under its diffusion.
+    The nfet piece of a cut gate takes the low or middle level, and the pfet
+    piece the top one.
     """
     r = geo.rules
     found = []
-    levels = dict(geo.levels, under=geo.under) if svt else geo.levels
+    if levels is not None:
+        pass
+    elif part == "n":
+        levels = {name: geo.levels[name] for name in ("low", "middle")}
+    elif part == "p":
+        levels = {"top": geo.top}
+    else:
+        levels = dict(geo.levels, under=geo.under) if svt else geo.levels
     for name, y in levels.items():
         contact = _contact(geo, col, y)
         if not contact.rows:
@@ -776,23 +877,29 @@ def _groups(cell, geo):
     """Neighbouring gates of one net, close enough that their contacts join, with the levels all may take."""
     groups = []
     for gate in cell.gates:
-        if groups and groups[-1].gates[-1].net == gate.net and _near(geo, groups[-1].gates[-1], gate):
+        mine = {name for name, _, _ in gate.legal}
+        if groups and groups[-1].gates[-1].net == gate.net and _near(geo, groups[-1].gates[-1], gate) \
+                and all(mine & {name for name, _, _ in other.legal} for other in groups[-1].gates):
             groups[-1].gates.append(gate)
         else:
             groups.append(Group(gate.net, [gate]))
+    half = geo.rules["poly_width"] // 2
     for group in groups:
         names = None
         for gate in group.gates:
             mine = {name for name, _, _ in gate.legal}
             names = mine if names is None else names & mine
-        for name, y in dict(geo.levels, under=geo.under).items():
-            if name not in names:
+        for name, y, _ in group.gates[0].legal:
+            if name not in names or (len(group.gates) > 1 and name[-2:] in ("-1", "+1")):
                 continue
             contacts = [next(c for n, _, c in gate.legal if n == name) for gate in group.gates]
             strap = None
             if len(group.gates) > 1:
-                half = geo.rules["poly_width"] // 2
                 strap = Rect("poly", group.gates[0].shape.x0, y - half, group.gates[-1].shape.x1, y + half)
+            elif contacts[0].column != group.gates[0].column:
+                shape = group.gates[0].shape
+                strap = Rect("poly", min(shape.x0, contacts[0].poly.x0), y - half,
+                             max(shape.x1, contacts[0].poly.x1), y + half)
             group.levels.append(Level(name, y, contacts, strap))
         if not group.levels:
             raise WhipsError("layout", f"the gates of {group.net} at column {group.gates[0].column} "
@@ -801,26 +908,35 @@ def _groups(cell, geo):
 
 
 def _crowded_gaps(cell, geo):
-    """Gaps between near gates of different nets whose contacts cannot be staggered."""
+    """Gaps before gates whose contacts find no height clear of every near gate of another net.
+
+    Groups are taken left to right, each keeping the heights still clear of
+    the heights left to the near groups before it.
+    """
     space = geo.rules["poly_space"]
+    reach = geo.pad[0] + space
     crowded = []
-    previous = None        # (group, level names still possible)
-    gate_index = {id(gate): i for i, gate in enumerate(cell.gates)}
+    done = []        # (group, levels still possible)
+
+    def columns(group):
+        return {gate.column for gate in group.gates} | {c.column for level in group.levels for c in level.contacts}
+
+    def shapes(level):
+        return [c.poly for c in level.contacts] + ([level.strap] if level.strap else [])
+
     for group in cell.groups:
-        possible = {level.name: level for level in group.levels}
-        if previous is not None and _near(geo, previous[0].gates[-1], group.gates[0]):
-            before, names = previous
-            keep = {}
-            for name, level in possible.items():
-                for other in before.levels:
-                    if other.name in names and other.contacts[-1].poly.gap(level.contacts[0].poly) >= space:
-                        keep[name] = level
-                        break
-            if keep:
-                possible = keep
-            else:
-                crowded.append(gate_index[id(group.gates[0])] - 1)
-        previous = (group, set(possible))
+        possible = list(group.levels)
+        mine = columns(group)
+        for before, kept in done:
+            if before.net == group.net or not any(abs(a - b) * geo.step < reach for a in columns(before) for b in mine):
+                continue
+            possible = [level for level in possible
+                        if any(all(a.gap(b) >= space for a in shapes(other) for b in shapes(level))
+                               for other in kept)]
+            if not possible:
+                crowded.append(max(group.gates[0].index - 1, 0))
+                break
+        done.append((group, possible or list(group.levels)))
     return crowded
 
 
@@ -868,14 +984,65 @@ def _psdm(cell, geo):
                for rect, polarity, _ in cell.diffusion if polarity == "p" and rect.y0 - enclosure < band_low]
 
     if not pieces:
-        return [Rect("psdm", 0, band_low, cell.width, band_top)] + lowered
+        return _carve([Rect("psdm", 0, band_low, cell.width, band_top)], cell, geo) + lowered
     shapes = [Rect("psdm", 0, raised, cell.width, band_top)]
     edge = 0
     for x0, x1 in pieces + [[cell.width, cell.width]]:
         if x0 > edge:
             shapes.append(Rect("psdm", edge, band_low, x0, raised))
         edge = x1
-    return shapes + lowered
+    return _carve(shapes, cell, geo) + lowered
+
+
+def _carve(shapes, cell, geo):
+    """SHAPES with psdm cleared below the split height round the top contact of each cut gate.
+
+    Each cleared span keeps licon.9 from the contact. Spans closer than the
+    implant width join, and so does a span and the cell side. No pfet may
+    lose its psdm enclosure to a span.
+    """
+    if not cell.split_columns:
+        return shapes
+    r = geo.rules
+    least = r["implant_width"]
+    reach = r["licon_size"] // 2 + r["poly_licon_psdm_space"]
+    floor = geo.split_psdm
+    spans = []
+    for col in sorted(cell.split_columns):
+        x0, x1 = col * cell.step - reach, col * cell.step + reach
+        if spans and x0 - spans[-1][1] < least:
+            spans[-1][1] = x1
+        else:
+            spans.append([x0, x1])
+    for span in spans:
+        if span[0] < least:
+            span[0] = 0
+        if cell.width - span[1] < least:
+            span[1] = cell.width
+    enclosure = r["psdm_diff_enclosure"]
+    for rect, polarity, _ in cell.diffusion:
+        if polarity != "p" or rect.y0 - enclosure >= floor:
+            continue
+        if any(rect.x0 - enclosure < x1 and x0 < rect.x1 + enclosure for x0, x1 in spans):
+            raise WhipsError("layout", "a pfet beside a cut gate needs psdm lower than the gate's top contact allows")
+    cut = []
+    for rect in shapes:
+        pieces = [rect]
+        for x0, x1 in spans:
+            kept = []
+            for piece in pieces:
+                if piece.y0 >= floor or piece.x1 <= x0 or piece.x0 >= x1:
+                    kept.append(piece)
+                    continue
+                if piece.y1 > floor:
+                    kept.append(Rect("psdm", max(piece.x0, x0), floor, min(piece.x1, x1), piece.y1))
+                if piece.x0 < x0:
+                    kept.append(Rect("psdm", piece.x0, piece.y0, x0, piece.y1))
+                if x1 < piece.x1:
+                    kept.append(Rect("psdm", x1, piece.y0, piece.x1, piece.y1))
+            pieces = kept
+        cut += pieces
+    return cut
 
 
 def _svt_nwell(cell, geo):

@@ -32,8 +32,13 @@ class Column:
     l: float
     fingers: dict = field(default_factory=dict)  # polarity -> Finger
 
+    @property
+    def split(self):
+        """True where the nfet and the pfet of the column have gates of two nets, on two poly pieces."""
+        return len({finger.gate for finger in self.fingers.values()}) > 1
+
     def nets(self):
-        names = {self.gate}
+        names = {finger.gate for finger in self.fingers.values()} or {self.gate}
         for finger in self.fingers.values():
             names.update((finger.left, finger.right))
         return names
@@ -80,12 +85,30 @@ def fold(devices, template):
     return fingers
 
 
-def pair(fingers):
-    """Stack an nfet and a pfet finger on one gate column where they share a gate net and length."""
+def pair(fingers, geometry=None):
+    """Stack an nfet and a pfet finger on one gate column where they share a gate net and length.
+
+    With GEOMETRY, the nfet and pfet of a transmission gate or clocked inverter
+    (gates of a net and its inverse, one diffusion net in common) first share a
+    column of their own, with the gate cut between the rows, as hand layouts
+    draw them. Both fingers must leave room for a contact of each piece.
+    """
     columns = []
     waiting = [f for f in fingers if f.polarity == "p"]
+    if geometry is not None:
+        inverse = _inverses(fingers)
+        for finger in fingers:
+            if finger.polarity != "n" or not geometry.split_fits(finger):
+                continue
+            for index, partner in enumerate(waiting):
+                if partner.gate != finger.gate and abs(partner.l - finger.l) < 1e-9 \
+                        and partner.gate in inverse.get(finger.gate, ()) and geometry.split_fits(partner) \
+                        and ({finger.left, finger.right} & {partner.left, partner.right}) - RAILS:
+                    columns.append(Column(finger.gate, finger.l, {"n": finger, "p": waiting.pop(index)}))
+                    break
+    taken = {id(f) for column in columns for f in column.fingers.values()}
     for finger in fingers:
-        if finger.polarity != "n":
+        if finger.polarity != "n" or id(finger) in taken:
             continue
         column = Column(finger.gate, finger.l, {"n": finger})
         for index, partner in enumerate(waiting):
@@ -96,6 +119,26 @@ def pair(fingers):
     for finger in waiting:
         columns.append(Column(finger.gate, finger.l, {"p": finger}))
     return columns
+
+
+def _inverses(fingers):
+    """Each net's inverses: B for A where an nfet to VGND or VSSV and a pfet to VPWR or VDDV, both gated by A, drive B.
+
+    Each pair is listed both ways round, so either net names the other.
+    """
+    pulled = {"n": {}, "p": {}}
+    rails = {"n": {"VGND", "VSSV"}, "p": {"VPWR", "VDDV"}}
+    for finger in fingers:
+        ends = {finger.left, finger.right}
+        for rail in rails[finger.polarity] & ends:
+            driven = (ends - {rail}) or {rail}
+            pulled[finger.polarity].setdefault(finger.gate, set()).update(driven)
+    inverse = {}
+    for gate in sorted(set(pulled["n"]) & set(pulled["p"])):
+        for net in sorted(pulled["n"][gate] & pulled["p"][gate] - RAILS):
+            inverse.setdefault(gate, set()).add(net)
+            inverse.setdefault(net, set()).add(gate)
+    return inverse
 
 
 def needs_break(left, right):
@@ -132,7 +175,11 @@ def gap_between(left, right, geometry):
     uneven = any(rows[p] == SHARED and left.fingers[p].w != right.fingers[p].w for p in rows)
     if BREAK in rows.values():
         extra = geometry.break_steps()
-    elif uneven or (left.gate != right.gate and not (column_narrow(geometry, left) and column_narrow(geometry, right))):
+    elif uneven or left.split or right.split:
+        # the pieces of a cut gate take the low and the top contact heights, which a gate two steps
+        # away can stagger with at neither
+        extra = 1
+    elif left.gate != right.gate and not (column_narrow(geometry, left) and column_narrow(geometry, right)):
         extra = 1
     else:
         extra = 0
@@ -203,6 +250,64 @@ def stage_of(columns, stages):
     if unknown:
         raise WhipsError("place", f"placement stages name {unknown[0]}, which the schematic does not have")
     return order
+
+
+def flow_stages(columns, inputs, schematic=None):
+    """Placement stages that follow the signal from the INPUTS, one per channel-connected group.
+
+    Devices joined through source or drain by any net but a rail form a group,
+    as a gate and the devices it drives through its channels do. A group's
+    place in the flow is one more than that of the first of its gate nets that
+    the inputs reach, and a net takes the place of the group that drives it
+    first. Groups keep that order, and among equals the order of their first
+    devices in SCHEMATIC (a list of device names; the columns' order without
+    it); groups that no input reaches come last.
+    """
+    fingers = [f for column in columns for f in column.fingers.values()]
+    names = list(dict.fromkeys(f.device for f in fingers))
+    if schematic is not None:
+        names = [name for name in schematic if name in names] + [name for name in names if name not in schematic]
+    parent = {name: name for name in names}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    by_net = {}
+    for f in fingers:
+        for net in (f.left, f.right):
+            if net not in RAILS:
+                by_net.setdefault(net, []).append(f.device)
+    for members in by_net.values():
+        for other in members[1:]:
+            parent[root(other)] = root(members[0])
+    groups = {}
+    for name in names:
+        groups.setdefault(root(name), []).append(name)
+    gates = {key: {f.gate for f in fingers if root(f.device) == key} for key in groups}
+    drives = {key: {net for f in fingers if root(f.device) == key for net in (f.left, f.right)} - RAILS
+              for key in groups}
+    if not any(gates[key] & set(inputs) for key in groups):
+        raise WhipsError("place", f"no device has an input ({', '.join(sorted(inputs)) or 'none given'}) "
+                                  "on its gate, so the signal order has no start")
+    reached = {net: 0 for net in inputs}
+    level = {}
+    frontier = sorted(set(inputs))
+    depth = 0
+    while frontier:
+        depth += 1
+        found = []
+        for key in groups:
+            if key not in level and gates[key] & set(frontier):
+                level[key] = depth
+                found += [net for net in sorted(drives[key]) if net not in reached]
+        for net in found:
+            reached[net] = depth
+        frontier = sorted(set(found))
+    order = sorted(groups, key=lambda key: (level.get(key, depth + 1), min(names.index(n) for n in groups[key])))
+    return [groups[key] for key in order]
 
 
 def place(columns, template, work_limit=PLACE_WORK_LIMIT, max_density=None, stages=None):

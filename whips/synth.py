@@ -8,7 +8,7 @@ from whips import magic
 from whips.cdl import read_subckt
 from whips.errors import WhipsError
 from whips.layout import UNIT, Geometry, Rect, box, build, units
-from whips.place import fold, pair, place, widen
+from whips.place import flow_stages, fold, pair, place, widen
 from whips.route import Terminal, route
 from whips.template import load_template
 
@@ -117,14 +117,19 @@ def _stripes(cell, template, subckt):
             for net, key in STRIPES.items() if net in subckt.ports]
 
 
-def route_cell(name, placement, template, subckt, rules, extra_sites, contacts="tracks"):
+def draw_cell(name, placement, template, extra_sites=0, contacts="tracks", tighten=False):
+    """The devices of PLACEMENT drawn with EXTRA_SITES more sites, in its busiest gaps where it has gaps."""
     at_end = 0
     if extra_sites and len(placement.columns) > 1:
         geometry = Geometry(template)
         placement = widen(placement, extra_sites, geometry.site // geometry.step)
     else:
         at_end = extra_sites
-    cell = build(name, placement, template, at_end, contacts == "dense", contacts == "dogbone")
+    return build(name, placement, template, at_end, contacts == "dense", contacts == "dogbone", tighten=tighten)
+
+
+def route_cell(name, placement, template, subckt, rules, extra_sites, contacts="tracks", tighten=False):
+    cell = draw_cell(name, placement, template, extra_sites, contacts, tighten)
     cell.shapes.extend(_rails(cell, template, rules))
     cell.shapes.extend(_stripes(cell, template, subckt))
     nets = _terminals(cell, subckt, rules, template)
@@ -136,36 +141,98 @@ def route_cell(name, placement, template, subckt, rules, extra_sites, contacts="
         raise WhipsError("route", f"{cell.width / UNIT} um: {error.message}")
 
 
-def _place_and_route(name, columns, template, subckt, rules, contacts, stages=None):
-    """The narrowest placement that routes: fewer nets across each gap first, then more sites.
+def _first_placement(name, fingers, template, contacts, stages=None):
+    """The columns and placement that draw narrowest, of gates paired by net and of cut gates.
 
-    Every step is decided by proven solves and fixed counts, so each machine
-    takes the same steps and draws the same cell.
+    Cut gates (a transmission gate's or clocked inverter's nfet and pfet on one
+    column) are taken only where they draw a narrower cell before routing.
+    """
+    geometry = Geometry(template)
+    best = None
+    for columns in (pair(fingers), pair(fingers, geometry)):
+        if best is not None and not any(column.split for column in columns):
+            break
+        try:
+            placement = place(columns, template, stages=stages)
+            width = build(name, placement, template, 0, contacts == "dense", contacts == "dogbone",
+                          tighten=True).width
+        except WhipsError as error:
+            # cut gates that cannot be placed or drawn leave the cell as paired by net
+            if error.stage not in ("place", "layout") or best is None:
+                raise
+            continue
+        if best is None or width < best[0]:
+            best = (width, columns, placement)
+    return best[1], best[2]
+
+
+def _tightenings(name, placement, template, contacts):
+    """Whether to route the placement with its needless steps taken out, then as placed.
+
+    The tightened cell is tried first only where it is whole sites narrower;
+    at the same width the cell as placed keeps more room for the router.
+    """
+    tight = draw_cell(name, placement, template, 0, contacts, True).width
+    loose = draw_cell(name, placement, template, 0, contacts).width
+    return [True, False] if tight < loose else [False]
+
+
+def _place_and_route(name, columns, template, subckt, rules, contacts, stages=None, placement=None, inputs=()):
+    """The narrowest drawing that routes, of the placements and widths the generator may try.
+
+    The narrowest placement goes first, tightened where that saves a site and
+    then as placed. If neither routes, the other drawings are tried narrowest
+    first: where the cell gives no stages, the placement whose stages follow
+    the signal from the INPUTS; up to MAX_REPLACEMENTS placements with fewer
+    nets across each gap; and each placement with up to MAX_EXTRA_SITES sites
+    more. Equal widths keep that order. Every step is decided by proven solves
+    and fixed counts, so each machine takes the same steps and draws the same cell.
     """
     failures = []
-    placement = place(columns, template, stages=stages)
-    for _ in range(MAX_REPLACEMENTS + 1):
+    if placement is None:
+        placement = place(columns, template, stages=stages)
+
+    def attempt(candidate, label, extra_sites, tighten):
         try:
-            cell, routed = route_cell(name, placement, template, subckt, rules, 0, contacts)
-            return placement, cell, routed, 0
+            cell, routed = route_cell(name, candidate, template, subckt, rules, extra_sites, contacts, tighten)
+            return candidate, cell, routed, extra_sites
         except WhipsError as error:
             if error.stage != "route":
                 raise
-            failures.append(f"{placement.density} nets across a gap, {error.message}")
-        sparser = None
-        if placement.density:
-            sparser = place(columns, template, max_density=placement.density - 1, stages=stages)
-        if sparser is None:
+            failures.append(f"{label}{f', {extra_sites} sites added' if extra_sites else ''}, {error.message}")
+            return None
+
+    first = f"{placement.density} nets across a gap"
+    for tighten in _tightenings(name, placement, template, contacts):
+        found = attempt(placement, first, 0, tighten)
+        if found:
+            return found
+
+    candidates = [(placement, first)]
+    if stages is None and inputs:
+        flow = place(columns, template, stages=flow_stages(columns, inputs, [d.name for d in subckt.devices]))
+        candidates.append((flow, f"stages in signal order, {flow.density} nets across a gap"))
+    current = placement
+    for _ in range(MAX_REPLACEMENTS):
+        if not current.density:
             break
-        placement = sparser
-    for extra_sites in range(1, MAX_EXTRA_SITES + 1):
-        try:
-            cell, routed = route_cell(name, placement, template, subckt, rules, extra_sites, contacts)
-            return placement, cell, routed, extra_sites
-        except WhipsError as error:
-            if error.stage != "route":
-                raise
-            failures.append(f"{extra_sites} sites added, {error.message}")
+        current = place(columns, template, max_density=current.density - 1, stages=stages)
+        if current is None:
+            break
+        candidates.append((current, f"{current.density} nets across a gap"))
+    drawings = []
+    for rank, (candidate, label) in enumerate(candidates):
+        for extra_sites in range(MAX_EXTRA_SITES + 1):
+            if rank == 0 and extra_sites == 0:
+                continue
+            flags = _tightenings(name, candidate, template, contacts) if extra_sites == 0 else [False]
+            for tighten in flags:
+                width = draw_cell(name, candidate, template, extra_sites, contacts, tighten).width
+                drawings.append((width, len(drawings), candidate, label, extra_sites, tighten))
+    for _, _, candidate, label, extra_sites, tighten in sorted(drawings, key=lambda d: d[:2]):
+        found = attempt(candidate, label, extra_sites, tighten)
+        if found:
+            return found
     raise WhipsError("route", f"{name} has no routing; " + "; ".join(failures))
 
 
@@ -179,7 +246,7 @@ def synthesize(root, name, cells=None, build_dir=None):
     geometry = Geometry(template)
     rules = geometry.rules
 
-    columns = pair(fold(subckt.devices, template))
+    fingers = fold(subckt.devices, template)
     contacts = data.get("layout", {}).get("contacts", "tracks")
     if contacts not in ("tracks", "dense", "dogbone"):
         raise WhipsError("synth", f"{name}: [layout] contacts must be \"tracks\", \"dense\" or \"dogbone\", "
@@ -188,8 +255,10 @@ def synthesize(root, name, cells=None, build_dir=None):
     if stages is not None and not (isinstance(stages, list) and all(
             isinstance(stage, list) and stage and all(isinstance(device, str) for device in stage) for stage in stages)):
         raise WhipsError("synth", f"{name}: [layout] stages must be a list of lists of device names")
+    columns, placement = _first_placement(name, fingers, template, contacts, stages)
+    inputs = [port for port, pin in data.get("pins", {}).items() if pin.get("direction") == "input"]
     placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules,
-                                                            contacts, stages)
+                                                            contacts, stages, placement, inputs)
     width, height = cell.width, cell.height
     rails = template["rails"]
     met1_half = units(rails["met1_half"])

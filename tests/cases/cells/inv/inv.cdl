@@ -1,0 +1,5 @@
+* inverter at the kit's inv_1 sizes, a density case of the layout generator
+.SUBCKT inv A Y VGND VNB VPB VPWR
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS

@@ -46,7 +46,8 @@ come straight from pgen_1, never through a buffer. In the CI run of commit 18143
 204 ps wide at tt_025C_1v80 (164 to 165 ps at ff_100C_1v95), 1.9 times the least pulse
 that writes a latch at every corner, and CLK to Q took 299 ps (Q rising) and 312 ps
 (Q falling) at tt_025C_1v80 and 450 and 477 ps at ss_100C_1v60. pgen_1 is 19.78 um wide
-and plat_1 6.90 um. Both are in the Liberty: P of pgen_1 is a pulse clock whose rise and
+and plat_1 5.98 um (6.90 um in that run; the generator's cut gates have narrowed it since).
+Both are in the Liberty: P of pgen_1 is a pulse clock whose rise and
 fall follow the rising CLK, EN has setup and hold against that edge, and plat_1 is a latch
 with P as its enable. The design notes "Pulse generator and pulsed latch" describe both
 cells, the pulse bench and their Liberty.
