@@ -5,7 +5,7 @@ CELLS = whips__tspcpf_1 whips__pgen_1 whips__plat_1 whips__zswn_4 whips__zswp_4
 # cells with Liberty views, and the kit cells that their datasheets measure at one point
 CHAR_CELLS = whips__tspcpf_1 whips__pgen_1 whips__plat_1 whips__zswn_4 whips__zswp_4
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
-CASES = chain nand2 latch tspc tspcnf inv dlatch clkgate
+CASES = chain nand2 latch tspc tspcnf inv dlatch clkgate msflop
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 

@@ -84,7 +84,7 @@ Liberty limit, or a P net that reaches anything but latch P pins.
 Results
 -------
 
-The figures come from ``make block`` on the tree of the commit that brought cut gates
+The figures come from ``make block`` on the tree of commit 80f8fc8, which brought cut gates
 into the generator and redrew whips__plat_1 at 5.98 um ("Layout generator", Density cases),
 run locally on 2026-12-21 on cores 2 to 4 beside other work, and from
 ``python3 -m whips.blockreport`` and ``python3 -m whips.timing`` on what it wrote. The flow

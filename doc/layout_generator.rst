@@ -91,7 +91,8 @@ a pfet that a cut would leave without its psdm enclosure stops the command.
 A cut gate's pieces hold the low and top heights, and a gate two steps away can stagger
 with neither, so a cut gate sits a step from each neighbour. The generator places every
 cell twice, with gates paired by net and with cut gates, draws both before routing and
-keeps the cut gates only where the cell comes out narrower.
+routes the narrower first; the other pairing's drawings stay among those tried when the
+first does not route.
 
 Contacts beside a side or a break
 ---------------------------------
@@ -159,12 +160,14 @@ met1 and poly spacing between and within nets, width, li1 and met1 island area, 
 spacing, and every net in one piece through its cuts. A pin is an li1 node on a kit
 track point, and the block's router must be able to reach it ("Pin access").
 
-When the narrowest placement does not route (tightened, then as placed), the generator
-makes the other placements it may try: where the cell's TOML gives no stages, a placement
-in signal order (below), and up to two placements with fewer nets across the busiest gap,
-each sparser than the last. It draws each of them, and the narrowest one again with one
-site more and with two, and each other one likewise, and routes these drawings narrowest
-first, drawings of equal width in the order just given. A new site goes into the gap that the most signal nets cross (the leftmost of equal ones),
+A cell is paired two ways where it has cut gates ("Cut gates"), and each pairing is
+placed. When the narrower placement does not route (tightened, then as placed), the
+generator makes, for each pairing, the other placements it may try: where the cell's TOML
+gives no stages, a placement in signal order (below), and up to two placements with fewer
+nets across the busiest gap, each sparser than the last. It draws every placement, and
+each again with one site more and with two, and routes these drawings narrowest first,
+drawings of equal width in the order just given (the narrower pairing's first). A new
+site goes into the gap that the most signal nets cross (the leftmost of equal ones),
 not at the cell's end, because the router runs short of tracks in the middle of a cell.
 The second site goes into the next busiest gap. Each of these steps is decided by a proven
 solve and a fixed count, so every machine takes the same steps. The command fails,
@@ -497,8 +500,8 @@ inv, nand2 (the case above), dlatch (a latch with D and clock inverters, the dev
 dlxtp_1), clkgate (an enable latch and an AND, those of dlclkp_1), msflop (those of
 dfxtp_1) and msflopr (those of dfrtp_1). The hand-layout widths are the issue's. The
 widths before come from local runs on 2026-12-21 of commit 2556cc6, and the widths now from
-a local ``make cases`` on 2026-12-21 of the working tree that adds cut gates, moved
-contacts, tightening and the signal-order placement (six jobs on cores 2 to 7).
+local ``make cases`` runs on 2026-12-21 of the tree of commit 80f8fc8, which adds cut gates,
+moved contacts, tightening and the signal-order placement (on cores 2 to 7).
 
 .. list-table::
    :header-rows: 1
@@ -532,33 +535,45 @@ contacts, tightening and the signal-order placement (six jobs on cores 2 to 7).
      - 24
      - 7.36
      - no routing at 10.58 to 11.50
-     - no routing at 8.74 to 10.58
+     - 10.58
    * - msflopr
      - 28
      - 9.20
      - no routing
-     - no routing at 10.12 and wider
+     - no routing at 10.12 to 12.42
 
-The older cases moved too: chain from 2.30 to 1.84 um, tspc from 11.04 to 10.58 um, and
-latch and tspcnf kept 5.98 and 13.34 um. Of the library's cells, whips__plat_1 went from
+The older cases moved too: chain from 2.30 to 1.84 um, latch from 5.98 to 5.52 um (gates
+paired by net, after its cut-gate placement did not route), tspc from 11.04 to 10.58 um,
+and tspcnf kept 13.34 um. Of the library's cells, whips__plat_1 went from
 6.90 um (eight columns, two breaks) to 5.98 um (nine columns, no break, its clocked keeper
 on a cut gate), 16.27 um\ :sup:`2` against 15.01 um\ :sup:`2` for the kit's dlxtp_1.
 whips__tspcpf_1 (18.86 um) and whips__pgen_1 (19.78 um) kept their widths, but their routing
 changed with the moved contacts, so both were characterised again with plat_1 (a local
-``make views`` on 2026-12-21, 693 s of characterisation).
+``make views`` on 2026-12-21 of the same tree, 693 s of characterisation; the three cells'
+GDS drawn again from the committed tree were byte for byte the ones characterised).
+
+msflop now draws at 10.58 um, 1.44 times the hand layout, in 152 s (a local
+``make cases``, one job per core): its gates paired by net in signal order, with the
+transmission gate of each latch and the keeper beside it sharing their middle diffusion,
+so that each column carries one clock. It is drawn by ``make cases`` and passed signoff's
+drc, lvs, lef and abutment checks in the same local run. The drawings tried before it
+(cut gates at 9.20 to 10.58 um, and narrower placements paired by net) all failed to
+route, which is where its time goes. msflopr found no routing in any drawing from 10.12 to
+12.42 um in a local run of the same tree (about five minutes on one core).
 
 ``tests/test_density.py`` holds each drawn case to its width now, and lists as misses
-(strict xfail) nand2, dlatch and clkgate, which are still wider than the hand layouts, and
-the two flops, which still find no routing at their first placement.
+(strict xfail) nand2, dlatch, clkgate and msflop, which are still wider than the hand
+layouts, and both flops at their first placement, where neither routes.
 
-The flops fail in the router, not in the placement. Each cut gate of a flop carries one
-clock on its nfet piece and the other on its pfet piece, and the two swap from one cut
+At their first placement the flops fail in the router. Each cut gate of a flop carries
+one clock on its nfet piece and the other on its pfet piece, and the two swap from one cut
 gate to the next (the master's transmission gate and its keeper), so CB and CT cross at
 every pair, and each piece's li1 pad leaves only one free track row beside it. In every
-attempt that the generator makes on msflop, CB and CT are still in conflict after 60
-rounds, and in the signal-order placement with two sites added the last conflict was two
-mcons of the two clocks one row apart in one cut gate's column. Runs outside the product
-on 2026-12-21 (working tree, one core each) showed what does and does not move it:
+cut-gate drawing of msflop, CB and CT are still in conflict after 60 rounds, and in the
+signal-order placement with two sites added the last conflict was two mcons of the two
+clocks one row apart in one cut gate's column. Runs outside the product on 2026-12-21
+(working tree, one core each), before the pairing by net took its place among the
+drawings tried, showed what does and does not move it:
 
 - 120 and 200 rounds in place of 60 did not route the narrowest placement or the
   signal-order one at its own width (10.12 um as placed) or with one site more (10.58 um);
@@ -576,3 +591,6 @@ on 2026-12-21 (working tree, one core each) showed what does and does not move i
 None of these is in the product: the round limit stays at 60 because a longer limit is not
 the fallback the architecture allows, and the hand-written order is a case of stages,
 which msflop is meant to do without.
+
+The gates paired by net in signal order then routed msflop within 60 rounds at 10.58 um,
+which is the drawing the generator now finds. For msflopr all 24 drawings failed.

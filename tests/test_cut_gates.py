@@ -158,16 +158,18 @@ def test_the_psdm_cut_clears_the_split_height_only_round_the_contact(geometry):
 def test_the_latch_case_draws_narrower_with_cut_gates(template):
     subckt = read_subckt(CASES / "dlatch/dlatch.cdl", "dlatch")
     fingers = fold(subckt.devices, template)
-    columns, placement = synth._first_placement("dlatch", fingers, template, "tracks")
-    assert any(column.split for column in columns)
+    pairings = synth._pairings("dlatch", fingers, template, "tracks")
+    assert len(pairings) == 2
+    columns, placement = pairings[0]
+    assert any(column.split for column in columns) and not any(column.split for column in pairings[1][0])
     plain = synth.place(pair(fingers), template)
     assert build("dlatch", placement, template).width < build("dlatch", plain, template).width
 
 
 def test_a_cell_with_no_cut_gate_keeps_its_pairing(template):
     fingers = fold(read_subckt(CASES / "nand2/nand2.cdl", "nand2").devices, template)
-    columns, _ = synth._first_placement("nand2", fingers, template, "tracks")
-    assert not any(column.split for column in columns)
+    pairings = synth._pairings("nand2", fingers, template, "tracks")
+    assert len(pairings) == 1 and not any(column.split for column in pairings[0][0])
 
 
 @pytest.mark.parametrize("stage, step", [("layout", "build"), ("place", "place")])
@@ -182,8 +184,8 @@ def test_a_cut_pairing_that_cannot_be_placed_or_drawn_falls_back(template, monke
         return real(first, second, *args, **options)
 
     monkeypatch.setattr(synth, step, refuse_cut)
-    columns, _ = synth._first_placement("dlatch", fingers, template, "tracks")
-    assert not any(column.split for column in columns)
+    pairings = synth._pairings("dlatch", fingers, template, "tracks")
+    assert len(pairings) == 1 and not any(column.split for column in pairings[0][0])
 
 
 def test_a_plain_pairing_that_cannot_be_placed_still_fails(template, monkeypatch):
@@ -194,4 +196,4 @@ def test_a_plain_pairing_that_cannot_be_placed_still_fails(template, monkeypatch
 
     monkeypatch.setattr(synth, "place", refuse)
     with pytest.raises(WhipsError, match="deliberate refusal"):
-        synth._first_placement("dlatch", fingers, template, "tracks")
+        synth._pairings("dlatch", fingers, template, "tracks")

@@ -4,7 +4,7 @@ The cases in tests/cases/cells (inv, nand2, dlatch, clkgate, msflop, msflopr) ca
 and sizes of the kit's inv_1, nand2_1, dlxtp_1, dlclkp_1, dfxtp_1 and dfrtp_1, with the kit's
 0.36 um special nfets drawn as 0.42 um nfet_01v8. The hand-layout widths are those of the issue
 that filed them ("The generator draws cells 1.4 to 1.7 times the width of a hand layout"). The
-first four are drawn by make cases and judged by signoff/cases.toml; the two flops do not route yet.
+first five are drawn by make cases and judged by signoff/cases.toml; msflopr does not route yet.
 """
 
 from pathlib import Path
@@ -23,10 +23,10 @@ CASES = Path(__file__).parent / "cases" / "cells"
 
 # widths drawn by whips synth with cut gates and moved contacts (make cases at this commit), which no
 # later change may exceed
-DRAWN = {"inv": 1.38, "nand2": 1.84, "dlatch": 7.36, "clkgate": 7.82}
-HAND = {"inv": 1.38, "nand2": 1.38, "dlatch": 5.52, "clkgate": 6.44}
+DRAWN = {"inv": 1.38, "nand2": 1.84, "dlatch": 7.36, "clkgate": 7.82, "msflop": 10.58}
+HAND = {"inv": 1.38, "nand2": 1.38, "dlatch": 5.52, "clkgate": 6.44, "msflop": 7.36}
 # listed misses: the generator still draws these wider than a hand layout
-WIDER = {"nand2", "dlatch", "clkgate"}
+WIDER = {"nand2", "dlatch", "clkgate", "msflop"}
 
 
 def lef_width(path):
@@ -68,8 +68,9 @@ def test_lef_width_refuses_a_missing_lef(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=WhipsError,
-                   reason="listed miss: master-slave flops find no routing; seven signal nets cross the "
-                          "busiest gap, and the contact pads of the gates close the middle li1 rows")
+                   reason="listed miss: master-slave flops find no routing at their first placement, where "
+                          "the two clocks swap between the pieces of neighbouring cut gates; msflop routes "
+                          "later in the generator's order of attempts, msflopr at none")
 @pytest.mark.parametrize("name", ["msflop", "msflopr"])
 def test_master_slave_flop_routes_at_its_first_placement(name):
     template = load_template(ROOT / "tech" / "template.toml")

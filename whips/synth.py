@@ -141,29 +141,29 @@ def route_cell(name, placement, template, subckt, rules, extra_sites, contacts="
         raise WhipsError("route", f"{cell.width / UNIT} um: {error.message}")
 
 
-def _first_placement(name, fingers, template, contacts, stages=None):
-    """The columns and placement that draw narrowest, of gates paired by net and of cut gates.
+def _pairings(name, fingers, template, contacts, stages=None):
+    """The ways to pair the fingers into columns, each with its placement, narrowest first.
 
-    Cut gates (a transmission gate's or clocked inverter's nfet and pfet on one
-    column) are taken only where they draw a narrower cell before routing.
+    Gates paired by net always, and cut gates (a transmission gate's or clocked
+    inverter's nfet and pfet on one column) where the cell has any and they
+    place and draw. The one that draws narrower before routing goes first, and
+    gates paired by net at equal widths.
     """
     geometry = Geometry(template)
-    best = None
-    for columns in (pair(fingers), pair(fingers, geometry)):
-        if best is not None and not any(column.split for column in columns):
+    found = []
+    for rank, columns in enumerate((pair(fingers), pair(fingers, geometry))):
+        if rank and not any(column.split for column in columns):
             break
         try:
             placement = place(columns, template, stages=stages)
-            width = build(name, placement, template, 0, contacts == "dense", contacts == "dogbone",
-                          tighten=True).width
+            width = draw_cell(name, placement, template, 0, contacts, True).width
         except WhipsError as error:
             # cut gates that cannot be placed or drawn leave the cell as paired by net
-            if error.stage not in ("place", "layout") or best is None:
+            if error.stage not in ("place", "layout") or not found:
                 raise
             continue
-        if best is None or width < best[0]:
-            best = (width, columns, placement)
-    return best[1], best[2]
+        found.append((width, rank, columns, placement))
+    return [(columns, placement) for _, _, columns, placement in sorted(found, key=lambda f: f[:2])]
 
 
 def _tightenings(name, placement, template, contacts):
@@ -177,20 +177,20 @@ def _tightenings(name, placement, template, contacts):
     return [True, False] if tight < loose else [False]
 
 
-def _place_and_route(name, columns, template, subckt, rules, contacts, stages=None, placement=None, inputs=()):
+def _place_and_route(name, pairings, template, subckt, rules, contacts, stages=None, inputs=()):
     """The narrowest drawing that routes, of the placements and widths the generator may try.
 
-    The narrowest placement goes first, tightened where that saves a site and
-    then as placed. If neither routes, the other drawings are tried narrowest
-    first: where the cell gives no stages, the placement whose stages follow
-    the signal from the INPUTS; up to MAX_REPLACEMENTS placements with fewer
-    nets across each gap; and each placement with up to MAX_EXTRA_SITES sites
-    more. Equal widths keep that order. Every step is decided by proven solves
-    and fixed counts, so each machine takes the same steps and draws the same cell.
+    PAIRINGS lists the ways to pair the fingers, each with its placement, the
+    narrowest first. That placement goes first, tightened where that saves a
+    site and then as placed. If neither routes, the other drawings are tried
+    narrowest first. For each pairing they are: its placement; where the cell
+    gives no stages, the placement whose stages follow the signal from the
+    INPUTS; up to MAX_REPLACEMENTS placements with fewer nets across each gap;
+    and each of these with up to MAX_EXTRA_SITES sites more. Equal widths keep
+    that order. Every step is decided by proven solves and fixed counts, so
+    each machine takes the same steps and draws the same cell.
     """
     failures = []
-    if placement is None:
-        placement = place(columns, template, stages=stages)
 
     def attempt(candidate, label, extra_sites, tighten):
         try:
@@ -202,24 +202,30 @@ def _place_and_route(name, columns, template, subckt, rules, contacts, stages=No
             failures.append(f"{label}{f', {extra_sites} sites added' if extra_sites else ''}, {error.message}")
             return None
 
-    first = f"{placement.density} nets across a gap"
+    def kind(columns):
+        return "cut gates" if any(column.split for column in columns) else "gates paired by net"
+
+    columns, placement = pairings[0]
+    first = f"{kind(columns)}, {placement.density} nets across a gap"
     for tighten in _tightenings(name, placement, template, contacts):
         found = attempt(placement, first, 0, tighten)
         if found:
             return found
 
-    candidates = [(placement, first)]
-    if stages is None and inputs:
-        flow = place(columns, template, stages=flow_stages(columns, inputs, [d.name for d in subckt.devices]))
-        candidates.append((flow, f"stages in signal order, {flow.density} nets across a gap"))
-    current = placement
-    for _ in range(MAX_REPLACEMENTS):
-        if not current.density:
-            break
-        current = place(columns, template, max_density=current.density - 1, stages=stages)
-        if current is None:
-            break
-        candidates.append((current, f"{current.density} nets across a gap"))
+    candidates = []
+    for columns, placement in pairings:
+        candidates.append((placement, f"{kind(columns)}, {placement.density} nets across a gap"))
+        if stages is None and inputs:
+            flow = place(columns, template, stages=flow_stages(columns, inputs, [d.name for d in subckt.devices]))
+            candidates.append((flow, f"{kind(columns)}, stages in signal order, {flow.density} nets across a gap"))
+        current = placement
+        for _ in range(MAX_REPLACEMENTS):
+            if not current.density:
+                break
+            current = place(columns, template, max_density=current.density - 1, stages=stages)
+            if current is None:
+                break
+            candidates.append((current, f"{kind(columns)}, {current.density} nets across a gap"))
     drawings = []
     for rank, (candidate, label) in enumerate(candidates):
         for extra_sites in range(MAX_EXTRA_SITES + 1):
@@ -255,10 +261,10 @@ def synthesize(root, name, cells=None, build_dir=None):
     if stages is not None and not (isinstance(stages, list) and all(
             isinstance(stage, list) and stage and all(isinstance(device, str) for device in stage) for stage in stages)):
         raise WhipsError("synth", f"{name}: [layout] stages must be a list of lists of device names")
-    columns, placement = _first_placement(name, fingers, template, contacts, stages)
+    pairings = _pairings(name, fingers, template, contacts, stages)
     inputs = [port for port, pin in data.get("pins", {}).items() if pin.get("direction") == "input"]
-    placement, cell, routed, extra_sites = _place_and_route(name, columns, template, subckt, rules,
-                                                            contacts, stages, placement, inputs)
+    placement, cell, routed, extra_sites = _place_and_route(name, pairings, template, subckt, rules,
+                                                            contacts, stages, inputs)
     width, height = cell.width, cell.height
     rails = template["rails"]
     met1_half = units(rails["met1_half"])
