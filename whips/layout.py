@@ -13,6 +13,7 @@ from whips.errors import WhipsError
 UNIT = 200  # grid units per micron
 
 SHARED, OPEN, BREAK = "shared", "open", "break"
+MOVES = ("-1", "+1")   # suffixes of the contact heights moved a column left or right
 
 
 def units(value):
@@ -819,7 +820,7 @@ def _shifted_levels(cell, geo, gate):
             col = gate.column + move
             if col < 1 or col >= cell.columns:
                 continue
-            legal = _legal_levels(cell, geo, col, levels={f"{name}{move:+d}": y})
+            legal = _legal_levels(cell, geo, col, levels={name + MOVES[move > 0]: y})
             if not legal:
                 continue
             contact = legal[0][2]
@@ -840,13 +841,11 @@ def _legal_levels(cell, geo, col, svt=False, part="both", levels=None):
     """
     r = geo.rules
     found = []
-    if levels is not None:
-        pass
-    elif part == "n":
+    if levels is None and part == "n":
         levels = {name: geo.levels[name] for name in ("low", "middle")}
-    elif part == "p":
+    elif levels is None and part == "p":
         levels = {"top": geo.top}
-    else:
+    elif levels is None:
         levels = dict(geo.levels, under=geo.under) if svt else geo.levels
     for name, y in levels.items():
         contact = _contact(geo, col, y)
@@ -890,7 +889,8 @@ def _groups(cell, geo):
             mine = {name for name, _, _ in gate.legal}
             names = mine if names is None else names & mine
         for name, y, _ in group.gates[0].legal:
-            if name not in names or (len(group.gates) > 1 and name[-2:] in ("-1", "+1")):
+            # a joined group takes its contacts on its own columns only
+            if name not in names or (len(group.gates) > 1 and name.endswith(MOVES)):
                 continue
             contacts = [next(c for n, _, c in gate.legal if n == name) for gate in group.gates]
             strap = None
