@@ -74,6 +74,7 @@ one of our cells. The settings that matter are in ``blocks/zpipe/config.mk``.
   CLK pins under the 150 ps that sign-off holds register clock pins to at tt_025C_1v80.
 * Repair sees both corners, because the slow clock tree broke hold on the D inputs at
   ss_100C_1v60 with the typical corner alone.
+* The inputs sit on the left edge and OUT on the right (``blocks/zpipe/io.tcl``).
 * A 4 ns clock, ``DONT_BUFFER_PORTS = 1`` and ``OR_SEED = 7``.
 
 ``blocks/zpipe/timing.tcl`` times the routed database with its parasitics at
@@ -84,12 +85,19 @@ Liberty limit, or a P net that reaches anything but latch P pins.
 Results
 -------
 
-The figures come from ``make block`` on the tree of commit 80f8fc8, which brought cut gates
-into the generator and redrew whips__plat_1 at 5.98 um ("Layout generator", Density cases),
-run locally on 2026-12-21 on cores 2 to 4 beside other work, and from
+The figures come from ``make block`` on the tree of commit 80f8fc8 (which brought cut gates
+into the generator and redrew whips__plat_1 at 5.98 um, "Layout generator", Density cases)
+with the pin constraints below, run locally on 2026-12-21 on cores 2 to 4, and from
 ``python3 -m whips.blockreport`` and ``python3 -m whips.timing`` on what it wrote. The flow
-took 262 s of wall time and 497 s of CPU time there; doc/ci_budget.rst gives the CI
-figure.
+took 143 s of wall time and 198 s of CPU time.
+
+Without pin constraints the same tree routed clean too, but only after 17 detailed-routing
+iterations (262 s of wall time and 497 s of CPU in a local run, 487 s of CPU in the CI run
+of 80f8fc8). The pin placer had put EN on the right edge, where its met3 came within met3
+spacing of VDD's via stack, and that one violation took 14 iterations to clear. The block
+now keeps its inputs (CLK, EN, SLP, SLP_B, D) on the left edge and OUT on the right
+(``blocks/zpipe/io.tcl``, the flow's ``IO_CONSTRAINTS``), as the pipeline runs, and routes
+in 6 iterations.
 
 .. image:: block.png
    :width: 600
@@ -105,14 +113,14 @@ diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 58.8 um squa
    * - die and core area
      - 3461 um2 and 2805 um2
    * - cell area and utilisation
-     - 1266 um2, 45.1 % of the core
+     - 1265 um2, 45.1 % of the core
    * - routed wirelength
-     - 835 um (835.4 um summed from the routed DEF's segments)
+     - 884 um (884.2 um summed from the routed DEF's segments)
    * - routing violations
      - 0
    * - cells the flow added
-     - seven clkbuf_8 in the clock tree, and one clkbuf_4, clkbuf_2, inv_6 and two buf_1
-       from repair; no hold buffer
+     - seven clkbuf_8 in the clock tree, five dlygate4sd3_1 for hold at ss_100C_1v60, and
+       one clkbuf_4, inv_6 and buf_6 from repair
 
 .. list-table::
    :header-rows: 1
@@ -123,25 +131,26 @@ diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 58.8 um squa
      - CLK slew at the flops (Liberty range)
      - P slew at the latches (Liberty range)
    * - tt_025C_1v80
-     - 2.594 ns at OUT[1]
-     - 0.568 ns at latch2/D
-     - 93 to 96 ps (20 to 270 ps)
-     - 38 to 65 ps (20 to 100 ps)
+     - 2.588 ns at OUT[1]
+     - 0.578 ns at latch3/D
+     - 92 to 96 ps (20 to 270 ps)
+     - 39 to 65 ps (20 to 100 ps)
    * - ss_100C_1v60
-     - 2.194 ns at OUT[1]
-     - 0.440 ns at pgen0/EN
-     - 144 to 149 ps (20 to 270 ps)
-     - 55 to 90 ps (20 to 100 ps)
+     - 2.184 ns at OUT[1]
+     - 0.442 ns at pgen0/EN
+     - 143 to 149 ps (20 to 270 ps)
+     - 57 to 91 ps (20 to 100 ps)
 
 No max_transition or max_capacitance limit is broken at either corner, both P nets reach
 only latch P pins (four on pulse0 and one on pulse1), and no buffer sits on either. The
 CLK pins of the two pgen_1 see 36 to 38 ps at tt_025C_1v80 and 61 to 63 ps at
-ss_100C_1v60. The four latches on pulse0 see 90 ps of P slew at ss_100C_1v60, against the
+ss_100C_1v60. The four latches on pulse0 see 91 ps of P slew at ss_100C_1v60, against the
 100 ps that plat_1's table reaches; before the redraw they saw 79 ps (make block on commit
-36b2f49), so the redrawn latch loads its P net more and the margin is now 10 ps. signoff's
-routed check on the same build (a whole ``signoff run signoff/whips.toml``, local, on
-2026-12-21) passed, with the block's DRC and LVS clean and every row cell of the library
-in it.
+36b2f49), so the redrawn latch loads its P net more and the margin is now 9 ps. signoff's
+routed check passed on the build without pin constraints (a whole
+``signoff run signoff/whips.toml``, local, on 2026-12-21, and the CI run of 80f8fc8), with
+the block's DRC and LVS clean and every row cell of the library in it; on this build it
+runs in CI.
 
 The parasitics come from the platform's one set of extraction rules and are used at both
 corners. The block is not yet listed as a cell of the sign-off configuration with a CDL of

@@ -35,6 +35,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 export DONT_BUFFER_PORTS = 1
+export IO_CONSTRAINTS = $(BLOCK_DIR)/io.tcl
 
 # The flop's clock pin is 15 fF, and clkbuf_4 leaves give it 156 ps at the typical corner,
 # over the 150 ps that sign-off holds register clock pins to.
