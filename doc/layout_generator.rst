@@ -500,8 +500,10 @@ inv, nand2 (the case above), dlatch (a latch with D and clock inverters, the dev
 dlxtp_1), clkgate (an enable latch and an AND, those of dlclkp_1), msflop (those of
 dfxtp_1) and msflopr (those of dfrtp_1). The hand-layout widths are the issue's. The
 widths before come from local runs on 2026-12-21 of commit 2556cc6, and the widths now from
-local ``make cases`` runs on 2026-12-21 of the tree of commit 80f8fc8, which adds cut gates,
-moved contacts, tightening and the signal-order placement (on cores 2 to 7).
+local ``make cases`` runs on 2026-12-21 of the trees of commit 80f8fc8, which adds cut gates,
+moved contacts, tightening and the signal-order placement, and of commit defe161, which adds
+the other pairing's drawings to those tried (msflop and latch; the rest drew alike in both),
+on cores 2 to 7. The CI run of 09cdead drew the same widths.
 
 .. list-table::
    :header-rows: 1
@@ -553,13 +555,14 @@ changed with the moved contacts, so both were characterised again with plat_1 (a
 GDS drawn again from the committed tree were byte for byte the ones characterised).
 
 msflop now draws at 10.58 um, 1.44 times the hand layout, in 152 s (a local
-``make cases``, one job per core): its gates paired by net in signal order, with the
+``make cases``, one job per core) and 115 s in the CI run of 09cdead: its gates paired by
+net in signal order, with the
 transmission gate of each latch and the keeper beside it sharing their middle diffusion,
 so that each column carries one clock. It is drawn by ``make cases`` and passed signoff's
-drc, lvs, lef and abutment checks in the same local run. The drawings tried before it
+drc, lvs, lef and abutment checks in the same local run and in the CI run of 09cdead. The drawings tried before it
 (cut gates at 9.20 to 10.58 um, and narrower placements paired by net) all failed to
 route, which is where its time goes. msflopr found no routing in any drawing from 10.12 to
-12.42 um in a local run of the same tree (about five minutes on one core).
+12.42 um in a local run of the same tree (all 24 drawings failed).
 
 ``tests/test_density.py`` holds each drawn case to its width now, and lists as misses
 (strict xfail) nand2, dlatch, clkgate and msflop, which are still wider than the hand

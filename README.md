@@ -85,13 +85,17 @@ while that list holds a row.
 `whips template` measures the row template (site, rails, track grid, well and implant
 edges, the diffusion rows and the virtual-rail stripes) from the kit's own cells and writes
 `tech/template.toml`. `whips synth CELL` reads `cells/CELL/CELL.cdl`, folds and places the
-transistors with CP-SAT, routes them on the template's grid by negotiated routing with a
-CP-SAT choice of one tree per net, and has Magic write `build/mag/CELL.mag`,
+transistors with CP-SAT (a transmission gate's or clocked inverter's nfet and pfet may
+share a column with the gate cut between them), routes them on the template's grid by
+negotiated routing with a CP-SAT choice of one tree per net, and has Magic write
+`build/mag/CELL.mag`,
 `build/gds/CELL.gds` and `build/lef/CELL.lef`. Every solve uses a fixed seed, one worker and
 a work limit by count, so the same source gives the same layout on every machine.
 `doc/layout_generator.rst` explains the generator. Its routing cases (an inverter chain, a
-NAND, a latch and a TSPC-shaped flop) are in `tests/cases/cells`; `make cases` draws them
-into `build/cases`, and `make check` has signoff judge them through `signoff/cases.toml`.
+NAND, a latch and a TSPC-shaped flop) and its density cases (netlists with the devices of
+the kit's inv_1, dlxtp_1, dlclkp_1, dfxtp_1 and dfrtp_1) are in `tests/cases/cells`;
+`make cases` draws all but the last, which does not route yet, into `build/cases`, and
+`make check` has signoff judge them through `signoff/cases.toml`.
 
 `whips char CELL --corner C` characterises a cell on the netlist that `signoff extract`
 writes, with the kit's models and start-up settings, one thread and the specification's
