@@ -8,12 +8,12 @@ first five are drawn by make cases and judged by signoff/cases.toml; msflopr doe
 """
 
 from pathlib import Path
-import re
 
 import pytest
 
 from whips.errors import WhipsError
 from whips.layout import Geometry
+from whips.liberty import lef_size
 from whips.place import fold, pair, place
 from whips.synth import read_cell, route_cell
 from whips.template import load_template
@@ -30,12 +30,7 @@ WIDER = {"nand2", "dlatch", "clkgate", "msflop"}
 
 
 def lef_width(path):
-    if not path.is_file():
-        raise AssertionError(f"{path} is missing: run make cases first")
-    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
-    if len(found) != 1:
-        raise AssertionError(f"{path}: expected one SIZE line, found {len(found)}")
-    return float(found[0][0])
+    return lef_size(path, path.stem, "density")[0]
 
 
 @pytest.mark.parametrize("name", sorted(DRAWN))
@@ -44,26 +39,27 @@ def test_case_draws_no_wider_than_it_did(name):
 
 
 @pytest.mark.parametrize("name", [pytest.param(n, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: the generator draws this case wider than a hand layout")) if n in WIDER
+    strict=True, raises=AssertionError,
+    reason="listed miss: the generator draws this case wider than a hand layout")) if n in WIDER
     else n for n in sorted(HAND)])
 def test_case_draws_as_narrow_as_a_hand_layout(name):
     assert lef_width(ROOT / "build" / "cases" / "lef" / f"{name}.lef") <= HAND[name] + 1e-9
 
 
 @pytest.mark.parametrize("text, problem", [
-    ("MACRO inv\n  CLASS CORE ;\nEND inv\n", "found 0"),
-    ("  SIZE 1.380 BY 2.720 ;\n  SIZE 1.840 BY 2.720 ;\n", "found 2"),
-    ("  SIZE wide BY 2.720 ;\n", "found 0"),
+    ("MACRO inv\n  CLASS CORE ;\nEND inv\n", "0 SIZE lines"),
+    ("  SIZE 1.380 BY 2.720 ;\n  SIZE 1.840 BY 2.720 ;\n", "2 SIZE lines"),
+    ("  SIZE wide BY 2.720 ;\n", "0 SIZE lines"),
 ])
 def test_lef_width_refuses_a_garbled_lef(tmp_path, text, problem):
     path = tmp_path / "case.lef"
     path.write_text(text)
-    with pytest.raises(AssertionError, match=problem):
+    with pytest.raises(WhipsError, match=problem):
         lef_width(path)
 
 
 def test_lef_width_refuses_a_missing_lef(tmp_path):
-    with pytest.raises(AssertionError, match="missing"):
+    with pytest.raises(WhipsError, match="no LEF"):
         lef_width(tmp_path / "none.lef")
 
 

@@ -5,14 +5,13 @@ import functools
 import json
 import os
 from pathlib import Path
-import re
 
 from liberty import parser as liberty_parser
 from liberty.types import EscapedString
 import numpy
 
 from whips.errors import WhipsError
-from whips.liberty import characterisation
+from whips.liberty import characterisation, lef_size
 
 SWITCHES = {
     "whips__zswn_4": ("zswn_4", "footer, VSSV to VGND, 4 x 0.45 um nfet_01v8_lvt"),
@@ -281,12 +280,7 @@ SHEET_ROWS = [("clock-to-Q, Q rising", "clk_q_rise", "ps", 1e3), ("clock-to-Q, Q
 def flop_sheet(root, run, cell, kit):
     """Datasheet of the flop CELL beside the kit flop KIT, both from the same benches."""
     root = Path(root)
-    width, height = None, None
-    lef = root / "lef" / f"{cell}.lef"
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text() if lef.is_file() else "", re.M)
-    if not match:
-        raise WhipsError("datasheet", f"no SIZE in {lef}")
-    width, height = float(match.group(1)), float(match.group(2))
+    width, height = lef_size(root / "lef" / f"{cell}.lef", cell, "datasheet")
     own_tt = _figures(root, SHEET_CORNERS[0], cell)
     index = own_tt["index"]
     middle = (len(index["clock_transition"]) - 1) // 2

@@ -13,13 +13,14 @@ def _number(value):
     return f"{value:.10f}"
 
 
-def lef_size(path, cell):
+def lef_size(path, cell, stage="liberty"):
+    """Width and height (um) of the one macro in the LEF at PATH; STAGE names the command that asks."""
     if not Path(path).is_file():
-        raise WhipsError("liberty", f"no LEF {path} for {cell}")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", Path(path).read_text(), re.M)
-    if not match:
-        raise WhipsError("liberty", f"{path} gives no SIZE for {cell}")
-    return float(match.group(1)), float(match.group(2))
+        raise WhipsError(stage, f"no LEF {path} for {cell}")
+    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise WhipsError(stage, f"{path} gives {len(found)} SIZE lines for {cell}, not one")
+    return float(found[0][0]), float(found[0][1])
 
 
 def header(name, entry, templates=()):

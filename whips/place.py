@@ -292,7 +292,7 @@ def flow_stages(columns, inputs, schematic=None):
     if not any(gates[key] & set(inputs) for key in groups):
         raise WhipsError("place", f"no device has an input ({', '.join(sorted(inputs)) or 'none given'}) "
                                   "on its gate, so the signal order has no start")
-    reached = {net: 0 for net in inputs}
+    reached = set(inputs)
     level = {}
     frontier = sorted(set(inputs))
     depth = 0
@@ -303,8 +303,7 @@ def flow_stages(columns, inputs, schematic=None):
             if key not in level and gates[key] & set(frontier):
                 level[key] = depth
                 found += [net for net in sorted(drives[key]) if net not in reached]
-        for net in found:
-            reached[net] = depth
+        reached.update(found)
         frontier = sorted(set(found))
     order = sorted(groups, key=lambda key: (level.get(key, depth + 1), min(names.index(n) for n in groups[key])))
     return [groups[key] for key in order]

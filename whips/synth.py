@@ -166,15 +166,18 @@ def _pairings(name, fingers, template, contacts, stages=None):
     return [(columns, placement) for _, _, columns, placement in sorted(found, key=lambda f: f[:2])]
 
 
-def _tightenings(name, placement, template, contacts):
-    """Whether to route the placement with its needless steps taken out, then as placed.
+def _drawings(name, placement, template, contacts, extra_sites):
+    """The drawings of PLACEMENT with EXTRA_SITES more sites to route, as (width, tighten).
 
-    The tightened cell is tried first only where it is whole sites narrower;
-    at the same width the cell as placed keeps more room for the router.
+    With no site added, the tightened cell comes first where it is narrower;
+    at the same width the cell as placed keeps more room for the router, so
+    the tightened one is left out. Sites are added to the cell as placed.
     """
+    loose = draw_cell(name, placement, template, extra_sites, contacts).width
+    if extra_sites:
+        return [(loose, False)]
     tight = draw_cell(name, placement, template, 0, contacts, True).width
-    loose = draw_cell(name, placement, template, 0, contacts).width
-    return [True, False] if tight < loose else [False]
+    return [(tight, True), (loose, False)] if tight < loose else [(loose, False)]
 
 
 def _place_and_route(name, pairings, template, subckt, rules, contacts, stages=None, inputs=()):
@@ -207,7 +210,7 @@ def _place_and_route(name, pairings, template, subckt, rules, contacts, stages=N
 
     columns, placement = pairings[0]
     first = f"{kind(columns)}, {placement.density} nets across a gap"
-    for tighten in _tightenings(name, placement, template, contacts):
+    for _, tighten in _drawings(name, placement, template, contacts, 0):
         found = attempt(placement, first, 0, tighten)
         if found:
             return found
@@ -231,9 +234,7 @@ def _place_and_route(name, pairings, template, subckt, rules, contacts, stages=N
         for extra_sites in range(MAX_EXTRA_SITES + 1):
             if rank == 0 and extra_sites == 0:
                 continue
-            flags = _tightenings(name, candidate, template, contacts) if extra_sites == 0 else [False]
-            for tighten in flags:
-                width = draw_cell(name, candidate, template, extra_sites, contacts, tighten).width
+            for width, tighten in _drawings(name, candidate, template, contacts, extra_sites):
                 drawings.append((width, len(drawings), candidate, label, extra_sites, tighten))
     for _, _, candidate, label, extra_sites, tighten in sorted(drawings, key=lambda d: d[:2]):
         found = attempt(candidate, label, extra_sites, tighten)
