@@ -9,7 +9,7 @@ CASES = chain nand2 latch tspc tspcnf inv dlatch clkgate msflop
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
-.PHONY: all template-check bench-check synth extract char liberty verilog datasheet views cases block check test signoff clean
+.PHONY: all template-check bench-check synth extract char liberty verilog datasheet reference views cases block check test signoff clean
 
 all: template-check bench-check synth extract char liberty verilog
 
@@ -65,6 +65,12 @@ verilog: char
 # the flop's datasheet from this build; RUN names the run for the sheet
 datasheet: char
 	$(WHIPS) datasheet --cell whips__tspcpf_1 --run "$(RUN)"
+
+# every constraint entry of the flop and the latch searched again at 2 ps steps, from the last char run
+REFERENCE_JOBS ?= 2
+reference:
+	$(WHIPS) reference whips__tspcpf_1 whips__plat_1 $(LIB_CORNERS:%=--corner %) \
+		--input-point 0 --input-point 1 --input-point 2 --jobs $(REFERENCE_JOBS)
 
 # refresh the committed views from build/ after a change that moves them
 views: all

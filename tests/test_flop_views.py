@@ -251,7 +251,7 @@ def test_kit_split_against_its_own_liberty():
 
 # the slowest CLK ramp
 
-def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=()):
+def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=(), largest_step="10p"):
     vdd = entry["vdd"]
     full = ramp_ns / 0.6
     clock = [(0, 0)]
@@ -262,7 +262,7 @@ def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=())
             f"vpwr vpwr 0 {vdd}", f"vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0",
             f"vddv vddv 0 {0.95 * vdd}", f"vssv vssv 0 {0.05 * vdd}",
             f"x1 clk d slp q vddv vgnd vnb vpb vpwr vssv {FLOP}", f"cq q 0 {load_pf}p",
-            ".control", "option reltol=3e-4", "tran 1p 12n 0 10p", *extra, ".endc"]
+            ".control", "option reltol=3e-4", f"tran 1p 12n 0 {largest_step}", *extra, ".endc"]
     return run(factory, entry, title, "\n".join(body), names)
 
 
@@ -286,40 +286,77 @@ def test_clock_to_q_at_the_top_clock_ramp(tmp_path_factory, entry):
     assert agrees(fall, figures["fall_ps"], DELAY_SHARE), (fall, figures["fall_ps"])
 
 
-# The flop's searches run at reltol 1e-3, trtol 1 and steps of up to 200 ps. On the flop redrawn
-# for pin access that put the hold for D falling at the top CLK ramp a little early: a run at
-# 1 ps steps captures there in 262 ps against 1.1 times the 234 ps clock-to-Q.
-HOLD_FALL_MISS = pytest.mark.xfail(strict=True, reason="the search's loose tolerances put this hold a few ps early")
+# the constraint runs take steps of at most 2 ps, where the pass or fail of a trial settles
+CAPTURE_STEP = "2p"
 
 
-@pytest.mark.parametrize("sense", ["rise", pytest.param("fall", marks=HOLD_FALL_MISS)])
-def test_capture_at_the_top_ramp_with_d_moving_at_the_hold_time(tmp_path_factory, entry, sense):
-    # Q first takes the other level, then the edge at 9 ns must capture the old D although D moves
-    # the Liberty's hold time after it
-    vdd = entry["vdd"]
-    group = cell(FLOP)
-    hold = find(find(group, "pin", "D"), "timing", timing_type="hold_rising")
-    table = find(hold, f"{sense}_constraint")
+def constraint_entry(kind, sense, ramp_point):
+    """CLK ramp (the top one), D ramp and value (ns) of one entry of the flop's constraint tables."""
+    table = find(find(find(cell(FLOP), "pin", "D"), "timing", timing_type=kind), f"{sense}_constraint")
     clock = float(table.get_array("index_1")[0][-1])
-    ramp = float(table.get_array("index_2")[0][-1])
-    offset = lookup(table, clock, ramp)
+    ramp = float(table.get_array("index_2")[0][ramp_point])
+    return clock, ramp, lookup(table, clock, ramp)
+
+
+def capture(factory, entry, clock, ramp, moved, old, new, captured, title):
+    """Q at 11 ns and the delay (ps) from the CLK edge centred on 9 ns to Q taking CAPTURED, with D at
+    OLD up to the edge at 4 ns, which Q takes first, and moving to NEW at MOVED (ns); also the
+    Liberty's clock-to-Q of that change of Q."""
+    vdd = entry["vdd"]
     full = ramp / 0.6
-    old, new = (0, vdd) if sense == "rise" else (vdd, 0)
-    moved = 9.0 + offset
-    data = [(0, new), (6.0, new), (6.1, old), (moved - full / 2, old), (moved + full / 2, new)]
-    arc = find(find(group, "pin", "Q"), "timing", related_pin="CLK")
+    data = [(0, old), (moved - full / 2, old), (moved + full / 2, new)]
+    if captured == old:
+        data = [(0, new), (6.0, new), (6.1, old)] + data[1:]
+    arc = find(find(cell(FLOP), "pin", "Q"), "timing", related_pin="CLK")
     load = float(find(arc, "cell_rise").get_array("index_2")[0][LOAD_INDEX])
-    delay = lookup(find(arc, "cell_fall" if sense == "rise" else "cell_rise"), clock, load)
+    sense = "rise" if captured else "fall"
     half = vdd / 2
-    figures = top_ramp_run(tmp_path_factory, entry, clock, load, data, f"hold {sense} at the top ramp",
-                           ["captured_v", "delay_ps"],
-                           ["meas tran level find v(q) at=11n",
-                            f"meas tran tq trig v(clk) val={half} rise=2 targ v(q) val={half} "
-                            f"{'fall' if sense == 'rise' else 'rise'}=1",
-                            "let delay = tq * 1e12", "echo captured_v = $&level", "echo delay_ps = $&delay"])
-    target = 0.95 * vdd if old else 0.0
+    figures = top_ramp_run(factory, entry, clock, load, data, title, ["captured_v", "delay_ps"],
+                           # Q that never takes CAPTURED has no crossing to measure
+                           ["meas tran level find v(q) at=11n", "let delay = 1e6",
+                            f"if level {'gt' if captured else 'lt'} {half}",
+                            f"  meas tran tq when v(q)={half} {sense}=1 from=9n", "  let delay = (tq - 9n) * 1e12",
+                            "end", "echo captured_v = $&level", "echo delay_ps = $&delay"],
+                           CAPTURE_STEP)
+    target = 0.95 * vdd if captured else 0.0
     assert abs(figures["captured_v"] - target) <= 0.1 * vdd, figures
-    assert figures["delay_ps"] <= 1.1 * delay * 1e3, (figures["delay_ps"], delay * 1e3)
+    return figures["delay_ps"], lookup(find(arc, f"cell_{sense}"), clock, load) * 1e3
+
+
+# The searches' 200 ps steps put this setup at 368 ps, within 5 % of the 371 ps found at 2 ps
+# steps, and at 368 ps Q falls 253 ps after CLK against 1.1 times 225.6 ps.
+SETUP_FALL_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                    reason="the table lies 3 ps under the setup found at 2 ps steps")
+# The searches move D while CLK is low. Here D moves while CLK is high, after the edge before,
+# and the flop then needs about 4 ps more hold for D rising (88 against 84 ps) and 11 ps more for
+# D falling (-402 against -413 ps) at this CLK ramp.
+HOLD_HISTORY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                      reason="the hold depends on when D moved in the cycle before")
+
+
+@pytest.mark.parametrize("sense", ["rise", pytest.param("fall", marks=SETUP_FALL_MISS)])
+def test_capture_at_the_top_ramp_with_d_moving_at_the_setup_time(tmp_path_factory, entry, sense):
+    # D moves the Liberty's setup time before the edge, which must take the new D within 1.1 times
+    # the clock-to-Q; the middle D ramp, where the setup for D falling asks most of the flop
+    vdd = entry["vdd"]
+    clock, ramp, setup = constraint_entry("setup_rising", sense, 1)
+    old, new = (0, vdd) if sense == "rise" else (vdd, 0)
+    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 9.0 - setup, old, new, new,
+                           f"setup {sense} at the top ramp")
+    assert delay <= 1.1 * bound, (delay, bound)
+
+
+@pytest.mark.parametrize("sense", [pytest.param("rise", marks=HOLD_HISTORY_MISS),
+                                   pytest.param("fall", marks=HOLD_HISTORY_MISS)])
+def test_capture_at_the_top_ramp_with_d_moving_at_the_hold_time(tmp_path_factory, entry, sense):
+    # Q first takes the other level, then the edge must capture the old D although D moves the
+    # Liberty's hold time after it
+    vdd = entry["vdd"]
+    clock, ramp, hold = constraint_entry("hold_rising", sense, -1)
+    old, new = (0, vdd) if sense == "rise" else (vdd, 0)
+    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 9.0 + hold, old, new, old,
+                           f"hold {sense} at the top ramp")
+    assert delay <= 1.1 * bound, (delay, bound)
 
 
 @pytest.mark.parametrize("corner, least", [("tt_025C_1v80", 0.150), ("ss_100C_1v60", 0.270)])

@@ -46,9 +46,9 @@ module whips__plat_1 (D, P, Q, VGND, VNB, VPB, VPWR);
   specify
     (D => Q) = (0.168, 0.174);
     (posedge P => (Q +: D)) = (0.142, 0.157);
-    $setuphold(negedge P, posedge D, 0.137, -0.112);
-    $setuphold(negedge P, negedge D, 0.105, -0.073);
-    $width(posedge P, 0.111);
+    $setuphold(negedge P, posedge D, 0.139, -0.115);
+    $setuphold(negedge P, negedge D, 0.117, -0.074);
+    $width(posedge P, 0.114);
   endspecify
 endmodule
 
@@ -71,11 +71,11 @@ module whips__tspcpf_1 (CLK, D, SLP, Q, VDDV, VGND, VNB, VPB, VPWR, VSSV);
   specify
     (posedge CLK => (Q +: D)) = (0.176, 0.180);
     (posedge SLP => (Q -: SLP)) = (0.288, 0.288);
-    $setuphold(posedge CLK, posedge D, 0.017, 0.056);
-    $setuphold(posedge CLK, negedge D, 0.280, -0.236);
-    $recrem(negedge SLP, posedge CLK, 0.255, -0.215);
+    $setuphold(posedge CLK, posedge D, 0.016, 0.054);
+    $setuphold(posedge CLK, negedge D, 0.288, -0.240);
+    $recrem(negedge SLP, posedge CLK, 0.273, -0.222);
     $width(posedge CLK, 0.151);
-    $width(negedge CLK, 0.260);
+    $width(negedge CLK, 0.270);
   endspecify
 endmodule
 

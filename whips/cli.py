@@ -91,6 +91,32 @@ def char(cells, corners, kit, root):
 
 @main.command()
 @click.argument("cells", nargs=-1, required=True)
+@click.option("--corner", "corners", multiple=True, required=True, help="corner name from the specification")
+@click.option("--input-point", "input_points", multiple=True, type=int,
+              help="input point of the constraint tables (default the middle)")
+@click.option("--jobs", default=1, type=click.IntRange(1), help="ngspice runs side by side, one thread each")
+@click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")
+def reference(cells, corners, input_points, jobs, root):
+    """Search every constraint entry of CELLS again at fine solver steps and compare."""
+    from whips.reference import compare
+    misses = 0
+    try:
+        for corner in corners:
+            for cell in cells:
+                for row in compare(Path(root), cell, corner, input_points, jobs):
+                    ramp = "" if row["input_ns"] is None else f", input {row['input_ns'] * 1e3:g} ps"
+                    verdict = "agrees" if row["agrees"] else "MISSES"
+                    click.echo(f"{cell} {corner} {row['arc']} at clock {row['clock_ns'] * 1e3:g} ps{ramp}: "
+                               f"table {row['table_ps']:.1f} ps, reference {row['reference_ps']:.1f} ps, {verdict}")
+                    misses += not row["agrees"]
+    except WhipsError as error:
+        _fail(error)
+    if misses:
+        _fail(f"{misses} constraint entries lie further than 5 % or 2 ps from their reference")
+
+
+@main.command()
+@click.argument("cells", nargs=-1, required=True)
 @click.option("--corner", required=True, help="corner name from the specification")
 @click.option("--output", required=True, type=click.Path(dir_okay=False))
 @click.option("--root", default=".", type=click.Path(file_okay=False), help="project root")

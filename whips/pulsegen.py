@@ -12,9 +12,9 @@ from whips.errors import WhipsError
 from whips.sequential import Event, stimulus
 
 ARCS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-# A trial reads P at fixed times on its rising edge, which the flop's loose search settings
-# (reltol 1e-3, trtol 1, 200 ps steps) put 20 % off: setup for EN rising came out 181 ps
-# against 225 ps from a run at 5 ps steps. The searches keep the delay loop's tolerances.
+# A trial reads P at fixed times on its rising edge, so its searches also take steps of at
+# most 20 ps: with 200 ps steps at reltol 1e-3 and trtol 1, setup for EN rising came out
+# 181 ps against 225 ps from a run at 5 ps steps.
 SEARCH_STEP = "20p"
 # a pulse counts when it is at least this share of the reference pulse wide
 WIDTH_SHARE = 0.9
@@ -128,7 +128,7 @@ def delay_section(bench, entry):
     rows, columns = len(bench.clock_transition), len(bench.load)
     inner = ["let cr = clockramps[i]", "let ir = inputramps[i]", "let cl = loads[j]", "alter cload = $&cl"]
     inner += delay_body(bench, entry) + ["let j = j + 1"]
-    lines = [f"option {sequential.DELAY_OPTIONS}", "let i = 0", f"while i lt {rows}", "  let j = 0",
+    lines = [f"option {sequential.TRANSIENT_OPTIONS}", "let i = 0", f"while i lt {rows}", "  let j = 0",
              f"  while j lt {columns}"]
     lines += ["    " + line for line in inner] + ["  end", "  let i = i + 1", "end"]
     return lines

@@ -14,11 +14,10 @@ SUPPLY_SHARE = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
 # an awake block at rest, where the switches carry only leakage and the rails sit on the real ones
 REST_SHARE = {"VDDV": 1.0, "VSSV": 0.0}
 SOLVER = "klu method=gear trtol=0.15"
-# slews of the delay tables need a tighter relative tolerance: at the default 1e-3 a 31 ps
-# slew came out 8 % slow against a run at 2 ps steps. A search trial only passes or fails,
-# and trtol 1 moved no search result of the flop by more than 2 ps for a fifth less time.
-DELAY_OPTIONS = "reltol=3e-4 trtol=0.15"
-SEARCH_OPTIONS = "reltol=1e-3 trtol=1"
+# Delays and searches both need a tighter relative tolerance than the default 1e-3, at which a
+# 31 ps slew came out 8 % slow against a run at 2 ps steps. A search trial near its boundary
+# is as sensitive: at trtol 1 its Q crossed early and setups came out up to 26 ps short.
+TRANSIENT_OPTIONS = "reltol=3e-4 trtol=0.15"
 PRINT_STEP = "10p"
 LARGEST_STEP = "200p"
 # search reach either side of the start (ps): from a known start, then wide
@@ -413,13 +412,13 @@ def delay_section(flop, entry):
     events, initial = delay_events(flop)
     rows, columns = len(flop.clock_transition), len(flop.load)
     point = ["let cr = clockramps[i]", "let ir = inputramps[i]", "let cl = loads[j]", "alter cload = $&cl"]
-    lines = [f"option {DELAY_OPTIONS}"]
+    lines = [f"option {TRANSIENT_OPTIONS}"]
     if not flop.clear:
         body = _transient(flop, entry, events, initial, "delay")
         inner = point + ['echo "@m sequence $&i $&j -1"'] + body + ["let j = j + 1"]
         lines += ["let i = 0", f"while i lt {rows}", "  let j = 0", f"  while j lt {columns}"]
         lines += ["    " + line for line in inner] + ["  end", "  let i = i + 1", "end"]
-        return lines + [f"option {SEARCH_OPTIONS}"]
+        return lines
 
     # full points, counting which side state clears slowest at each
     full = full_points(flop)
@@ -449,7 +448,7 @@ def delay_section(flop, entry):
     lines += ["let i = 0", f"while i lt {rows}", "  let j = 0", f"  while j lt {columns}",
               f"    if not ({condition})"]
     lines += ["      " + line for line in inner] + ["    end", "    let j = j + 1", "  end", "  let i = i + 1", "end"]
-    return lines + [f"option {SEARCH_OPTIONS}"]
+    return lines
 
 
 # constraint trials: each leaves ok = 1 when Q takes its new value within 10 % of the rails
@@ -565,20 +564,38 @@ def trial(flop, arc):
     return events, initial, 3, [], checks
 
 
+def trial_body(flop, arc, trials=None, largest_step=LARGEST_STEP):
+    """Lines of one trial of ARC at offset x (ps), which leave ok set where it passes."""
+    events, initial, slots, setup, checks = (trials or trial)(flop, arc)
+    body = list(setup) + stimulus(flop, events, initial, prefix="c")
+    body += [f'echo "@p {arc} $&i $&j"', f"let tend = {slots}*slot", f"tran {PRINT_STEP} $&tend 0 {largest_step}",
+             "let ok = 1"]
+    return body + checks + ["destroy all"]
+
+
+def pulse_search(arc, rounds, body):
+    """Lines that leave the least pulse width of ARC in found, searched from origin.
+
+    A pulse is never narrower than its own ramp, so where the narrowest full-swing pulse
+    already works there is no boundary to search for, and that pulse is the table's value.
+    """
+    floor = ["let x = cr * 1e12 + 1"] + body + [f'echo "@t {arc} $&i 0 $&x $&ok"', "let floorok = ok",
+                                                "if floorok", f'  echo "@m {arc}_floor $&i 0 $&x"',
+                                                "  let found = x", "else"]
+    search = nutmeg.search(arc, "$&i", "0", "origin", rounds, body)
+    return floor + ["  " + line for line in search] + ["end"]
+
+
 def constraint_section(flop, entry, arc, trials=None, largest_step=LARGEST_STEP):
     """Loops over the constraint grid of ARC, each point searched from its neighbours.
 
     The start is the neighbour's result moved by the step between the two
     points before it, so most points need only the near round.
     """
-    events, initial, slots, setup, checks = (trials or trial)(flop, arc)
     steps = flop.clock_transition if arc.startswith("pulse") else flop.input_transition
     values = [steps[p] for p in flop.constraint_points]
     ratios = [0.0, 0.0] + [(values[k] - values[k - 1]) / (values[k - 1] - values[k - 2]) for k in range(2, len(values))]
-    body = list(setup) + stimulus(flop, events, initial, prefix="c")
-    body += [f'echo "@p {arc} $&i $&j"', f"let tend = {slots}*slot", f"tran {PRINT_STEP} $&tend 0 {largest_step}",
-             "let ok = 1"]
-    body += checks + ["destroy all"]
+    body = trial_body(flop, arc, trials, largest_step)
     # a guess for this corner starts the first point with the near round, and no guess with the wide one
     guess = flop.guess_ps.get(entry["name"], {}).get(arc)
     first_known = 0 if guess is None else 1
@@ -594,14 +611,7 @@ def constraint_section(flop, entry, arc, trials=None, largest_step=LARGEST_STEP)
                  "if i eq 0", f"  let origin = {guess:g}", f"  let known = {first_known}", "end",
                  "if i eq 1", "  let origin = row[im]", "end",
                  "if i gt 1", "  let origin = row[im] + (row[im] - row[ip]) * ratios[i]", "end"]
-        # A pulse is never narrower than its own ramp, so where the narrowest full-swing pulse
-        # already works there is no boundary to search for, and that pulse is the table's value
-        floor = ["let x = cr * 1e12 + 1"] + body + [f'echo "@t {arc} $&i 0 $&x $&ok"', "let floorok = ok",
-                                                    "if floorok", f'  echo "@m {arc}_floor $&i 0 $&x"',
-                                                    "  let found = x", "else"]
-        search = nutmeg.search(arc, "$&i", "0", "origin", rounds, body)
-        inner += ["let j = 0", "let ir = cr"] + start + floor + ["  " + line for line in search] + ["end"]
-        inner += ["let row[i] = found"]
+        inner += ["let j = 0", "let ir = cr"] + start + pulse_search(arc, rounds, body) + ["let row[i] = found"]
     else:
         start = ["let known = 1", "let jm = j - 1", "let jn = j - 2",
                  "if (i eq 0) and (j eq 0)", f"  let origin = {guess:g}", f"  let known = {first_known}", "end",

@@ -34,7 +34,7 @@ tt_025C_1v80 and 230 and 246 ps at ss_100C_1v60, in a local `signoff sim` of com
 its forced states and the bench. `whips char` gives its Liberty at both corners, and its
 datasheet sets it beside sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_1. Its CLK is
 characterised from 20 to 270 ps at both corners, so a clock tree that meets signoff's
-150 ps at the register pins stays inside the Liberty. Note that D must settle 261 ps before
+150 ps at the register pins stays inside the Liberty. Note that D must settle 262 ps before
 CLK at tt_025C_1v80 when it falls (CLK at 20 ps, D at 60 ps), and that its leakage is given at rest,
 with VDDV at VDD and VSSV at 0 (design notes "Characterisation").
 
