@@ -196,23 +196,22 @@ could meet.
 Solver settings
 ---------------
 
-The transients use KLU, Gear integration and steps of at most 200 ps. The delay loop sets
-reltol to 3e-4 and trtol to 0.15. At the default reltol of 1e-3 a 31 ps Q slew at
-ss_100C_1v60 came out 8 % slow against a run with 2 ps steps, and signoff's arcs check
-allows 5 %. At 3e-4 the largest slew error against the 2 ps run was 2.6 %, for about a
-tenth more time. The searches keep reltol at 1e-3 and take trtol 1, because a trial only
-passes or fails. Against trtol 0.15 that moved no result of the flop's first grid point by
-more than 2 ps at tt_025C_1v80 and 3 ps at ss_100C_1v60, and took a fifth less time. The
-kit's flop at its datasheet point moved by up to 9 ps at ss_100C_1v60 (setup for D rising,
-153 against 144 ps).
+The transients use KLU, Gear integration and steps of at most 200 ps, with reltol at 3e-4
+and trtol at 0.15 in the delay loop and in every search trial alike. At ngspice's default
+reltol of 1e-3 a 31 ps Q slew at ss_100C_1v60 came out 8 % slow against a run with 2 ps
+steps, and signoff's arcs check allows 5 %. At 3e-4 the largest slew error against the 2 ps
+run was 2.6 %. A search trial needs the same care, because near the boundary of a setup or
+a recovery the flop's Q pushes out by two to four picoseconds for every picosecond that D
+comes later, so a small error in Q's crossing moves the searched offset a long way.
+"Constraint reference" below sets the entries beside a search at 2 ps steps.
 
 Results
 -------
 
-The figures below come from local runs of ``whips char`` at both corners on 2026-12-20,
-on the tree of this change (parent commit 2597756), which wrote the committed Liberty. The
-first columns are the first grid point (20 ps ramps, clock-to-Q at 0.5 fF, constraints at a
-60 ps D or SLP ramp and 5 fF), and the last the top CLK ramp of 270 ps at 5 fF.
+The figures below come from local runs of ``whips char`` at both corners on 2026-12-21,
+on the tree of commit 5a80e54, which wrote the committed Liberty. The first columns are the
+first grid point (20 ps ramps, clock-to-Q at 0.5 fF, constraints at a 60 ps D or SLP ramp
+and 5 fF), and the last the top CLK ramp of 270 ps at 5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -223,44 +222,44 @@ first columns are the first grid point (20 ps ramps, clock-to-Q at 0.5 fF, const
      - ss, 20 ps
      - ss, 270 ps
    * - clock-to-Q, Q rising and falling
-     - 113 and 141 ps
-     - 234 and 226 ps
-     - 173 and 215 ps
-     - 330 and 334 ps
+     - 117 and 141 ps
+     - 238 and 226 ps
+     - 178 and 215 ps
+     - 334 and 335 ps
    * - setup, D rising and falling
-     - 39 and 261 ps
-     - -14 and 349 ps
-     - 59 and 381 ps
-     - -27 and 457 ps
+     - 41 and 262 ps
+     - -10 and 368 ps
+     - 63 and 382 ps
+     - -26 and 478 ps
    * - hold, D rising and falling
-     - 22 and -201 ps
-     - 99 and -320 ps
-     - 40 and -286 ps
-     - 139 and -409 ps
+     - 24 and -204 ps
+     - 102 and -327 ps
+     - 43 and -291 ps
+     - 147 and -418 ps
    * - recovery and removal of SLP
-     - 246 and -181 ps
-     - 328 and -298 ps
-     - 353 and -248 ps
-     - 419 and -365 ps
+     - 251 and -186 ps
+     - 346 and -313 ps
+     - 360 and -255 ps
+     - 447 and -383 ps
    * - least CLK pulse, high and low
-     - 76 and 221 ps
+     - 79 and 219 ps
      - 451 and 451 ps
-     - 115 and 332 ps
-     - 451 and 504 ps
+     - 119 and 328 ps
+     - 451 and 528 ps
 
 At 270 ps a full CLK ramp takes 450 ps, and a pulse one picosecond wider already works
 except for the low pulse at ss_100C_1v60, so those entries are the ramp and not a searched
 boundary. The hold for D rising grows with the CLK ramp. D rising pulls X low through XN1,
 which is not clocked, and Y evaluates through XN3 only as fast as the CLK edge turns it on,
-so X must stay high for longer on a slow edge. At 150 ps and 5 fF the clock-to-Q is 195
-and 198 ps at tt_025C_1v80 and 276 and 291 ps at ss_100C_1v60. The locked clock-to-Q rows
+so X must stay high for longer on a slow edge. At 150 ps and 5 fF the clock-to-Q is 199
+and 198 ps at tt_025C_1v80 and 281 and 292 ps at ss_100C_1v60. The locked clock-to-Q rows
 are measured by the flop bench at 50 ps ramps, where they still pass.
 
 The CLK capacitance is 15.4 fF at tt_025C_1v80, about eight times that of
-sky130_fd_sc_hd__dfxtp_1, and the D falling setup is still about twice the kit flop's. The
-flop's datasheet sets these beside the kit's flops. The mean leakage at rest is 13.5 pW at
-tt_025C_1v80 and 43.6 pW at ss_100C_1v60. Taken at the droop it was 209 nW at tt_025C_1v80,
-from the two states described under "Leakage at rest".
+sky130_fd_sc_hd__dfxtp_1, and the D falling setup is still more than twice the kit flop's.
+The flop's datasheet sets these beside the kit's flops. The mean leakage at rest is 13.5 pW
+at tt_025C_1v80 and 43.6 pW at ss_100C_1v60. Taken at the droop it was 209 nW at
+tt_025C_1v80, from the two states described under "Leakage at rest".
 
 The kit's energy split under signoff
 ------------------------------------
@@ -280,12 +279,11 @@ leave alone.
 Run time
 --------
 
-The local runs above took 140 s at tt_025C_1v80 and 146 s at ss_100C_1v60 for
-whips__tspcpf_1, side by side with other work on an eight-core machine. The CI run of
-commit fbd9891 had taken 88.7 and 86.6 s with the old CLK range. The wider range needs more
-search trials (the first pulse point and the slow points no longer start near their
-neighbours), two more events in the full sequence and a second set of operating points.
-The kit's flop at its datasheet point takes 5 to 7 s per corner.
+In the local runs above, each session pinned to one core with four sessions side by side on
+an eight-core machine, whips__tspcpf_1 took 288 s at tt_025C_1v80 and 294 s at
+ss_100C_1v60, and whips__plat_1 58 and 59 s. About 80 s of the flop's session is the
+leakage points and the delay loop, and the rest is its 450 to 490 search trials. The kit's
+flop at its datasheet point takes about 12 s per corner. "CI budget" gives the times in CI.
 
 Cross-checks
 ------------
@@ -327,16 +325,173 @@ hand calculation or a second run. Local runs on the Liberty of this change gave:
      - 46.2 fJ per CLK cycle and 41.9 fJ for Q from ``whips char --kit``
      - 39.8 and 38.6 fJ in the kit's own Liberty, within the test's 25 %
    * - clock-to-Q at the top CLK ramp of 270 ps and 5 fF, tt
-     - 233.7 and 225.5 ps
-     - 233.9 and 225.5 ps from a second run; a capture there with D moving at the Liberty's
-       hold time takes the old D within 1.1 times the clock-to-Q
+     - 238.3 and 225.6 ps
+     - 238.4 and 225.6 ps from a second run
+   * - setup and hold at the top CLK ramp, tt
+     - the setup at a 60 ps D ramp and the hold at 250 ps
+     - a capture at 2 ps steps with D moving at the table's setup or hold must take the right
+       value within 1.1 times the clock-to-Q; three of the four are listed misses (see
+       "Constraint reference")
 
 The specify values of ``verilog/whips.v`` are compared with the Liberty's middle entries in
 ``tests/test_char_figures.py``.
 
-The flop was later redrawn for pin access ("Phase-forcing TSPC flop", Layout), which moved
-its first-point figures by up to 3 ps. On the redrawn flop the capture with D falling at the
-hold time of the top CLK ramp took 262 ps against 1.1 times the 234 ps clock-to-Q at
-tt_025C_1v80, because the searches run at reltol 1e-3, trtol 1 and steps of up to 200 ps
-and put that hold a little early. The case is kept in ``tests/test_flop_views.py`` as a
-listed miss, with the header's on-state leakage.
+Constraint reference
+--------------------
+
+``whips reference`` searches every constraint entry of a flop or a latch again, from the
+value of the last ``whips char`` run, with the same trial and search but at reltol 1e-4 and
+steps of at most 2 ps, one ngspice run per entry in a folder of its own. The trials read the
+clock-to-Q (and, for the latch, the D-to-Q delay) at the constraint load from the same
+run's delay tables. An entry agrees when it lies within 5 % or 2 ps of its reference,
+whichever is wider, and the command fails on any entry that does not. ``make reference``
+runs it on whips__tspcpf_1 and whips__plat_1 at every point of both Liberty corners.
+
+``make reference REFERENCE_JOBS=4``, run locally on 2026-12-21 on the tree of commit
+5a80e54 with the characterisation that wrote the committed Liberty, found every one of the
+198 entries of both cells at both corners within its bound, 78 of them on the reference.
+The largest difference was 5 ps, the least low CLK pulse at 270 ps at ss_100C_1v60 (528
+against 533 ps). The tables give every entry at the middle D ramp (60 ps), with the least
+pulses, which have no D ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - whips__tspcpf_1, CLK ramp
+     - tt_025C_1v80, table / reference (ps)
+     - ss_100C_1v60, table / reference (ps)
+   * - setup, D rising, 20 ps
+     - 41 / 41
+     - 63 / 63
+   * - setup, D rising, 90 ps
+     - 16 / 16
+     - 22 / 23
+   * - setup, D rising, 270 ps
+     - -10 / -10
+     - -26 / -26
+   * - setup, D falling, 20 ps
+     - 262 / 262
+     - 382 / 382
+   * - setup, D falling, 90 ps
+     - 288 / 289
+     - 405 / 407
+   * - setup, D falling, 270 ps
+     - 368 / 371
+     - 478 / 482
+   * - hold, D rising, 20 ps
+     - 24 / 24
+     - 43 / 43
+   * - hold, D rising, 90 ps
+     - 54 / 54
+     - 78 / 78
+   * - hold, D rising, 270 ps
+     - 102 / 102
+     - 147 / 147
+   * - hold, D falling, 20 ps
+     - -204 / -204
+     - -291 / -292
+   * - hold, D falling, 90 ps
+     - -240 / -241
+     - -330 / -331
+   * - hold, D falling, 270 ps
+     - -327 / -328
+     - -418 / -420
+   * - recovery of SLP, 20 ps
+     - 251 / 251
+     - 360 / 360
+   * - recovery of SLP, 90 ps
+     - 273 / 275
+     - 382 / 384
+   * - recovery of SLP, 270 ps
+     - 346 / 348
+     - 447 / 450
+   * - removal of SLP, 20 ps
+     - -186 / -186
+     - -255 / -255
+   * - removal of SLP, 90 ps
+     - -222 / -223
+     - -290 / -291
+   * - removal of SLP, 270 ps
+     - -313 / -314
+     - -383 / -385
+   * - least pulse, high, 20 ps
+     - 79 / 79
+     - 119 / 119
+   * - least pulse, high, 90 ps
+     - 151 / 151
+     - 183 / 184
+   * - least pulse, high, 270 ps
+     - 451 / 451
+     - 451 / 451
+   * - least pulse, low, 20 ps
+     - 219 / 219
+     - 328 / 328
+   * - least pulse, low, 90 ps
+     - 270 / 272
+     - 376 / 378
+   * - least pulse, low, 270 ps
+     - 451 / 451
+     - 528.4 / 533.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - whips__plat_1, P ramp
+     - tt_025C_1v80, table / reference (ps)
+     - ss_100C_1v60, table / reference (ps)
+   * - setup, D rising, 20 ps
+     - 124 / 124
+     - 187 / 188
+   * - setup, D rising, 60 ps
+     - 139 / 140
+     - 201 / 202
+   * - setup, D rising, 100 ps
+     - 158 / 158
+     - 220 / 221
+   * - setup, D falling, 20 ps
+     - 104 / 104
+     - 132 / 133
+   * - setup, D falling, 60 ps
+     - 117 / 119
+     - 139 / 140
+   * - setup, D falling, 100 ps
+     - 137 / 139
+     - 151 / 153
+   * - hold, D rising, 20 ps
+     - -101 / -102
+     - -150 / -151
+   * - hold, D rising, 60 ps
+     - -115 / -115
+     - -165 / -166
+   * - hold, D rising, 100 ps
+     - -128 / -129
+     - -180 / -181
+   * - hold, D falling, 20 ps
+     - -74 / -75
+     - -95 / -95
+   * - hold, D falling, 60 ps
+     - -74 / -74
+     - -97 / -97
+   * - hold, D falling, 100 ps
+     - -68 / -68
+     - -95 / -94
+   * - least P pulse, high, 20 ps
+     - 85 / 85
+     - 132 / 132
+   * - least P pulse, high, 60 ps
+     - 114 / 114
+     - 161 / 162
+   * - least P pulse, high, 100 ps
+     - 167.7 / 167.7
+     - 196 / 196
+
+The capture tests of ``tests/test_flop_views.py`` set the same definition beside the
+Liberty in decks of their own at 2 ps steps, at the top CLK ramp. Three of them are listed
+misses. The setup for D falling at a 60 ps D ramp is 368 ps, 3 ps under its reference, and
+D falling 368 ps before CLK leaves Q falling 253 ps after CLK, against 1.1 times 225.6 ps.
+The searches would need steps of 2 ps throughout to land on that boundary. The holds at a
+250 ps D ramp depend on what D did in the cycle before. The trials move D while CLK is low,
+and when D moves while CLK is high, right after the edge before, as in the tests, the flop
+needs about 4 ps more hold for D rising (88 against 84 ps) and 11 ps more for D falling
+(-402 against -413 ps). Both lie within 5 % of the table. The header's on-state leakage is
+the other listed miss of that file.

@@ -278,3 +278,21 @@ the review's.
      - ``whips char`` solves every state at the droop in a circuit of its own and takes each
        window's states off; ``tests/test_flop_views.py`` sets the CLK rise plus the Q arc at
        one grid point beside the whole edge from a second run
+
+Views found wrong after landing
+-------------------------------
+
+These rows are faults that were found in committed views after they landed, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 7 30 27
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - Search trials at trtol 1 put the flop's and the latch's constraints up to 45 ps short.
+     - high
+     - Searches take the delay loop's reltol 3e-4 and trtol 0.15.
+     - ``make reference`` at 2 ps steps, and the capture tests at the top CLK ramp

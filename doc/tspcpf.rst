@@ -403,8 +403,8 @@ with no change to the core. The flop captures at every point, including the sear
 setup, hold, recovery, removal and pulse width at 270 ps, so no clock buffer was needed
 (a buffer for 16 fF of clocked gates would have cost more than the 43 ps left under the
 clock-to-Q row). A slow edge costs delay and hold. At 150 ps and 5 fF the Liberty gives a
-clock-to-Q of 195 and 198 ps at tt_025C_1v80, and the hold for D rising grows from 22 ps at
-20 ps to 99 ps at 270 ps ("Characterisation", Results).
+clock-to-Q of 199 and 198 ps at tt_025C_1v80, and the hold for D rising at a 60 ps D ramp
+grows from 24 ps at 20 ps to 102 ps at 270 ps ("Characterisation", Results).
 
 The Liberty's leakage is taken at rest, with VDDV at VDD and VSSV at 0. No state then leaks
 more than 19.2 pW at tt_025C_1v80, where at the droop the X keeper's state (CLK, D and Q

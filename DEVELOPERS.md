@@ -42,6 +42,10 @@ doc/ci_budget.rst current.
 - The pulse generator's width must stay inside the window at ff_100C_1v95, where it has
   the least room. Run `signoff sim signoff/whips.toml pulse --corner ff_100C_1v95` after
   any change to pgen_1, plat_1 or the P load.
+- After a change to a flop's or latch's trials, its solver settings or the cell itself, run
+  `make reference REFERENCE_JOBS=N` on the fresh characterisation. It searches every
+  constraint entry again at 2 ps steps and fails on any entry further than 5 % or 2 ps.
+  It takes about two core-hours and is not part of CI.
 - `tests/cases/cells/tspcnf` is whips__tspcpf_1 without its forcing devices. Besides
   testing the generator, its extracted netlist is the reference for the flop's
   clock-to-Q penalty, so keep its devices and sizes in step with the flop's.
