@@ -5,7 +5,7 @@ CELLS = whips__tspcpf_1 whips__pgen_1 whips__plat_1 whips__zswn_4 whips__zswp_4
 # cells with Liberty views, and the kit cells that their datasheets measure at one point
 CHAR_CELLS = whips__tspcpf_1 whips__pgen_1 whips__plat_1 whips__zswn_4 whips__zswp_4
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
-CASES = chain nand2 latch tspc tspcnf inv dlatch clkgate msflop
+CASES = msflop tspc latch clkgate dlatch tspcnf chain nand2 inv
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
@@ -27,7 +27,9 @@ bench-check:
 	$(PYTHON) -m whips.pulse deck > build/pulse.sp
 	cmp build/pulse.sp benches/pulse.sp
 
-synth: $(CELLS:%=build/gds/%.gds)
+# two cells at a time; each solve uses one worker
+synth:
+	$(MAKE) --no-print-directory -j2 $(CELLS:%=build/gds/%.gds)
 
 define synth_rule
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).cdl cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
@@ -36,7 +38,8 @@ endef
 $(foreach cell,$(CELLS),$(eval $(call synth_rule,$(cell))))
 
 # routing cases of the generator, drawn as cells of their own and judged by signoff/cases.toml
-cases: $(CASES:%=build/cases/gds/%.gds)
+cases:
+	$(MAKE) --no-print-directory -j2 $(CASES:%=build/cases/gds/%.gds)
 
 define case_rule
 build/cases/gds/$(1).gds build/cases/lef/$(1).lef &: tests/cases/cells/$(1)/$(1).cdl tests/cases/cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
@@ -102,12 +105,12 @@ signoff: all
 	$(call timed,signoff) signoff run signoff/whips.toml
 
 test:
-	$(call timed,unit tests) $(PYTHON) -m pytest -q tests
+	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 
 check: all cases block
 	$(call timed,signoff) signoff run signoff/whips.toml
 	$(call timed,signoff cases) signoff run signoff/cases.toml --only drc,abutment,lvs,lef
-	$(call timed,unit tests) $(PYTHON) -m pytest -q tests
+	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 
 clean:
 	rm -rf build
