@@ -10,6 +10,7 @@ from whips.errors import WhipsError
 
 CHECKS = ("setup", "hold")
 VIOLATIONS = ("max_transition", "max_capacitance")
+UNITS = {"max_transition": "ns", "max_capacitance": "pF"}
 
 
 @dataclass
@@ -25,6 +26,14 @@ class ClockPin:
 
 
 @dataclass
+class Limit:
+    pin: str
+    value: float
+    limit: float
+    slack: float
+
+
+@dataclass
 class PulseNet:
     net: str
     driver: str
@@ -37,12 +46,17 @@ class Corner:
     name: str
     slacks: dict = field(default_factory=lambda: {check: [] for check in CHECKS})
     violations: dict = field(default_factory=dict)
+    limits: dict = field(default_factory=lambda: {kind: [] for kind in VIOLATIONS})
     clock_pins: list = field(default_factory=list)
     pulse_nets: list = field(default_factory=list)
 
     def worst(self, check):
         """The least slack of CHECK and its endpoint; the first listed wins a tie."""
         return min(self.slacks[check], key=lambda entry: entry[0])
+
+    def worst_limit(self, kind):
+        """The pin with the least slack under its KIND limit; the first listed wins a tie."""
+        return min(self.limits[kind], key=lambda pin: pin.slack)
 
     def worst_clock_pin(self):
         """The clock input with the least margin under its slew limit."""
@@ -61,6 +75,31 @@ def _number(text, where, kind=float):
     if isinstance(value, float) and not math.isfinite(value):
         raise _fail(f"{where}: '{text}' is not a finite number")
     return value
+
+
+def _add_limit(limits, values, where):
+    """One record of kind, pin, value, limit and slack, added to LIMITS by kind."""
+    kind, pin = values[0], values[1]
+    if any(entry.pin == pin for entry in limits[kind]):
+        raise _fail(f"{where}: the {kind} limit of {pin} is given twice")
+    limits[kind].append(Limit(pin, *(_number(value, where) for value in values[2:])))
+
+
+def limit_records(text, source="report"):
+    """Pin limits by kind from text that holds only the limit records of limits.tcl."""
+    limits = {kind: [] for kind in VIOLATIONS}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{source} line {number}"
+        if words[0] != "limit" or len(words) != 6 or words[1] not in VIOLATIONS:
+            raise _fail(f"{where}: cannot read '{line.strip()}'")
+        _add_limit(limits, words[1:], where)
+    missing = [kind for kind in VIOLATIONS if not limits[kind]]
+    if missing:
+        raise _fail(f"{source}: no {' or '.join(missing)} limits")
+    return limits
 
 
 def read(text, source="report"):
@@ -86,6 +125,8 @@ def read(text, source="report"):
 
         if record in CHECKS and len(values) == 2:
             current.slacks[record].append((_number(values[0], where), values[1]))
+        elif record == "limit" and len(values) == 5 and values[0] in VIOLATIONS:
+            _add_limit(current.limits, values, where)
         elif record == "violations" and len(values) == 2 and values[0] in VIOLATIONS:
             if values[0] in current.violations:
                 raise _fail(f"{where}: {values[0]} violations are given twice")
@@ -109,6 +150,7 @@ def read(text, source="report"):
 
 def _complete(corner, where):
     missing = [check for check in CHECKS if not corner.slacks[check]]
+    missing += [f"{kind} limits" for kind in VIOLATIONS if not corner.limits[kind]]
     missing += [f"{kind} violations" for kind in VIOLATIONS if kind not in corner.violations]
     missing += ["clock pins"] * (not corner.clock_pins) + ["pulse nets"] * (not corner.pulse_nets)
     if missing:
@@ -128,6 +170,11 @@ def judge(corners, wanted):
             if slack < 0:
                 problems.append(f"{name}: {check} slack {slack:.4f} ns at {endpoint}")
         for kind in VIOLATIONS:
+            unit = UNITS[kind]
+            for pin in corner.limits[kind]:
+                if pin.slack < 0:
+                    problems.append(f"{name}: {kind} {pin.value:.4f} {unit} at {pin.pin}, over its limit "
+                                    f"of {pin.limit:.4f} {unit} (slack {pin.slack:.4f} {unit})")
             if corner.violations[kind]:
                 problems.append(f"{name}: {corner.violations[kind]} {kind} violations")
         for pin in corner.clock_pins:
@@ -151,6 +198,12 @@ def summary(corners, wanted):
         setup, hold, pin = corner.worst("setup"), corner.worst("hold"), corner.worst_clock_pin()
         rows.append(f"| {name} | {setup[0]:.4f} at {setup[1]} | {hold[0]:.4f} at {hold[1]} | "
                     f"{pin.margin:.4f} at {pin.pin}, {pin.slew:.4f} of {pin.limit:.4f} |")
+    rows += ["", "| corner | least max_transition slack (ns) | least max_capacitance slack (pF) |",
+             "|---|---|---|"]
+    for name in wanted:
+        cells = [f"{pin.slack:.4f} at {pin.pin}, {pin.value:.4f} of {pin.limit:.4f}"
+                 for pin in map(corners[name].worst_limit, VIOLATIONS)]
+        rows.append(f"| {name} | {' | '.join(cells)} |")
     return "\n".join(rows)
 
 

@@ -6,6 +6,7 @@ foreach name {TIMING_CORNER TIMING_LIBS TIMING_ODB TIMING_SDC TIMING_SPEF TIMING
   }
 }
 set corner $::env(TIMING_CORNER)
+source [file join [file dirname [info script]] limits.tcl]
 
 foreach lib $::env(TIMING_LIBS) {
   read_liberty $lib
@@ -41,26 +42,24 @@ foreach {check min_max} {setup max hold min} {
   }
 }
 
+# value, limit and slack of every pin's max_transition and max_capacitance
+set records [report_limits $corner]
+foreach record $records {
+  puts $out "limit [join $record]"
+}
+
 puts $out "violations max_transition [sta::max_slew_violation_count]"
 puts $out "violations max_capacitance [sta::max_capacitance_violation_count]"
 
-# Slew at each clock input beside its limit. OpenSTA gives a pin's slew limit only in
-# its report, so the limits are read back from report_check_types.
+# slew at each clock input beside its limit
 set clock_pins [get_pins -of_objects [get_cells *] -filter "is_clock == 1 && direction == input"]
 if { $clock_pins == {} } {
   error "timing: no clock input at $corner"
 }
-set nets [dict create]
-foreach pin $clock_pins {
-  set net [get_nets -of_objects $pin]
-  dict set nets [get_full_name $net] $net
-}
 set limits [dict create]
-foreach net [dict values $nets] {
-  sta::redirect_string_begin
-  report_check_types -max_slew -verbose -digits 4 -max_count 100000 -net $net
-  set text [sta::redirect_string_end]
-  foreach {- pin limit} [regexp -all -inline {Pin (\S+) [\^v]\s+max slew\s+(\S+)} $text] {
+foreach record $records {
+  lassign $record kind pin value limit
+  if { $kind == "max_transition" } {
     dict set limits $pin $limit
   }
 }
