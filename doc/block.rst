@@ -79,17 +79,18 @@ one of our cells. The settings that matter are in ``blocks/zpipe/config.mk``.
 
 ``blocks/zpipe/timing.tcl`` times the routed database with its parasitics at
 tt_025C_1v80 and ss_100C_1v60, and ``python3 -m whips.timing`` fails the target on negative
-slack, a max_transition or max_capacitance violation, a clock pin whose slew is above its
-Liberty limit, or a P net that reaches anything but latch P pins.
+slack, a pin over its max_transition or max_capacitance limit, a clock pin whose slew is
+above its Liberty limit, or a P net that reaches anything but latch P pins. The limits are
+read pin by pin from OpenSTA's verbose ``report_check_types`` (``blocks/zpipe/limits.tcl``),
+because OpenSTA's violation counts leave out the wire capacitance that the parasitics add.
 
 Results
 -------
 
-The figures come from ``make block`` on the tree of commit 80f8fc8 (which brought cut gates
-into the generator and redrew whips__plat_1 at 5.98 um, "Layout generator", Density cases)
-with the pin constraints below, run locally on 2026-12-21 on cores 2 to 4, and from
-``python3 -m whips.blockreport`` and ``python3 -m whips.timing`` on what it wrote. The flow
-took 143 s of wall time and 198 s of CPU time.
+The figures come from ``make block`` on the tree of this change (parent commit 86eecc4),
+run locally on 2026-12-21 on cores 0 to 3, and from ``python3 -m whips.blockreport`` and
+``python3 -m whips.timing`` on what it wrote. The flow took 150 s of wall time and 188 s of
+CPU time.
 
 Without pin constraints the same tree routed clean too, but only after 17 detailed-routing
 iterations (262 s of wall time and 497 s of CPU in a local run, 487 s of CPU in the CI run
@@ -115,7 +116,7 @@ diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 58.8 um squa
    * - cell area and utilisation
      - 1265 um2, 45.1 % of the core
    * - routed wirelength
-     - 884 um (884.2 um summed from the routed DEF's segments)
+     - 893 um (893.9 um summed from the routed DEF's segments)
    * - routing violations
      - 0
    * - cells the flow added
@@ -131,22 +132,23 @@ diffusion, poly, li1, met1 to met4 and the wells of the routed GDS, 58.8 um squa
      - CLK slew at the flops (Liberty range)
      - P slew at the latches (Liberty range)
    * - tt_025C_1v80
-     - 2.588 ns at OUT[1]
-     - 0.578 ns at latch3/D
-     - 92 to 96 ps (20 to 270 ps)
-     - 39 to 65 ps (20 to 100 ps)
+     - 2.580 ns at OUT[2]
+     - 0.574 ns at latch1/D
+     - 92 to 95 ps (20 to 270 ps)
+     - 38 to 65 ps (20 to 120 ps)
    * - ss_100C_1v60
-     - 2.184 ns at OUT[1]
-     - 0.442 ns at pgen0/EN
-     - 143 to 149 ps (20 to 270 ps)
-     - 57 to 91 ps (20 to 100 ps)
+     - 2.170 ns at OUT[2]
+     - 0.439 ns at pgen0/EN
+     - 143 to 146 ps (20 to 270 ps)
+     - 56 to 91 ps (20 to 120 ps)
 
-No max_transition or max_capacitance limit is broken at either corner, both P nets reach
-only latch P pins (four on pulse0 and one on pulse1), and no buffer sits on either. The
-CLK pins of the two pgen_1 see 36 to 38 ps at tt_025C_1v80 and 61 to 63 ps at
-ss_100C_1v60. The four latches on pulse0 see 91 ps of P slew at ss_100C_1v60, against the
-100 ps that plat_1's table reaches; before the redraw they saw 79 ps (make block on commit
-36b2f49), so the redrawn latch loads its P net more and the margin is now 9 ps. signoff's
+No pin is over its max_transition or max_capacitance limit at either corner, both P nets
+reach only latch P pins (four on pulse0 and one on pulse1), and no buffer sits on either.
+pulse0 loads pgen0 with 19.1 fF at tt_025C_1v80 (four P pins of 4.4 fF and 1.4 fF of wire),
+against the 24 fF of pgen_1's table and the 22.7 fF of its rating. The CLK pins of the two
+pgen_1 see 36 to 38 ps at tt_025C_1v80 and 61 to 63 ps at ss_100C_1v60, and the four latches
+on pulse0 see 91 ps of P slew at ss_100C_1v60, against the 120 ps that plat_1's table
+reaches. signoff's
 routed check passed on the build without pin constraints (a whole
 ``signoff run signoff/whips.toml``, local, on 2026-12-21, and the CI run of 80f8fc8), with
 the block's DRC and LVS clean and every row cell of the library in it; on this build it

@@ -85,9 +85,10 @@ key leaves signoff's pending list.
        delay, constraint and pulse width at 270 ps comes from a flop that captured
        ("Characterisation", Index ranges). Signoff's liberty and arcs checks pass on the flop
        at both corners in a local run on this change. ``tests/test_flop_views.py`` checks
-       clock-to-Q and a capture at the hold time at the top ramp. pgen_1 takes CLK to 270 ps
-       too, with its pulse still 182 ps wide there at tt_025C_1v80, and plat_1's P index
-       stops at 100 ps, above the 93 ps that pgen_1 gives at its rated fanout at
+       clock-to-Q at the top ramp and captures there at the Liberty's setup and hold, three
+       of them listed misses ("Characterisation", Constraint reference). pgen_1 takes CLK to
+       270 ps too, with its pulse still 169 ps wide there at 24 fF at tt_025C_1v80, and
+       plat_1's P index stops at 120 ps, above the 109 ps that pgen_1 gives at 24 fF at
        ss_100C_1v60 ("Pulse generator and pulsed latch", Liberty)
    * - 7
      - An lvt footer folded to the kit's 0.65 um nfet height puts lvtn 0.185 um from the
@@ -296,3 +297,8 @@ These rows are faults that were found in committed views after they landed, one 
      - high
      - Searches take the delay loop's reltol 3e-4 and trtol 0.15.
      - ``make reference`` at 2 ps steps, and the capture tests at the top CLK ramp
+   * - pgen_1's Liberty stopped at 18 fF, under its rated 22.7 fF, and at ss its P slew passed
+       plat_1's 100 ps.
+     - medium
+     - pgen_1 to 24 fF, plat_1's P to 120 ps.
+     - OpenSTA at the rated load, and per-pin limits in the block check

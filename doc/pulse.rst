@@ -226,7 +226,8 @@ its own (``whips/pulsegen.py``).
      - P
      - ``pulse_clock : rise_triggered_high_pulse``; CLK to P rising (``combinational_rise``,
        positive unate) and CLK to P falling (``combinational_fall``, negative unate), both
-       from the rising CLK; max_capacitance 18 fF, four plat_1 P pins and 5 fF of wire
+       from the rising CLK; max_capacitance 24 fF, above the rated four plat_1 P pins of
+       4.4 fF and 5 fF of wire (22.7 fF)
    * - whips__pgen_1
      - EN
      - setup and hold against the rising CLK, for EN rising and falling
@@ -242,18 +243,20 @@ held against the pulse's falling edge, which follows the rising CLK by the fall 
 borrow up to the pulse width.
 
 CLK of pgen_1 runs from 20 to 270 ps at both corners, like the flop's, and P is loaded from
-2 to 18 fF. The pulse stays whole over that range. At the rated 18 fF it is 199 ps wide at
-20 ps of CLK and 182 ps at 270 ps at tt_025C_1v80, and 298 and 291 ps at ss_100C_1v60. P
-rises in 65 to 69 ps (20 % to 80 %) at tt_025C_1v80 and 92 to 93 ps at ss_100C_1v60, so the
-P index of plat_1 stops at 100 ps and its Liberty max_transition keeps the router from
-buffering P beyond what pgen_1 gives.
+2 to 24 fF. The pulse stays whole over that range. At 24 fF it is 189 ps wide at 20 ps of
+CLK and 169 ps at 270 ps at tt_025C_1v80, and 286 and 277 ps at ss_100C_1v60. P rises in 78
+to 81 ps (20 % to 80 %) at tt_025C_1v80 and 108 to 109 ps at ss_100C_1v60, so the P index
+of plat_1 stops at 120 ps and its Liberty max_transition keeps the router from loading P
+beyond what pgen_1 gives. OpenSTA on one pgen_1 with four plat_1 and 5 fF on P
+(``tests/test_pulse_load.py``) finds 22.7 fF against the 24 fF limit at tt_025C_1v80 and
+104 ps of P slew at the latches against their 120 ps at ss_100C_1v60.
 
 Each EN trial first clocks the cell once with the old EN, because a pulse generator that
 has just been clocked starts its pulse later than one at rest. From rest the setup for EN
-rising came out 186 ps at tt_025C_1v80 (90 ps CLK, 60 ps EN), and after one cycle 228 ps.
-The trials also keep the delay loop's tight tolerances and steps of at most 20 ps, because
-each one reads P at fixed times on its rising edge. The flop's looser search settings put
-that reading 20 % off. The EN figures at the middle point (90 ps CLK, 60 ps EN) are:
+rising came out 186 ps at tt_025C_1v80 (90 ps CLK, 60 ps EN, 18 fF on P), and after one
+cycle 228 ps. The trials take steps of at most 20 ps, because each one reads P at fixed
+times on its rising edge. The EN figures at the middle point (90 ps CLK, 60 ps EN, 24 fF on
+P) are:
 
 .. list-table::
    :header-rows: 1
@@ -262,22 +265,22 @@ that reading 20 % off. The EN figures at the middle point (90 ps CLK, 60 ps EN) 
      - tt_025C_1v80
      - ss_100C_1v60
    * - setup, EN rising and falling
-     - 228 and 282 ps
-     - 357 and 395 ps
+     - 223 and 284 ps
+     - 352 and 397 ps
    * - hold, EN rising and falling
-     - -68 and -265 ps
-     - -100 and -365 ps
+     - -67 and -268 ps
+     - -97 and -370 ps
 
 The enable run of the pulse bench keeps EN 500 ps before and 100 ps after each edge, clear
 of every setup and hold at 50 ps ramps. At the top CLK ramp of 270 ps the setup for EN
-falling at ss_100C_1v60 reaches 540 ps, which a block flow reads from the Liberty.
+falling at ss_100C_1v60 reaches 543 ps, which a block flow reads from the Liberty.
 
 signoff's arcs check simulates plat_1 again at both corners, and every delay, slew,
 constraint, capacitance and energy item passed in a local run on the tree of this change.
 It cannot run pgen_1, because it judges P only at the end of each step, where every pulse
 has ended, and a ``vectors`` sequence did not change that. ``tests/test_pulse_views.py``
 stands in (pending row ``whips:arcs:whips__pgen_1/*/run``). It sets the CLK to P delays at
-90 ps and 9 fF beside a second ngspice run within 2 %, and it requires each EN setup and
+90 ps and 11 fF beside a second ngspice run within 2 %, and it requires each EN setup and
 hold to work 5 % beyond the table and to fail 30 % short of it, as signoff's own rule does
 for other cells. The Verilog model of pgen_1 has no specify path yet (pending row
 ``whips:liberty:whips__pgen_1/specify``), because a path delay on P adds the fall delay to

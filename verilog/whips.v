@@ -45,10 +45,10 @@ module whips__plat_1 (D, P, Q, VGND, VNB, VPB, VPWR);
 
   specify
     (D => Q) = (0.168, 0.174);
-    (posedge P => (Q +: D)) = (0.142, 0.157);
-    $setuphold(negedge P, posedge D, 0.139, -0.115);
-    $setuphold(negedge P, negedge D, 0.117, -0.074);
-    $width(posedge P, 0.114);
+    (posedge P => (Q +: D)) = (0.146, 0.161);
+    $setuphold(negedge P, posedge D, 0.144, -0.118);
+    $setuphold(negedge P, negedge D, 0.122, -0.073);
+    $width(posedge P, 0.122);
   endspecify
 endmodule
 
