@@ -105,12 +105,12 @@ signoff: all
 	$(call timed,signoff) signoff run signoff/whips.toml
 
 test:
-	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile tests
+	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
 
 check: all cases block
 	$(call timed,signoff) signoff run signoff/whips.toml
 	$(call timed,signoff cases) signoff run signoff/cases.toml --only drc,abutment,lvs,lef
-	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile tests
+	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
 
 clean:
 	rm -rf build
