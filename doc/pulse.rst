@@ -254,9 +254,11 @@ beyond what pgen_1 gives. OpenSTA on one pgen_1 with four plat_1 and 5 fF on P
 Each EN trial first clocks the cell once with the old EN, because a pulse generator that
 has just been clocked starts its pulse later than one at rest. From rest the setup for EN
 rising came out 186 ps at tt_025C_1v80 (90 ps CLK, 60 ps EN, 18 fF on P), and after one
-cycle 228 ps. The trials take steps of at most 20 ps, because each one reads P at fixed
-times on its rising edge. The EN figures at the middle point (90 ps CLK, 60 ps EN, 24 fF on
-P) are:
+cycle 228 ps. The trials run at the session's tolerances and steps of up to 200 ps, like the
+flop's. Each one reads P at fixed times on its rising edge, but local runs of this tree on
+2026-12-21 with steps of at most 20 ps gave every EN entry at both corners within 1 ps of
+these, for a fifth more time. The EN figures at the middle point (90 ps CLK, 60 ps EN, 24 fF
+on P) are:
 
 .. list-table::
    :header-rows: 1

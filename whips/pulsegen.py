@@ -12,10 +12,6 @@ from whips.errors import WhipsError
 from whips.sequential import Event, stimulus
 
 ARCS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-# A trial reads P at fixed times on its rising edge, so its searches also take steps of at
-# most 20 ps: with 200 ps steps at reltol 1e-3 and trtol 1, setup for EN rising came out
-# 181 ps against 225 ps from a run at 5 ps steps.
-SEARCH_STEP = "20p"
 # a pulse counts when it is at least this share of the reference pulse wide
 WIDTH_SHARE = 0.9
 
@@ -182,7 +178,7 @@ def control(bench, entry, transient_file):
     lines += ["let te = 0"] + leakage_control(bench, entry) + [f"source {transient_file}"]
     lines += delay_section(bench, entry)
     for arc in ARCS:
-        lines += sequential.constraint_section(bench, entry, arc, trials=trial, largest_step=SEARCH_STEP)
+        lines += sequential.constraint_section(bench, entry, arc, trials=trial)
     return "\n".join(lines + [".endc", ".end", ""])
 
 

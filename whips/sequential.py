@@ -586,7 +586,7 @@ def pulse_search(arc, rounds, body):
     return floor + ["  " + line for line in search] + ["end"]
 
 
-def constraint_section(flop, entry, arc, trials=None, largest_step=LARGEST_STEP):
+def constraint_section(flop, entry, arc, trials=None):
     """Loops over the constraint grid of ARC, each point searched from its neighbours.
 
     The start is the neighbour's result moved by the step between the two
@@ -595,7 +595,7 @@ def constraint_section(flop, entry, arc, trials=None, largest_step=LARGEST_STEP)
     steps = flop.clock_transition if arc.startswith("pulse") else flop.input_transition
     values = [steps[p] for p in flop.constraint_points]
     ratios = [0.0, 0.0] + [(values[k] - values[k - 1]) / (values[k - 1] - values[k - 2]) for k in range(2, len(values))]
-    body = trial_body(flop, arc, trials, largest_step)
+    body = trial_body(flop, arc, trials)
     # a guess for this corner starts the first point with the near round, and no guess with the wide one
     guess = flop.guess_ps.get(entry["name"], {}).get(arc)
     first_known = 0 if guess is None else 1
