@@ -154,9 +154,9 @@ width within 1 ps.
 Results
 -------
 
-The figures come from the pulse bench in the CI run of commit 18143d7 on 2026-12-20,
-pinned to two cores, on the netlists that ``signoff extract`` writes with resistance. A
-local sign-off run of the same sources gave the same figures.
+The figures come from the pulse bench in the CI run of commit a5cef12 on 2026-12-21, pinned
+to two cores, on the netlists that ``signoff extract`` writes with resistance. The cells and
+the bench are the ones committed now.
 
 .. list-table::
    :header-rows: 1
@@ -167,29 +167,29 @@ local sign-off run of the same sources gave the same figures.
      - ff_100C_1v95
      - limits (tt, ss, ff)
    * - pulse width, narrowest and widest (ps)
-     - 203.3, 204.4
-     - 299.2, 304.6
-     - 163.9, 165.1
+     - 196.9, 198.4
+     - 290.2, 295.4
+     - 157.1, 158.5
      - 60 to 220, 100 to 450, 45 to 170
    * - least writing P width of plat_1 (ps)
      - 106
-     - 149
-     - 86
+     - 153
+     - 90
      -
    * - margin, narrowest pulse over least writing width
-     - 1.92
-     - 2.01
-     - 1.91
+     - 1.86
+     - 1.90
+     - 1.75
      - at least 1.25
    * - clock-to-Q from CLK, Q rising (ps)
-     - 299.0
-     - 450.4
-     - 236.8
+     - 311.7
+     - 473.0
+     - 246.5
      - 330, 590, none
    * - clock-to-Q from CLK, Q falling (ps)
-     - 312.0
-     - 476.5
-     - 240.3
+     - 328.9
+     - 501.4
+     - 253.0
      - 330, 590, none
    * - enable errors
      - 0
@@ -197,16 +197,15 @@ local sign-off run of the same sources gave the same figures.
      - 0
      - 0
 
-The two rows with the least room are the pulse width at ff_100C_1v95, 5 ps inside its
-upper bound, and the Q-falling clock-to-Q at tt_025C_1v80, 18 ps inside its bound. A
-wider pulse would help the margin, which has plenty of room, but not the fast corner's
-window, so any later change to the P load or the chain must be checked there first.
+The row with the least room is the Q-falling clock-to-Q at tt_025C_1v80, 1.1 ps inside its
+bound, and the pulse width at ff_100C_1v95 is 11.5 ps inside its upper bound. Any later
+change to the P load, the chain or the latch must be checked at both first.
 
 The deliberate test fault that cuts the width chain to one inverter (the fault entry
 ``pgen_1_one_stage_chain``) must fail row plat_1_pulse_margin. In the same run the faulted
-cell drew at 17.94 um, and its pulses were 111 to 113 ps wide at tt_025C_1v80, 168 to 172 ps at ss_100C_1v60
-and 89 to 91 ps at ff_100C_1v95, for margins of 1.05, 1.13 and 1.03. The row failed at all
-three corners.
+cell drew at 18.40 um, and its pulses were 97 to 102 ps wide at tt_025C_1v80, 148 to 155 ps
+at ss_100C_1v60 and 74 to 78 ps at ff_100C_1v95, for margins of 0.92, 0.97 and 0.83. The
+row failed at all three corners.
 
 Liberty
 -------

@@ -41,15 +41,15 @@ with VDDV at VDD and VSSV at 0 (design notes "Characterisation").
 whips__pgen_1 and whips__plat_1 make a pulsed register. pgen_1 gives a pulse on P at
 each rising CLK at which EN, latched while CLK is low, is high, and one pgen_1 drives the P
 pins of up to four plat_1, static latches that are transparent while P is high. P must
-come straight from pgen_1, never through a buffer. In the CI run of commit 18143d7 on
-2026-12-20, on the extracted cells with four latches and 5 fF on P, the pulse was 203 to
-204 ps wide at tt_025C_1v80 (164 to 165 ps at ff_100C_1v95), 1.9 times the least pulse
-that writes a latch at every corner, and CLK to Q took 299 ps (Q rising) and 312 ps
-(Q falling) at tt_025C_1v80 and 450 and 477 ps at ss_100C_1v60. pgen_1 is 19.78 um wide
-and plat_1 5.98 um (6.90 um in that run; the generator's cut gates have narrowed it since).
-Both are in the Liberty: P of pgen_1 is a pulse clock whose rise and
-fall follow the rising CLK, EN has setup and hold against that edge, and plat_1 is a latch
-with P as its enable. The design notes "Pulse generator and pulsed latch" describe both
+come straight from pgen_1, never through a buffer. In the CI run of commit a5cef12 on
+2026-12-21, on the extracted cells with four latches and 5 fF on P, the pulse was 197 to
+198 ps wide at tt_025C_1v80 (157 to 158 ps at ff_100C_1v95), 1.75 to 1.90 times the least
+pulse that writes a latch, and CLK to Q took 312 ps (Q rising) and 329 ps (Q falling) at
+tt_025C_1v80 and 473 and 501 ps at ss_100C_1v60. pgen_1 is 19.78 um wide and plat_1
+5.98 um. Both are in the Liberty: P of pgen_1 is a pulse clock whose rise and fall follow
+the rising CLK, it is characterised to 24 fF on P (four plat_1 P pins and 5 fF of wire are
+22.7 fF), EN has setup and hold against that edge, and plat_1 is a latch with P as its
+enable. The design notes "Pulse generator and pulsed latch" describe both
 cells, the pulse bench and their Liberty.
 
 The second flop, the retention latch, the second pulsed latch, the zigzag inverters and
