@@ -29,7 +29,7 @@ bench-check:
 
 # two cells at a time; each solve uses one worker
 synth:
-	$(MAKE) --no-print-directory -j2 $(CELLS:%=build/gds/%.gds)
+	$(call timed,synth cells) $(MAKE) --no-print-directory -j2 $(CELLS:%=build/gds/%.gds)
 
 define synth_rule
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).cdl cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
@@ -39,7 +39,7 @@ $(foreach cell,$(CELLS),$(eval $(call synth_rule,$(cell))))
 
 # routing cases of the generator, drawn as cells of their own and judged by signoff/cases.toml
 cases:
-	$(MAKE) --no-print-directory -j2 $(CASES:%=build/cases/gds/%.gds)
+	$(call timed,synth cases) $(MAKE) --no-print-directory -j2 $(CASES:%=build/cases/gds/%.gds)
 
 define case_rule
 build/cases/gds/$(1).gds build/cases/lef/$(1).lef &: tests/cases/cells/$(1)/$(1).cdl tests/cases/cells/$(1)/$(1).toml tech/template.toml $(wildcard whips/*.py)
