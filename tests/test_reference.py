@@ -122,7 +122,9 @@ def latch_figures(monkeypatch, tmp_path):
     constraints = {arc: [0.02] * count if arc in sequential.PULSES else [[0.02] * count] * count
                    for arc in sequential.arcs_of(latch)}
     figures = {"constraints": constraints,
-               "index": {"constraint_clock": [0.02, 0.06, 0.1], "constraint_input": [0.01, 0.06, 0.25]}}
+               "index": {"clock_transition": latch.clock_transition, "input_transition": latch.input_transition,
+                         "load": latch.load, "constraint_clock": [0.02, 0.07, 0.12],
+                         "constraint_input": [0.01, 0.06, 0.25]}}
     monkeypatch.setattr(reference, "characterised", lambda root, corner, cell: figures)
     monkeypatch.setattr(reference, "delays", lambda flop, figures, i, j: {})
     monkeypatch.setattr(spice, "corner", lambda root, corner: {"name": corner, "vdd": 1.8})
@@ -138,7 +140,7 @@ def test_comparison_flags_each_entry_and_writes_its_table(monkeypatch, latch_fig
     flagged = [row for row in rows if not row["agrees"]]
     assert flagged == ([] if agreed else [next(row for row in rows if (row["arc"], row["clock"]) == ("setup_fall", 2))])
     setup = next(row for row in rows if (row["arc"], row["clock"]) == ("setup_fall", 2))
-    assert (setup["input"], setup["clock_ns"], setup["input_ns"]) == (1, 0.1, 0.06)
+    assert (setup["input"], setup["clock_ns"], setup["input_ns"]) == (1, 0.12, 0.06)
     written = latch_figures / "build" / "reference" / CORNER / "whips__plat_1" / "comparison.json"
     assert json.loads(written.read_text()) == rows
 
@@ -151,6 +153,14 @@ def test_command_fails_on_a_miss_and_passes_without(monkeypatch, latch_figures):
     monkeypatch.setattr(reference, "run_entry", fake_rows({}))
     passed = runner.invoke(cli.main, ["reference", "whips__plat_1", "--corner", CORNER, "--root", str(latch_figures)])
     assert passed.exit_code == 0 and "MISSES" not in passed.output
+
+
+def test_a_characterisation_on_other_index_ranges_fails(monkeypatch, latch_figures):
+    figures = reference.characterised(latch_figures, CORNER, "whips__plat_1")
+    figures["index"]["clock_transition"] = [0.02, 0.04, 0.06, 0.08, 0.1]
+    monkeypatch.setattr(reference, "run_entry", fake_rows({}))
+    with pytest.raises(WhipsError, match="other index ranges"):
+        reference.compare(latch_figures, "whips__plat_1", CORNER)
 
 
 def test_a_failing_run_stops_the_comparison(monkeypatch, latch_figures):

@@ -115,12 +115,16 @@ def compare(root, cell, corner, input_points=(), jobs=1):
     flop = sequential.flop_from(cell, subckt.ports, data, root / "build" / "extracted" / f"{cell}.spice")
     entry = spice.corner(root, corner)
     figures = characterised(root, corner, cell)
+    index = figures.get("index", {})
+    if [index.get("clock_transition"), index.get("input_transition"), index.get("load")] != [
+            flop.clock_transition, flop.input_transition, flop.load]:
+        raise WhipsError("reference", f"{cell}: the characterisation at {corner} was run on other index ranges "
+                                      "than the cell's TOML gives; run whips char again")
     points = list(input_points) or [len(flop.constraint_points) // 2]
     folder = root / "build" / "reference" / corner / cell
     work = [(arc, i, j, folder / f"{arc}_{i}_{j}") for arc, i, j in entries(flop, points)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         rows = list(pool.map(lambda item: run_entry(flop, entry, root, figures, item[3], *item[:3]), work))
-    index = figures["index"]
     for row in rows:
         row["clock_ns"] = index["constraint_clock"][row["clock"]]
         row["input_ns"] = None if row["arc"] in sequential.PULSES else index["constraint_input"][row["input"]]

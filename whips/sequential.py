@@ -16,7 +16,7 @@ REST_SHARE = {"VDDV": 1.0, "VSSV": 0.0}
 SOLVER = "klu method=gear trtol=0.15"
 # Delays and searches both need a tighter relative tolerance than the default 1e-3, at which a
 # 31 ps slew came out 8 % slow against a run at 2 ps steps. A search trial near its boundary
-# is as sensitive: at trtol 1 its Q crossed early and setups came out up to 26 ps short.
+# is as sensitive: at trtol 1 its Q crossed early and constraints came out up to 45 ps short.
 TRANSIENT_OPTIONS = "reltol=3e-4 trtol=0.15"
 PRINT_STEP = "10p"
 LARGEST_STEP = "200p"
