@@ -1,77 +1,67 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a two-core machine. The installs take wall time on both
-cores, so everything after them must fit in 100 core-minutes. We measure every stage with
-the whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an
-empty HOME, and the Makefile prints each stage's wall and CPU time as ``stage NAME: ...``.
+CI must end within 60 minutes on a two-core machine. Each stage has a line in wall minutes
+on two cores, and the lines add up to 55, which leaves five minutes for a slower machine.
+We measure with the whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean
+clone with an empty HOME and the shared folder beside it. The Makefile prints each stage's
+wall and CPU time as ``stage NAME: ...``.
 
-The figures below come from the CI run of commit 09cdead on 2026-12-21, a clean clone with
-an empty HOME and the whole ``.ci/run`` pinned to cores 0 and 1 (``taskset -c 0,1``). Core
-time is user plus system time. Every stage ran to its end and the run passed.
+The figures below come from the CI run of commit 95e44b6 on 2026-12-21, run that way on an
+otherwise idle machine. Core time is user plus system time. Every stage ran to its end and
+the run passed in 32.3 minutes (``make check`` 1920 s), with 583 unit tests passing, 10
+listed misses, SIGNOFF OPEN with every failing item on a pending row, and the cases' drc,
+abutment, lvs and lef passing.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - budget
+     - line (wall minutes)
      - measured wall
-     - measured core time
+     - core time
      - what ran
    * - installs
-     - 5 min wall
-     - 17 s
+     - 2
+     - 15 s
      -
      - apt-get (make, patch, time, util-linux) and the pinned Python packages
    * - template check and synth
-     - 8 core-min
-     - 299 s
-     - 301 s
-     - five of eleven cells (the flop 47.0 s, whips__pgen_1 24.8 s) and the nine routing and
-       density cases (msflop 115.2 s, tspc 32.9 s, latch 24.1 s), one after the other
+     - 5
+     - 215 s
+     - 376 s
+     - the template check, five of eleven cells two at a time (65 s) and the nine routing and
+       density cases two at a time (149 s, which is msflop alone)
    * - extract
-     - 2 core-min
-     - 6.2 s
-     - 10.1 s
+     - 1
+     - 6 s
+     - 11 s
      - ``signoff extract`` on the five cells and on sky130_fd_sc_hd__dfxtp_1
    * - characterisation
-     - 25 core-min
-     - 572 s
-     - 1082 s
+     - 12
+     - 569 s
+     - 1113 s
      - ``whips char`` at tt_025C_1v80 and ss_100C_1v60 side by side, one ngspice session per
        cell and corner
    * - block place and route
-     - 6 core-min
-     - 106 s
-     - 134 s
-     - ``make block``: OpenROAD-flow-scripts on zpipe and OpenSTA at both corners
+     - 3
+     - 111 s
+     - 131 s
+     - the flow of ``make block``; its synth step had nothing to do, and OpenSTA at both
+       corners adds a few seconds
    * - sign-off run
-     - 55 core-min
-     - 610 s
-     - 1127 s
-     - ``signoff run signoff/whips.toml`` whole (581 s wall, 1072 core-s), with the routed
-       check on the block, and ``signoff run signoff/cases.toml --only drc,abutment,lvs,lef``
-       on the nine cases (29 s wall)
+     - 26
+     - 760 s
+     - 1380 s
+     - ``signoff run signoff/whips.toml`` whole (728 s), with the routed check on the block and
+       the pulse-chain fault entry, and ``signoff run signoff/cases.toml --only
+       drc,abutment,lvs,lef`` on the nine cases (32 s)
    * - unit tests
-     - 6 core-min
-     - 334 s
-     - 334 s
-     - 529 pytest cases and 8 listed misses; ngspice second runs of the flop, pulse
-       generator and pulse bench at tt, the block's functional test in Icarus Verilog, and
-       the two flop cases routed at their first placement
-   * - whole ``.ci/run``
-     - 60 min wall
-     - 1949 s
-     -
-     - the lines above plus make's own work
-
-The unit-test line is 6 core-minutes here against the architecture's 4; it grew to 6 with
-the second-run tests of the flop's and pulse generator's views, and it still fits inside the
-100 core-minutes after the installs. The CI run of commit 80f8fc8 (the same generator
-without msflop among the cases and without the block's pin constraints) took 315 s of wall
-time and 487 s of CPU in the block flow, over its 6 core-minutes, because one met3 spacing
-violation at the EN pin took 14 detailed-routing iterations to clear ("Test block",
-Results); the pin constraints of 09cdead brought the flow back to 134 core-seconds.
+     - 6
+     - 252 s
+     - 499 s
+     - two pytest workers, each taking whole files, the longest first
+       (``tests/conftest.py``)
 
 Characterisation per cell and corner, from the same run (each session is one ngspice
 process, so its wall time is its core time):
@@ -84,85 +74,44 @@ process, so its wall time is its core time):
      - ss_100C_1v60 (s)
      - what runs
    * - whips__tspcpf_1
-     - 181.4
-     - 163.1
+     - 233.8
+     - 229.5
      - twelve leakage states at rest and twelve at the droop, 25 delay points with CLK up to
-       270 ps, about 460 search trials at tt
+       270 ps, 450 to 490 search trials
    * - whips__pgen_1
-     - 333.5
-     - 310.6
-     - four leakage states, 25 delay points, about 260 EN search trials at the delay loop's
-       tolerances and steps of at most 20 ps
+     - 266.6
+     - 238.5
+     - four leakage states, 25 delay points with P loads up to 24 fF, about 260 EN search
+       trials
    * - whips__plat_1
-     - 40.5
-     - 25.8
+     - 51.3
+     - 55.1
      - six leakage states, 25 delay points, the latch's searches
    * - whips__zswn_4
-     - 2.3
-     - 1.2
+     - 1.3
+     - 1.6
      - one operating point and one transient
    * - whips__zswp_4
-     - 4.2
-     - 2.1
+     - 2.5
+     - 3.2
      - one operating point and one transient
    * - sky130_fd_sc_hd__dfxtp_1
-     - 6.4
-     - 4.9
+     - 10.7
+     - 12.5
      - the datasheet point only
 
-pgen_1 is the largest line, because its EN trials read P at fixed times and need tight
-tolerances ("Pulse generator and pulsed latch", Liberty). The eight other cells of the
-plan must fit the remaining 7 core-minutes of the characterisation line, so that line
-will have to grow, or the flop's and pgen_1's searches get cheaper, before they land.
+Every search trial runs at the delay loop's tolerances ("Characterisation", Solver
+settings), which made the flop's and the latch's sessions about 1.5 times longer, and
+pgen_1's EN trials no longer keep their own 20 ps largest step, which made its session a
+fifth shorter. The line stands at 9.5 of its 12 minutes with three of the nine logic cells
+characterised, so the cells still to come need cheaper searches before they land, as the
+architecture says of pgen_1 and zcg_1.
 
-Synth per cell, pinned to one core
-----------------------------------
+Synth per case
+--------------
 
-Every case must draw in under 60 s on one core. A local run of commit 5f5274f on
-2026-12-20, each ``whips synth`` pinned to core 0 (``taskset -c 0``), gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - wall (s)
-     - width (um)
-     - kit cell of the same function, width (um)
-   * - chain
-     - 2.0
-     - 2.30
-     - two inv_1, 2.76
-   * - nand2
-     - 2.0
-     - 2.30
-     - nand2_1, 1.38
-   * - latch
-     - 4.9
-     - 5.98
-     - dlxtp_1, 5.52
-   * - tspc
-     - 17.3
-     - 11.04
-     - dfxtp_1, 7.36
-   * - tspcnf (local run of commit 89544b5, ``taskset -c 6``)
-     - 10.1
-     - 13.34
-     - dfxtp_1, 7.36
-   * - whips__tspcpf_1 (local run of commit 969ca53, third sizing)
-     - 18.5
-     - 18.86
-     - dfxtp_1, 7.36
-   * - whips__zswn_4 (local run of commit 4c256af, dog-bone regions)
-     - 1.7
-     - 4.14
-     -
-   * - whips__zswp_4 (the first drawing, before the redraw for abutment to 5.06 um)
-     - 2.0
-     - 3.68
-     -
-
-The cases as drawn now, from the stage lines of the CI run of 09cdead (each ``whips synth``
-alone on the two cores, and the command uses one):
+Every case should draw in under 60 s on one core. From the stage lines of the same run
+(two cases side by side, each ``whips synth`` on one core):
 
 .. list-table::
    :header-rows: 1
@@ -172,51 +121,45 @@ alone on the two cores, and the command uses one):
      - width (um)
      - kit cell of the same function, width (um)
    * - chain
-     - 3.1
+     - 1.9
      - 1.84
      - two inv_1, 2.76
    * - nand2
-     - 2.8
+     - 1.8
      - 1.84
      - nand2_1, 1.38
    * - latch
-     - 24.1
+     - 16.2
      - 5.52
      - dlxtp_1, 5.52
    * - tspc
-     - 32.9
+     - 57.0
      - 10.58
      - dfxtp_1, 7.36
    * - tspcnf
-     - 10.4
+     - 12.4
      - 13.34
      - dfxtp_1, 7.36
    * - inv
-     - 1.9
+     - 2.5
      - 1.38
      - inv_1, 1.38
    * - dlatch
-     - 8.4
+     - 10.5
      - 7.36
      - dlxtp_1, 5.52 (hand layout of the same devices)
    * - clkgate
-     - 14.1
+     - 14.5
      - 7.82
      - dlclkp_1, 6.44 (hand layout of the same devices)
    * - msflop
-     - 115.2
+     - 148.9
      - 10.58
      - dfxtp_1, 7.36 (hand layout of the same devices)
 
-msflop breaks the 60 s that every case must draw in: it routes only after every narrower
-drawing has failed ("Layout generator", Density cases). msflopr is not drawn in
-CI, because it routes at no width the generator tries (a local run failed all 24 of its
-drawings).
-
-With five of eleven cells drawn, three logic cells characterised, the routed block and one
-fault entry, the run of 09cdead uses about 50 of its 100 core-minutes (2987 core-seconds
-after the installs). The sign-off run and characterisation are the largest lines, and
-inside the sign-off run the spec, logic and arcs checks each took about 432 s of wall
-time, sharing the two cores. The stages that will grow are characterisation (eight more logic cells at two
-corners), the sign-off run as the benches and the three other fault entries land, and the
-block as the zigzag cells and zcg_1 join it.
+msflop breaks the 60 s: it routes only after every narrower drawing has failed ("Layout
+generator", Density cases), and it took 115 s, 160 s and 199 s in earlier CI runs on the
+same machine. It starts first, so the other eight cases draw beside it and the stage is
+msflop's time. msflopr is not drawn in CI, because it routes at no width the generator
+tries. Of the cells, whips__tspcpf_1 drew in 65.1 s and whips__pgen_1 in 30.7 s, the other
+three in under 8 s each, beside it.

@@ -121,9 +121,9 @@ key leaves signoff's pending list.
        counted at a third to a tenth of its real number of runs.
      - high
      - ff_100C_1v95 carries specification rows only, and signoff accepts a corner with no
-       Liberty and notes it. Everything after the installs must fit in 100 core-minutes.
-       Constraint tables are three by three with warm-started searches, and kit cells run
-       at datasheet points only (architecture, "Sign-off and CI").
+       Liberty and notes it. Each stage has a line in wall minutes on two cores, and the
+       lines add up to 55. Constraint tables are three by three with warm-started searches,
+       and kit cells run at datasheet points only (architecture, "Sign-off and CI").
      - the measured stages in "CI budget"
    * - 10
      - All four paths switch together through switches sized at one tenth, so the footer
