@@ -299,9 +299,10 @@ def constraint_entry(kind, sense, ramp_point):
 
 
 def capture(factory, entry, clock, ramp, moved, old, new, captured, title):
-    """Q at 11 ns and the delay (ps) from the CLK edge centred on 9 ns to Q taking CAPTURED, with D at
-    OLD up to the edge at 4 ns, which Q takes first, and moving to NEW at MOVED (ns); also the
-    Liberty's clock-to-Q of that change of Q."""
+    """Q first takes the level other than CAPTURED at the CLK edge at 4 ns, then D moves from OLD
+    to NEW at MOVED (ns) around the edge centred on 9 ns. Gives the delay (ps) from that edge to Q
+    taking CAPTURED and the Liberty's clock-to-Q of that change of Q, and fails where Q at 11 ns
+    does not hold CAPTURED."""
     vdd = entry["vdd"]
     full = ramp / 0.6
     data = [(0, old), (moved - full / 2, old), (moved + full / 2, new)]
