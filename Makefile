@@ -7,6 +7,8 @@ CHAR_CELLS = whips__tspcpf_1 whips__pgen_1 whips__plat_1 whips__zswn_4 whips__zs
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
 CASES = msflop tspc latch clkgate dlatch tspcnf chain nand2 inv
 LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
+# two workers, each taking whole test files, the longest first (tests/conftest.py)
+UNIT_TESTS = $(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
 timed = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s sys"
 
 .PHONY: all template-check bench-check synth extract char liberty verilog datasheet reference views cases block check test signoff clean
@@ -105,12 +107,12 @@ signoff: all
 	$(call timed,signoff) signoff run signoff/whips.toml
 
 test:
-	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
+	$(call timed,unit tests) $(UNIT_TESTS)
 
 check: all cases block
 	$(call timed,signoff) signoff run signoff/whips.toml
 	$(call timed,signoff cases) signoff run signoff/cases.toml --only drc,abutment,lvs,lef
-	$(call timed,unit tests) $(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
+	$(call timed,unit tests) $(UNIT_TESTS)
 
 clean:
 	rm -rf build

@@ -74,18 +74,14 @@ def delays(flop, figures, i, j):
 
 def deck(flop, entry, root, arc, i, j, start_ps, references):
     """One entry's search, from START_PS, with the session's trial at the reference settings."""
-    vdd = float(entry["vdd"])
     circuit = sequential.transient_circuit(flop, entry, root, f"{flop.name} {arc} ({i}, {j}) at fine steps")
     clock, data = flop.constraint_points[i], flop.constraint_points[j]
     data_ramp = flop.clock_transition[clock] if arc in sequential.PULSES else flop.input_transition[data]
-    lines = [".control", f"let vdd = {vdd:g}", f"let half = {vdd / 2:g}", f"let low10 = {0.1 * vdd:g}",
-             f"let high90 = {0.9 * vdd:g}", f"let slot = {flop.slot_ns:g}n", f"let i = {i}", f"let j = {j}",
-             f"let cr = {flop.clock_transition[clock] / 0.6:.6g}n", f"let ir = {data_ramp / 0.6:.6g}n",
-             f"alter cload = {flop.load[flop.constraint_load]:.6g}p", f"option {OPTIONS}",
-             f"let origin = {start_ps:.6g}", "let found = 0"]
+    lines = sequential.preamble(flop, entry, len(sequential.states(flop)))
+    lines += [f"let i = {i}", f"let j = {j}", f"let cr = {flop.clock_transition[clock] / 0.6:.6g}n",
+              f"let ir = {data_ramp / 0.6:.6g}n", f"alter cload = {flop.load[flop.constraint_load]:.6g}p",
+              f"option {OPTIONS}", f"let origin = {start_ps:.6g}"]
     lines += [f"let {name} = {value:.6g}" for name, value in references.items()]
-    for name in ("x", "step", "hi", "lo", "ok", "floorok", "width"):
-        lines.append(f"let {name} = 0")
     body = sequential.trial_body(flop, arc, largest_step=LARGEST_STEP)
     rounds = [nutmeg.rounds_for(NEAR_REACH_PS), nutmeg.rounds_for(sequential.WIDE_REACH_PS)]
     if arc in sequential.PULSES:
