@@ -251,12 +251,13 @@ def test_kit_split_against_its_own_liberty():
 
 # the slowest CLK ramp
 
-def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=(), largest_step="10p"):
+def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=(), largest_step="10p", high_ns=2.5):
     vdd = entry["vdd"]
     full = ramp_ns / 0.6
     clock = [(0, 0)]
     for edge in (4.0, 9.0):
-        clock += [(edge - full / 2, 0), (edge + full / 2, vdd), (edge + 2.5 - full / 2, vdd), (edge + 2.5 + full / 2, 0)]
+        clock += [(edge - full / 2, 0), (edge + full / 2, vdd), (edge + high_ns - full / 2, vdd),
+                  (edge + high_ns + full / 2, 0)]
     body = [f'.include "{extracted(FLOP)}"',
             f"vclk clk 0 {pwl(clock)}", f"vd d 0 {pwl(data)}", f"vslp slp 0 {pwl([(0, vdd), (1.0, vdd), (1.1, 0)])}",
             f"vpwr vpwr 0 {vdd}", f"vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0",
@@ -290,25 +291,26 @@ def test_clock_to_q_at_the_top_clock_ramp(tmp_path_factory, entry):
 CAPTURE_STEP = "2p"
 
 
-def constraint_entry(kind, sense, ramp_point):
-    """CLK ramp (the top one), D ramp and value (ns) of one entry of the flop's constraint tables."""
-    table = find(find(find(cell(FLOP), "pin", "D"), "timing", timing_type=kind), f"{sense}_constraint")
-    clock = float(table.get_array("index_1")[0][-1])
+def constraint_entry(kind, sense, ramp_point, clock_point=-1, corner=CORNER):
+    """CLK ramp, D ramp and value (ns) of one entry of the flop's constraint tables."""
+    table = find(find(find(cell(FLOP, corner), "pin", "D"), "timing", timing_type=kind), f"{sense}_constraint")
+    clock = float(table.get_array("index_1")[0][clock_point])
     ramp = float(table.get_array("index_2")[0][ramp_point])
     return clock, ramp, lookup(table, clock, ramp)
 
 
-def capture(factory, entry, clock, ramp, moved, old, new, captured, title):
+def capture(factory, entry, clock, ramp, moved, old, new, captured, title, settled=6.0, corner=CORNER, high_ns=2.5):
     """Q first takes the level other than CAPTURED at the CLK edge at 4 ns, then D moves from OLD
-    to NEW at MOVED (ns) around the edge centred on 9 ns. Gives the delay (ps) from that edge to Q
+    to NEW at MOVED (ns) around the edge centred on 9 ns. Where D must take OLD after the first
+    edge, its 100 ps ramp starts at SETTLED (ns). Gives the delay (ps) from the edge at 9 ns to Q
     taking CAPTURED and the Liberty's clock-to-Q of that change of Q, and fails where Q at 11 ns
     does not hold CAPTURED."""
     vdd = entry["vdd"]
     full = ramp / 0.6
     data = [(0, old), (moved - full / 2, old), (moved + full / 2, new)]
     if captured == old:
-        data = [(0, new), (6.0, new), (6.1, old)] + data[1:]
-    arc = find(find(cell(FLOP), "pin", "Q"), "timing", related_pin="CLK")
+        data = [(0, new), (settled, new), (settled + 0.1, old)] + data[1:]
+    arc = find(find(cell(FLOP, corner), "pin", "Q"), "timing", related_pin="CLK")
     load = float(find(arc, "cell_rise").get_array("index_2")[0][LOAD_INDEX])
     sense = "rise" if captured else "fall"
     half = vdd / 2
@@ -318,7 +320,7 @@ def capture(factory, entry, clock, ramp, moved, old, new, captured, title):
                             f"if level {'gt' if captured else 'lt'} {half}",
                             f"  meas tran tq when v(q)={half} {sense}=1 from=9n", "  let delay = (tq - 9n) * 1e12",
                             "end", "echo captured_v = $&level", "echo delay_ps = $&delay"],
-                           CAPTURE_STEP)
+                           CAPTURE_STEP, high_ns)
     target = 0.95 * vdd if captured else 0.0
     assert abs(figures["captured_v"] - target) <= 0.1 * vdd, figures
     return figures["delay_ps"], lookup(find(arc, f"cell_{sense}"), clock, load) * 1e3
@@ -357,6 +359,20 @@ def test_capture_at_the_top_ramp_with_d_moving_at_the_hold_time(tmp_path_factory
     old, new = (0, vdd) if sense == "rise" else (vdd, 0)
     delay, bound = capture(tmp_path_factory, entry, clock, ramp, 9.0 + hold, old, new, old,
                            f"hold {sense} at the top ramp")
+    assert delay <= 1.1 * bound, (delay, bound)
+
+
+def test_hold_at_the_fastest_clock_with_d_rising_while_clk_is_high(tmp_path_factory):
+    # the slow corner's fastest CLK, where the hold for D falling depends most on D's history: D rises
+    # 0.8 ns after the edge before, with CLK high for 1.25 ns, then falls the Liberty's hold time before
+    # the next edge, which must still take the 1
+    corner = "ss_100C_1v60"
+    entry = spice.corner(ROOT, corner)
+    vdd = entry["vdd"]
+    clock, ramp, hold = constraint_entry("hold_rising", "fall", 1, 0, corner)
+    assert clock == pytest.approx(0.02) and ramp == pytest.approx(0.06)
+    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 9.0 + hold, vdd, 0, vdd,
+                           "hold fall at the fastest clock", settled=4.75, corner=corner, high_ns=1.25)
     assert delay <= 1.1 * bound, (delay, bound)
 
 
