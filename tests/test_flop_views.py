@@ -251,11 +251,12 @@ def test_kit_split_against_its_own_liberty():
 
 # the slowest CLK ramp
 
-def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=(), largest_step="10p", high_ns=2.5):
+def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=(), largest_step="10p", high_ns=2.5,
+                 period_ns=5.0):
     vdd = entry["vdd"]
     full = ramp_ns / 0.6
     clock = [(0, 0)]
-    for edge in (4.0, 9.0):
+    for edge in (4.0, 4.0 + period_ns):
         clock += [(edge - full / 2, 0), (edge + full / 2, vdd), (edge + high_ns - full / 2, vdd),
                   (edge + high_ns + full / 2, 0)]
     body = [f'.include "{extracted(FLOP)}"',
@@ -263,7 +264,7 @@ def top_ramp_run(factory, entry, ramp_ns, load_pf, data, title, names, extra=(),
             f"vpwr vpwr 0 {vdd}", f"vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0",
             f"vddv vddv 0 {0.95 * vdd}", f"vssv vssv 0 {0.05 * vdd}",
             f"x1 clk d slp q vddv vgnd vnb vpb vpwr vssv {FLOP}", f"cq q 0 {load_pf}p",
-            ".control", "option reltol=3e-4", f"tran 1p 12n 0 {largest_step}", *extra, ".endc"]
+            ".control", "option reltol=3e-4", f"tran 1p {7.0 + period_ns:g}n 0 {largest_step}", *extra, ".endc"]
     return run(factory, entry, title, "\n".join(body), names)
 
 
@@ -299,12 +300,13 @@ def constraint_entry(kind, sense, ramp_point, clock_point=-1, corner=CORNER):
     return clock, ramp, lookup(table, clock, ramp)
 
 
-def capture(factory, entry, clock, ramp, moved, old, new, captured, title, settled=6.0, corner=CORNER, high_ns=2.5):
+def capture(factory, entry, clock, ramp, moved, old, new, captured, title, settled=6.0, corner=CORNER, high_ns=2.5,
+            period_ns=5.0):
     """Q first takes the level other than CAPTURED at the CLK edge at 4 ns, then D moves from OLD
-    to NEW at MOVED (ns) around the edge centred on 9 ns. Where D must take OLD after the first
-    edge, its 100 ps ramp starts at SETTLED (ns). Gives the delay (ps) from the edge at 9 ns to Q
-    taking CAPTURED and the Liberty's clock-to-Q of that change of Q, and fails where Q at 11 ns
-    does not hold CAPTURED."""
+    to NEW at MOVED (ns) around the next edge, PERIOD_NS later. Where D must take OLD after the
+    first edge, its 100 ps ramp starts at SETTLED (ns). Gives the delay (ps) from the next edge to
+    Q taking CAPTURED and the Liberty's clock-to-Q of that change of Q, and fails where Q 2 ns
+    after that edge does not hold CAPTURED."""
     vdd = entry["vdd"]
     full = ramp / 0.6
     data = [(0, old), (moved - full / 2, old), (moved + full / 2, new)]
@@ -314,13 +316,15 @@ def capture(factory, entry, clock, ramp, moved, old, new, captured, title, settl
     load = float(find(arc, "cell_rise").get_array("index_2")[0][LOAD_INDEX])
     sense = "rise" if captured else "fall"
     half = vdd / 2
+    edge = 4.0 + period_ns
     figures = top_ramp_run(factory, entry, clock, load, data, title, ["captured_v", "delay_ps"],
                            # Q that never takes CAPTURED has no crossing to measure
-                           ["meas tran level find v(q) at=11n", "let delay = 1e6",
+                           [f"meas tran level find v(q) at={edge + 2.0:g}n", "let delay = 1e6",
                             f"if level {'gt' if captured else 'lt'} {half}",
-                            f"  meas tran tq when v(q)={half} {sense}=1 from=9n", "  let delay = (tq - 9n) * 1e12",
+                            f"  meas tran tq when v(q)={half} {sense}=1 from={edge:g}n",
+                            f"  let delay = (tq - {edge:g}n) * 1e12",
                             "end", "echo captured_v = $&level", "echo delay_ps = $&delay"],
-                           CAPTURE_STEP, high_ns)
+                           CAPTURE_STEP, high_ns, period_ns)
     target = 0.95 * vdd if captured else 0.0
     assert abs(figures["captured_v"] - target) <= 0.1 * vdd, figures
     return figures["delay_ps"], lookup(find(arc, f"cell_{sense}"), clock, load) * 1e3
@@ -330,11 +334,11 @@ def capture(factory, entry, clock, ramp, moved, old, new, captured, title, settl
 # steps, and at 368 ps Q falls 253 ps after CLK against 1.1 times 225.6 ps.
 SETUP_FALL_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
                                     reason="the table lies 3 ps under the setup found at 2 ps steps")
-# The searches move D while CLK is low. Here D moves while CLK is high, after the edge before,
-# and the flop then needs about 4 ps more hold for D rising (88 against 84 ps) and 11 ps more for
-# D falling (-402 against -413 ps) at this CLK ramp.
-HOLD_HISTORY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                      reason="the hold depends on when D moved in the cycle before")
+# The trials hold CLK low for 1.75 ns before the edge, and the flop needs more hold for D rising
+# the longer CLK was low. This deck holds it low for 2.5 ns, and at the table's 87 ps Q falls
+# 249.8 ps after CLK against 1.1 times 225.6 ps.
+CLOCK_LOW_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                   reason="the hold for D rising grows with the time CLK was low before the edge")
 
 
 @pytest.mark.parametrize("sense", ["rise", pytest.param("fall", marks=SETUP_FALL_MISS)])
@@ -349,8 +353,7 @@ def test_capture_at_the_top_ramp_with_d_moving_at_the_setup_time(tmp_path_factor
     assert delay <= 1.1 * bound, (delay, bound)
 
 
-@pytest.mark.parametrize("sense", [pytest.param("rise", marks=HOLD_HISTORY_MISS),
-                                   pytest.param("fall", marks=HOLD_HISTORY_MISS)])
+@pytest.mark.parametrize("sense", [pytest.param("rise", marks=CLOCK_LOW_MISS), "fall"])
 def test_capture_at_the_top_ramp_with_d_moving_at_the_hold_time(tmp_path_factory, entry, sense):
     # Q first takes the other level, then the edge must capture the old D although D moves the
     # Liberty's hold time after it
@@ -373,6 +376,23 @@ def test_hold_at_the_fastest_clock_with_d_rising_while_clk_is_high(tmp_path_fact
     assert clock == pytest.approx(0.02) and ramp == pytest.approx(0.06)
     delay, bound = capture(tmp_path_factory, entry, clock, ramp, 9.0 + hold, vdd, 0, vdd,
                            "hold fall at the fastest clock", settled=4.75, corner=corner, high_ns=1.25)
+    assert delay <= 1.1 * bound, (delay, bound)
+
+
+@CLOCK_LOW_MISS
+def test_hold_at_the_fastest_clock_after_clk_stood_low(tmp_path_factory):
+    # D falls 0.8 ns after the edge before, while CLK is high, then CLK stays low for 18.75 ns, as
+    # behind a stopped clock gate, and D rises the Liberty's hold time after the next edge, which
+    # must still take the 0. At this entry the flop needed 46 ps at 2 ps steps with CLK low for
+    # 1.75 ns as in the trials, and 48.4, 50.4 and 51.8 ps after 3.75, 8.75 and 18.75 ns.
+    corner = "ss_100C_1v60"
+    entry = spice.corner(ROOT, corner)
+    vdd = entry["vdd"]
+    clock, ramp, hold = constraint_entry("hold_rising", "rise", 1, 0, corner)
+    assert clock == pytest.approx(0.02) and ramp == pytest.approx(0.06)
+    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 24.0 + hold, 0, vdd, 0,
+                           "hold rise after a stopped clock", settled=4.75, corner=corner, high_ns=1.25,
+                           period_ns=20.0)
     assert delay <= 1.1 * bound, (delay, bound)
 
 

@@ -25,6 +25,8 @@ def small_generator():
     data = cell_data()
     data["char"].update(clock_transition_ns=[0.02, 0.05], input_transition_ns=[0.01, 0.03],
                         load_pf=[0.002, 0.018], constraint_points=[0, 1], constraint_load_pf=0.018)
+    # the TOML's guesses are for its own three CLK points
+    del data["char"]["guess_ps"]
     return generator(data)
 
 

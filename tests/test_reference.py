@@ -96,6 +96,25 @@ def test_deck_searches_from_the_table_at_fine_steps():
     assert text.rstrip().endswith(".end") and text.count(".control") == 1
     pulse = reference.deck(flop, entry, ROOT, "pulse_low", 1, 0, 260.0, references)
     assert "pulse_low_floor" in pulse and "let ir = 0.15n" in pulse
+    # the late history moves D at slot 1.1, the early one at 1.6
+    late = reference.deck(flop, entry, ROOT, "hold_rise", 0, 1, 48.0, references, "late")
+    early = reference.deck(flop, entry, ROOT, "hold_rise", 0, 1, 48.0, references, "early")
+    assert "let cd0a = 1.1*slot - ir / 2" in late and "let cd0a = 1.6*slot - ir / 2" in early
+
+
+def test_entry_takes_the_worst_history_in_either_order(monkeypatch, tmp_path):
+    flop = bench("whips__tspcpf_1")
+    figures = {"constraints": {"hold_rise": [[0.05] * 3] * 3}}
+    for late, early in ((47.9, 44.0), (44.0, 47.9)):
+        found = {"late": late, "early": early}
+
+        def session(text, folder):
+            history = Path(folder).name
+            return f"@s hold_rise 0 1 {found[history]} {found[history] - 1}\n"
+        monkeypatch.setattr(spice, "session", session)
+        monkeypatch.setattr(reference, "delays", lambda flop, figures, i, j: {})
+        row = reference.run_entry(flop, spice.corner(ROOT, CORNER), ROOT, figures, tmp_path, "hold_rise", 0, 1)
+        assert row["reference_ps"] == 47.9 and row["histories"] == found
 
 
 def test_pulse_result_prefers_the_floor_and_a_missing_search_fails():
@@ -110,8 +129,9 @@ def fake_rows(offsets):
     def run_entry(flop, entry, root, figures, folder, arc, i, j):
         folder.mkdir(parents=True, exist_ok=True)
         table = reference.table_value(figures, arc, i, j)
-        return {"arc": arc, "clock": i, "input": j, "table_ps": table,
-                "reference_ps": table + offsets.get((arc, i), 0.0)}
+        value = table + offsets.get((arc, i), 0.0)
+        return {"arc": arc, "clock": i, "input": j, "table_ps": table, "reference_ps": value,
+                "histories": {"early": value}}
     return run_entry
 
 

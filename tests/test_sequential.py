@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from whips import sequential, spice
+from whips import nutmeg, sequential, spice
 from whips.errors import WhipsError
 from whips.synth import read_cell
 
@@ -103,7 +103,28 @@ def test_guesses_must_be_kept_per_corner():
     with pytest.raises(WhipsError):
         flop(data)
     data["char"]["guess_ps"] = {"tt_025C_1v80": {"setup_rise": 200}}
-    assert flop(data).guess_ps == {"tt_025C_1v80": {"setup_rise": 200.0}}
+    assert flop(data).guess_ps == {"tt_025C_1v80": {"setup_rise": [200.0]}}
+
+
+def test_guesses_start_the_first_column_of_each_clock_point():
+    data = cell_data()
+    data["char"]["guess_ps"] = {"tt_025C_1v80": {"hold_fall": [-180, -217, -304], "pulse_low": [216, 240]}}
+    bench = flop(data)
+    entry = {"name": "tt_025C_1v80"}
+    lines = sequential.constraint_section(bench, entry, "hold_fall")
+    assert lines.count("      let origin = -217") == 1 and lines.count("      let origin = -304") == 1
+    at = lines.index("      let origin = -304")
+    assert lines[at - 1] == "    if (i eq 2) and (j eq 0)"
+    lines = sequential.constraint_section(bench, entry, "pulse_low")
+    assert lines[lines.index("    let origin = 240") - 1] == "  if i eq 1"
+
+
+@pytest.mark.parametrize("value", [[], [1, 2, 3, 4], "200", [200, None], True])
+def test_garbled_guesses_fail(value):
+    data = cell_data()
+    data["char"]["guess_ps"] = {"tt_025C_1v80": {"setup_rise": value}}
+    with pytest.raises(WhipsError):
+        flop(data)
 
 
 @pytest.mark.parametrize("state", ["c1d1", "c1d0", "c0d1", "c0d0"])
@@ -129,6 +150,7 @@ def test_full_points_of_a_grid():
         data["char"][key] = data["char"][key][:1]
     data["char"]["constraint_points"] = [0]
     data["char"]["constraint_load_pf"] = data["char"]["load_pf"][0]
+    del data["char"]["guess_ps"]
     assert sequential.full_points(flop(data)) == [(0, 0)]
 
 
@@ -163,9 +185,11 @@ def synthetic_result(bench, entry, short_state, slowest_at_full):
         result["m"]["bias_leakage", k, 0] = 0.05
         result["m"]["bias_leakage_q", k, 0] = 0.95 * vdd if stored else 0.0
     for arc in sequential.arcs_of(bench):
+        first = sequential.histories(bench, arc)[0]
         for i in range(2):
             for j in range(2):
                 result["s"][arc, i, j] = (200.0, 199.0)
+                result["s"][f"{arc}.{first}", i, j] = (200.0, 199.0)
     assert any(number >= 0 for key, number in result["m"].items() if key[0] == "sequence") == (rows * columns > len(full))
     return result
 
@@ -175,6 +199,8 @@ def small_flop():
     data["char"].update(clock_transition_ns=[0.01, 0.015, 0.02], input_transition_ns=[0.01, 0.015, 0.02],
                         load_pf=[0.001, 0.002],
                         constraint_points=[0, 1], constraint_load_pf=0.001)
+    # the TOML's guesses are for its own three CLK points
+    del data["char"]["guess_ps"]
     return flop(data)
 
 
@@ -336,3 +362,119 @@ def test_latch_constraints_are_against_the_falling_enable():
     assert events[-1].time == "3*slot + x * 1e-12" and any("qm ge high90" in line for line in checks)
     with pytest.raises(WhipsError):
         sequential.trial(bench, "recovery")
+
+
+# histories of the constraint trials
+
+def moves(events):
+    return [(event.pin, event.level, event.time) for event in events]
+
+
+def test_late_history_moves_d_while_clk_is_high_after_the_edge_before():
+    bench = flop()
+    # hold for D rising: the edge before stores the 1, D falls 0.1 slot after it, before CLK falls
+    events, initial, _, _, _ = sequential.trial(bench, "hold_rise", "late")
+    assert initial["D"] == 1 and moves(events)[:4] == [("SLP", 0, "0.5*slot"), ("CLK", 1, "1*slot"),
+                                                      ("CLK", 0, "1.3*slot"), ("D", 0, "1.1*slot")]
+    events, initial, _, _, _ = sequential.trial(bench, "hold_rise", "early")
+    assert initial["D"] == 1 and ("D", 0, "1.6*slot") in moves(events)
+    # hold for D falling: the late history stores a 0 at an edge, the early one comes out of sleep
+    events, initial, _, _, _ = sequential.trial(bench, "hold_fall", "late")
+    assert initial["D"] == 0 and ("D", 1, "1.1*slot") in moves(events) and ("CLK", 1, "1*slot") in moves(events)
+    events, initial, _, _, _ = sequential.trial(bench, "hold_fall", "early")
+    assert initial["D"] == 1 and moves(events)[0] == ("SLP", 0, "1*slot") and ("CLK", 1, "1*slot") not in moves(events)
+    # every history leaves the value the trial starts from before its own edge
+    for arc in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal"):
+        for history in sequential.HISTORIES:
+            events, initial, _, _, _ = sequential.trial(bench, arc, history)
+            before = [event for event in events if "x" not in event.time and event.time != "2*slot"]
+            # a flop that starts asleep and has no event before its own edge holds 0
+            stored = (sequential.expected_output(bench, before, initial) or [0])[-1]
+            assert stored == (1 if arc in ("setup_fall", "hold_rise") else 0), (arc, history)
+
+
+def test_late_history_of_recovery_sleeps_after_clk_has_fallen():
+    events, initial, _, _, _ = sequential.trial(flop(), "recovery", "late")
+    assert initial == {"CLK": 0, "D": 0, "SLP": 1}
+    assert moves(events)[:5] == [("SLP", 0, "0.3*slot"), ("CLK", 1, "0.6*slot"), ("D", 1, "0.7*slot"),
+                                 ("CLK", 0, "0.9*slot"), ("SLP", 1, "1.2*slot")]
+    events, initial, _, _, _ = sequential.trial(flop(), "recovery", "early")
+    assert initial == {"CLK": 0, "D": 1, "SLP": 1} and len(events) == 2
+
+
+def test_latch_late_history_moves_d_while_p_is_high():
+    events, initial, _, _, _ = sequential.trial(latch(), "hold_fall", "late")
+    assert initial["D"] == 0 and moves(events)[:3] == [("P", 1, "1*slot"), ("P", 0, "1.3*slot"), ("D", 1, "1.1*slot")]
+    events, initial, _, _, _ = sequential.trial(latch(), "hold_fall", "early")
+    assert initial["D"] == 1 and not any(pin == "D" for pin, _, time in moves(events) if "x" not in time)
+
+
+def test_histories_are_distinct_and_the_holds_search_the_late_one_first():
+    bench = flop()
+    assert sequential.histories(bench, "setup_fall") == ["early"]
+    assert sequential.histories(bench, "setup_rise") == ["early", "late"]
+    assert sequential.histories(bench, "hold_rise") == ["late", "early"]
+    assert sequential.histories(bench, "removal") == ["late", "early"]
+    assert sequential.histories(bench, "pulse_low") == ["early"]
+    assert sequential.histories(latch(), "setup_fall") == ["early", "late"]
+
+
+def test_unknown_history_fails():
+    with pytest.raises(WhipsError):
+        sequential.trial(flop(), "hold_rise", "never")
+    with pytest.raises(WhipsError):
+        sequential.trial(flop(), "removal", "never")
+
+
+def test_every_constraint_trial_checks_the_stored_value_first():
+    for history in sequential.HISTORIES:
+        _, _, _, _, checks = sequential.trial(flop(), "hold_rise", history)
+        assert checks[:4] == ["let ta = 1.6*slot", "let tz = 1.9*slot", "meas tran qm min v(q) from=$&ta to=$&tz",
+                              "let ok = ok * (qm ge high90)"]
+        _, _, _, _, checks = sequential.trial(latch(), "setup_rise", history)
+        assert checks[3] == "let ok = ok * (qm le low10)"
+
+
+def run_worst(tmp_path, boundaries, start=0.0):
+    """The worst-of search against oracles that pass from each history's boundary (ps) up."""
+    bodies = {name: [f"let ok = x ge {boundary}"] for name, boundary in boundaries.items()}
+    rounds = [nutmeg.rounds_for(sequential.NEAR_REACH_PS, "known"), nutmeg.rounds_for(sequential.WIDE_REACH_PS)]
+    lines = ["* worst-of search against oracles", "v1 a 0 1", "r1 a 0 1k", ".control",
+             "let x = 0", "let step = 0", "let hi = 0", "let lo = 0", "let worsthi = 0", "let worstlo = 0",
+             "let ok = 0", "let found = 0", "let known = 1", f"let origin = {start}"]
+    lines += sequential.worst_search("hold", 1, 2, "origin", rounds, bodies)
+    lines += ['echo "@m result 1 2 $&found"', "op", ".endc", ".end", ""]
+    return nutmeg.read(spice.session("\n".join(lines), tmp_path))
+
+
+@pytest.mark.parametrize("boundaries, worst", [({"late": 20.4, "early": 12.2}, 21), ({"late": 12.2, "early": 20.4}, 21),
+                                               ({"late": -40.5, "early": 95.3}, 96), ({"late": 7.0, "early": 7.0}, 7)])
+def test_worst_search_takes_the_greater_boundary_in_either_order(tmp_path, boundaries, worst):
+    result = run_worst(tmp_path, boundaries)
+    assert nutmeg.searched(result, "hold", 1, 2) == worst and result["m"]["result", 1, 2] == worst
+    late, early = boundaries["late"], boundaries["early"]
+    # the other history costs one trial where the first one is the worse
+    tried = [row for row in result["t"] if row[0] == "hold.early"]
+    assert (len(tried) == 1) == (early <= late) and tried[0][3] == result["s"]["hold.late", 1, 2][0]
+    # a history a few picoseconds worse takes the short round
+    if 0 < worst - result["s"]["hold.late", 1, 2][0] <= 2 * sequential.LATER_REACH_PS:
+        assert len(tried) == 1 + nutmeg.rounds_for(sequential.LATER_REACH_PS)[1]
+
+
+def test_worst_search_fails_where_the_other_history_lies_beyond_reach(tmp_path):
+    with pytest.raises(WhipsError) as error:
+        run_worst(tmp_path, {"late": 0.3, "early": 1200.0})
+    assert "hold.early point (1, 2)" in str(error.value)
+
+
+def test_source_names_the_history_that_set_each_entry():
+    bench = flop()
+    result = {"m": {}, "t": [], "s": {("hold_rise", 0, 0): (61.0, 60.0), ("hold_rise.late", 0, 0): (61.0, 60.0),
+                                      ("hold_rise", 0, 1): (75.0, 74.0), ("hold_rise.late", 0, 1): (61.0, 60.0),
+                                      ("hold_rise.early", 0, 1): (75.0, 74.0)}}
+    assert sequential.source(result, bench, "hold_rise", 0, 0) == "late"
+    assert sequential.source(result, bench, "hold_rise", 0, 1) == "early"
+    assert sequential.source(result, bench, "setup_fall", 2, 2) == "early"
+    result["s"]["hold_rise.late", 0, 0] = (58.0, 57.0)
+    with pytest.raises(WhipsError):
+        sequential.source(result, bench, "hold_rise", 0, 0)

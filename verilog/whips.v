@@ -71,9 +71,9 @@ module whips__tspcpf_1 (CLK, D, SLP, Q, VDDV, VGND, VNB, VPB, VPWR, VSSV);
   specify
     (posedge CLK => (Q +: D)) = (0.176, 0.180);
     (posedge SLP => (Q -: SLP)) = (0.288, 0.288);
-    $setuphold(posedge CLK, posedge D, 0.016, 0.054);
-    $setuphold(posedge CLK, negedge D, 0.288, -0.240);
-    $recrem(negedge SLP, posedge CLK, 0.273, -0.222);
+    $setuphold(posedge CLK, posedge D, 0.017, 0.056);
+    $setuphold(posedge CLK, negedge D, 0.288, -0.228);
+    $recrem(negedge SLP, posedge CLK, 0.273, -0.211);
     $width(posedge CLK, 0.151);
     $width(negedge CLK, 0.270);
   endspecify

@@ -106,8 +106,10 @@ def reference(cells, corners, input_points, jobs, root):
                 for row in compare(Path(root), cell, corner, input_points, jobs):
                     ramp = "" if row["input_ns"] is None else f", input {row['input_ns'] * 1e3:g} ps"
                     verdict = "agrees" if row["agrees"] else "MISSES"
+                    each = ", ".join(f"{name} {value:.1f}" for name, value in row["histories"].items())
                     click.echo(f"{cell} {corner} {row['arc']} at clock {row['clock_ns'] * 1e3:g} ps{ramp}: "
-                               f"table {row['table_ps']:.1f} ps, reference {row['reference_ps']:.1f} ps, {verdict}")
+                               f"table {row['table_ps']:.1f} ps, reference {row['reference_ps']:.1f} ps "
+                               f"(after {each}), {verdict}")
                     misses += not row["agrees"]
     except WhipsError as error:
         _fail(error)

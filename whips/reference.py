@@ -72,8 +72,8 @@ def delays(flop, figures, i, j):
     return {name: float(value) * 1e-9 for name, value in found.items()}
 
 
-def deck(flop, entry, root, arc, i, j, start_ps, references):
-    """One entry's search, from START_PS, with the session's trial at the reference settings."""
+def deck(flop, entry, root, arc, i, j, start_ps, references, history="early"):
+    """One entry's search after HISTORY, from START_PS, with the session's trial at the reference settings."""
     circuit = sequential.transient_circuit(flop, entry, root, f"{flop.name} {arc} ({i}, {j}) at fine steps")
     clock, data = flop.constraint_points[i], flop.constraint_points[j]
     data_ramp = flop.clock_transition[clock] if arc in sequential.PULSES else flop.input_transition[data]
@@ -82,7 +82,7 @@ def deck(flop, entry, root, arc, i, j, start_ps, references):
               f"let ir = {data_ramp / 0.6:.6g}n", f"alter cload = {flop.load[flop.constraint_load]:.6g}p",
               f"option {OPTIONS}", f"let origin = {start_ps:.6g}"]
     lines += [f"let {name} = {value:.6g}" for name, value in references.items()]
-    body = sequential.trial_body(flop, arc, largest_step=LARGEST_STEP)
+    body = sequential.trial_body(flop, arc, largest_step=LARGEST_STEP, history=history)
     rounds = [nutmeg.rounds_for(NEAR_REACH_PS), nutmeg.rounds_for(sequential.WIDE_REACH_PS)]
     if arc in sequential.PULSES:
         lines += sequential.pulse_search(arc, rounds, body)
@@ -97,10 +97,15 @@ def result_ps(result, arc, i, j):
 
 
 def run_entry(flop, entry, root, figures, folder, arc, i, j):
+    """One entry searched after each of its histories, each in a run of its own; the reference is the worst."""
     start = table_value(figures, arc, i, j)
-    text = deck(flop, entry, root, arc, i, j, start, delays(flop, figures, i, j))
-    result = nutmeg.read(spice.session(text, folder))
-    return {"arc": arc, "clock": i, "input": j, "table_ps": start, "reference_ps": result_ps(result, arc, i, j)}
+    found = {}
+    for history in sequential.histories(flop, arc):
+        text = deck(flop, entry, root, arc, i, j, start, delays(flop, figures, i, j), history)
+        result = nutmeg.read(spice.session(text, Path(folder) / history))
+        found[history] = result_ps(result, arc, i, j)
+    return {"arc": arc, "clock": i, "input": j, "table_ps": start, "reference_ps": max(found.values()),
+            "histories": found}
 
 
 def compare(root, cell, corner, input_points=(), jobs=1):

@@ -23,6 +23,9 @@ LARGEST_STEP = "200p"
 # search reach either side of the start (ps): from a known start, then wide
 NEAR_REACH_PS = 31
 WIDE_REACH_PS = 1023
+# a history that fails at another one's result is searched from just above it, with a short
+# round first because the two seldom lie more than a few picoseconds apart
+LATER_REACH_PS = 7
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 PULSES = ("pulse_high", "pulse_low")
 LATCH_ARCS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse_high")
@@ -57,6 +60,15 @@ def _increasing(cell, name, values):
         raise WhipsError("char", f"{cell}: [char] {name} must be a list of numbers")
     if any(v <= 0 for v in values) or any(b <= a for a, b in zip(values, values[1:])):
         raise WhipsError("char", f"{cell}: [char] {name} must be positive and increasing")
+    return [float(v) for v in values]
+
+
+def _guesses(cell, arc, value, count):
+    """A search's first guesses (ps): one for the first point, or one for the first column of each
+    CLK point."""
+    values = value if isinstance(value, list) else [value]
+    if not 0 < len(values) <= count or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+        raise WhipsError("char", f"{cell}: guess_ps {arc} must be a number or up to {count} numbers")
     return [float(v) for v in values]
 
 
@@ -101,7 +113,8 @@ def flop_from(cell, ports, data, netlist):
     guesses = char.get("guess_ps", {})
     if not isinstance(guesses, dict) or not all(isinstance(table, dict) for table in guesses.values()):
         raise WhipsError("char", f"{cell}: [char] guess_ps must hold one table of guesses per corner")
-    flop.guess_ps = {corner: {arc: float(value) for arc, value in table.items()} for corner, table in guesses.items()}
+    flop.guess_ps = {corner: {arc: _guesses(cell, arc, value, len(points)) for arc, value in table.items()}
+                     for corner, table in guesses.items()}
     ramps = max(flop.clock_transition + flop.input_transition) / 0.6
     if ramps > 0.4 * flop.slot_ns:
         raise WhipsError("char", f"{cell}: slot_ns {flop.slot_ns} is too short for a {ramps:.3g} ns ramp")
@@ -454,20 +467,65 @@ def delay_section(flop, entry):
 # constraint trials: each leaves ok = 1 when Q takes its new value within 10 % of the rails
 # and its clock-to-Q grows by 10 % at most
 
-def _prefix(flop, stored, data_level):
-    """Events that leave the stored value STORED with D at DATA_LEVEL by slot 1.6, and the initial levels."""
+# D's history before the trial's own move: "early" takes D's starting level from the start or while
+# CLK is low, "late" takes it while CLK is high, shortly after the edge before. A flop needs more
+# hold after the late one, so an entry is the worse of the two.
+HISTORIES = ("early", "late")
+LATE_MOVE = "1.1*slot"
+# the history that usually sets the entry is searched first, and the other tried at its result
+LATE_FIRST = ("hold_rise", "hold_fall", "removal")
+
+
+def _prefix(flop, stored, data_level, history="early"):
+    """Events that leave the stored value STORED with D at DATA_LEVEL by slot 1.6, and the initial levels.
+
+    In the late history the edge at slot 1 stores the value and D takes DATA_LEVEL at slot 1.1,
+    with CLK still high. A latch is transparent then, so D starts at the other level; a flop
+    stores D, so where D's level is the stored one the late history is a plain capture.
+    """
     clock, data, clear = flop.clock, flop.data, flop.clear
-    if clear and stored == 0:
+    if history not in HISTORIES:
+        raise WhipsError("char", f"unknown history {history}")
+    late = history == "late"
+    if clear and stored == 0 and not late:
         initial = {clock: 0, data: data_level, clear: 1}
         return [Event(clear, 0, "1*slot")], initial
-    initial = {clock: 0, data: stored}
+    before = (1 - data_level if flop.kind == "latch" else stored) if late else stored
+    initial = {clock: 0, data: before}
     if clear:
         initial[clear] = 1
     events = ([Event(clear, 0, "0.5*slot")] if clear else []) + [Event(clock, 1, "1*slot"),
                                                                  Event(clock, 0, "1.3*slot")]
-    if data_level != stored:
-        events.append(Event(data, data_level, "1.6*slot"))
+    if data_level != before:
+        events.append(Event(data, data_level, LATE_MOVE if late else "1.6*slot"))
     return events, initial
+
+
+def _recovery_prefix(flop, history):
+    """Events that leave the flop asleep with D high by slot 1.6, and the initial levels. In the late
+    history an edge at slot 0.6 stores a 0, D rises at slot 0.7 with CLK still high, and the flop
+    goes to sleep at slot 1.2, after CLK has fallen."""
+    clock, data, clear = flop.clock, flop.data, flop.clear
+    if history == "early":
+        return [], {clock: 0, data: 1, clear: 1}
+    if history != "late":
+        raise WhipsError("char", f"unknown history {history}")
+    return [Event(clear, 0, "0.3*slot"), Event(clock, 1, "0.6*slot"), Event(data, 1, "0.7*slot"),
+            Event(clock, 0, "0.9*slot"), Event(clear, 1, "1.2*slot")], {clock: 0, data: 0, clear: 1}
+
+
+def histories(flop, arc, trials=None):
+    """The distinct histories of ARC's trial, the one searched first leading."""
+    if trials is not None or arc in PULSES:
+        return ["early"]
+    found, seen = [], []
+    order = ("late", "early") if arc in LATE_FIRST else HISTORIES
+    for history in order:
+        events, initial, _, _, _ = trial(flop, arc, history)
+        if (events, initial) not in seen:
+            seen.append((events, initial))
+            found.append(history)
+    return found
 
 
 def _check(flop, rising, edge, end, reference):
@@ -491,54 +549,60 @@ def _stays(flop, level, start, end):
             "let ok = ok * (qm le low10)"]
 
 
-def latch_trial(flop, arc):
+def _stored(flop, level):
+    """Q holds what the history stored before the trial's own edge, so that a history that went
+    wrong never passes a trial by leaving Q where the trial wants it."""
+    return _stays(flop, level, "1.6*slot", "1.9*slot")
+
+
+def latch_trial(flop, arc, history="early"):
     """A latch's trials against the falling enable: setup lets Q follow D in time and keep it, hold
     keeps the old Q. The least enable pulse is the flop's trial with the enable as its clock."""
     enable, data = flop.clock, flop.data
     offset = "x * 1e-12"
     if arc in ("setup_rise", "setup_fall"):
         rising = arc == "setup_rise"
-        events, initial = _prefix(flop, 0 if rising else 1, 0 if rising else 1)
+        events, initial = _prefix(flop, 0 if rising else 1, 0 if rising else 1, history)
         events += [Event(enable, 1, "2*slot"), Event(data, 1 if rising else 0, f"3*slot - {offset}"),
                    Event(enable, 0, "3*slot")]
         checks = _check(flop, rising, f"3*slot - {offset}", "4*slot", "rdr" if rising else "rdf")
     elif arc in ("hold_rise", "hold_fall"):
         rising = arc == "hold_rise"
-        events, initial = _prefix(flop, 0 if rising else 1, 0 if rising else 1)
+        events, initial = _prefix(flop, 0 if rising else 1, 0 if rising else 1, history)
         events += [Event(enable, 1, "2*slot"), Event(enable, 0, "3*slot"),
                    Event(data, 1 if rising else 0, f"3*slot + {offset}")]
         checks = _stays(flop, 0 if rising else 1, "2.5*slot", "4*slot")
     else:
         raise WhipsError("char", f"no latch constraint {arc}")
-    return events, initial, 4, [], checks
+    return events, initial, 4, [], _stored(flop, 0 if arc.endswith("rise") else 1) + checks
 
 
-def trial(flop, arc):
-    """Events, end slot and checks of one trial of ARC at offset x (ps)."""
+def trial(flop, arc, history="early"):
+    """Events, end slot and checks of one trial of ARC at offset x (ps) after HISTORY."""
     if flop.kind == "latch" and arc != "pulse_high":
-        return latch_trial(flop, arc)
+        return latch_trial(flop, arc, history)
     clock, data, clear = flop.clock, flop.data, flop.clear
     offset = "x * 1e-12"
     if arc == "setup_rise":
-        events, initial = _prefix(flop, 0, 0)
+        events, initial = _prefix(flop, 0, 0, history)
         events += [Event(data, 1, f"2*slot - {offset}"), Event(clock, 1, "2*slot")]
         checks = _check(flop, True, "2*slot", "3*slot", "rr")
     elif arc == "setup_fall":
-        events, initial = _prefix(flop, 1, 1)
+        events, initial = _prefix(flop, 1, 1, history)
         events += [Event(data, 0, f"2*slot - {offset}"), Event(clock, 1, "2*slot")]
         checks = _check(flop, False, "2*slot", "3*slot", "rf")
     elif arc == "hold_rise":
-        events, initial = _prefix(flop, 1, 0)
+        events, initial = _prefix(flop, 1, 0, history)
         events += [Event(clock, 1, "2*slot"), Event(data, 1, f"2*slot + {offset}")]
         checks = _check(flop, False, "2*slot", "3*slot", "rf")
     elif arc == "hold_fall":
-        events, initial = _prefix(flop, 0, 1)
+        events, initial = _prefix(flop, 0, 1, history)
         events += [Event(clock, 1, "2*slot"), Event(data, 0, f"2*slot + {offset}")]
         checks = _check(flop, True, "2*slot", "3*slot", "rr")
     elif arc in ("recovery", "removal"):
-        initial = {clock: 0, data: 1, clear: 1}
+        events, initial = _recovery_prefix(flop, history)
         sign = "-" if arc == "recovery" else "+"
-        events = [Event(clear, 0, f"2*slot {sign} {offset}"), Event(clock, 1, "2*slot")]
+        events += [Event(clear, 0, f"2*slot {sign} {offset}"), Event(clock, 1, "2*slot")]
         if arc == "recovery":
             checks = _check(flop, True, "2*slot", "3*slot", "rr")
         else:
@@ -561,12 +625,13 @@ def trial(flop, arc):
         return events, initial, 5, PULSE_WIDTH, checks
     else:
         raise WhipsError("char", f"unknown constraint {arc}")
-    return events, initial, 3, [], checks
+    stored = 1 if arc in ("setup_fall", "hold_rise") else 0
+    return events, initial, 3, [], _stored(flop, stored) + checks
 
 
-def trial_body(flop, arc, trials=None, largest_step=LARGEST_STEP):
-    """Lines of one trial of ARC at offset x (ps), which leave ok set where it passes."""
-    events, initial, slots, setup, checks = (trials or trial)(flop, arc)
+def trial_body(flop, arc, trials=None, largest_step=LARGEST_STEP, history="early"):
+    """Lines of one trial of ARC at offset x (ps) after HISTORY, which leave ok set where it passes."""
+    events, initial, slots, setup, checks = trials(flop, arc) if trials else trial(flop, arc, history)
     body = list(setup) + stimulus(flop, events, initial, prefix="c")
     body += [f'echo "@p {arc} $&i $&j"', f"let tend = {slots}*slot", f"tran {PRINT_STEP} $&tend 0 {largest_step}",
              "let ok = 1"]
@@ -586,6 +651,24 @@ def pulse_search(arc, rounds, body):
     return floor + ["  " + line for line in search] + ["end"]
 
 
+def worst_search(arc, i, j, start, rounds, bodies):
+    """Lines that leave in found the least offset at which ARC passes after every history of BODIES
+    (name -> trial lines). The first is searched from START; each other one is tried at the result
+    so far and searched upwards from there only where it fails."""
+    (first, body), *others = bodies.items()
+    if not others:
+        return nutmeg.search(arc, i, j, start, rounds, body)
+    lines = nutmeg.search(f"{arc}.{first}", i, j, start, rounds, body) + ["let worsthi = hi", "let worstlo = lo"]
+    for name, body in others:
+        tag = f"{arc}.{name}"
+        later = [nutmeg.rounds_for(LATER_REACH_PS)] + list(rounds)
+        search = nutmeg.search(tag, i, j, f"worsthi + {LATER_REACH_PS}", later, body)
+        lines += ["let x = worsthi"] + body + [f'echo "@t {tag} {i} {j} $&x $&ok"', "if ok eq 0", "  let known = 1"]
+        lines += ["  " + line for line in search]
+        lines += ["  if hi gt worsthi", "    let worsthi = hi", "    let worstlo = lo", "  end", "end"]
+    return lines + [f'echo "@s {arc} {i} {j} $&worsthi $&worstlo"', "let found = worsthi"]
+
+
 def constraint_section(flop, entry, arc, trials=None):
     """Loops over the constraint grid of ARC, each point searched from its neighbours.
 
@@ -595,11 +678,18 @@ def constraint_section(flop, entry, arc, trials=None):
     steps = flop.clock_transition if arc.startswith("pulse") else flop.input_transition
     values = [steps[p] for p in flop.constraint_points]
     ratios = [0.0, 0.0] + [(values[k] - values[k - 1]) / (values[k - 1] - values[k - 2]) for k in range(2, len(values))]
-    body = trial_body(flop, arc, trials)
-    # a guess for this corner starts the first point with the near round, and no guess with the wide one
-    guess = flop.guess_ps.get(entry["name"], {}).get(arc)
-    first_known = 0 if guess is None else 1
-    guess = 0.0 if guess is None else guess
+    # a guess for this corner starts its CLK point's first column with the near round, and no guess
+    # the first point with the wide one
+    guesses = flop.guess_ps.get(entry["name"], {}).get(arc, [])
+    first_known = 1 if guesses else 0
+    guess = guesses[0] if guesses else 0.0
+
+    def row_guesses(condition):
+        lines = []
+        for i, value in enumerate(guesses[1:], 1):
+            lines += [f"if {condition.format(i=i)}", f"  let origin = {value:g}", "end"]
+        return lines
+
     rounds = [nutmeg.rounds_for(NEAR_REACH_PS, "known"), nutmeg.rounds_for(WIDE_REACH_PS)]
     count = len(flop.constraint_points)
     lines = [f"let cl = loads[{flop.constraint_load}]", "alter cload = $&cl",
@@ -611,6 +701,8 @@ def constraint_section(flop, entry, arc, trials=None):
                  "if i eq 0", f"  let origin = {guess:g}", f"  let known = {first_known}", "end",
                  "if i eq 1", "  let origin = row[im]", "end",
                  "if i gt 1", "  let origin = row[im] + (row[im] - row[ip]) * ratios[i]", "end"]
+        start += row_guesses("i eq {i}")
+        body = trial_body(flop, arc, trials)
         inner += ["let j = 0", "let ir = cr"] + start + pulse_search(arc, rounds, body) + ["let row[i] = found"]
     else:
         start = ["let known = 1", "let jm = j - 1", "let jn = j - 2",
@@ -619,9 +711,12 @@ def constraint_section(flop, entry, arc, trials=None):
                  "if (i eq 0) and (j gt 1)", "  let origin = row[jm] + (row[jm] - row[jn]) * ratios[j]", "end",
                  "if (i gt 0) and (j eq 0)", "  let origin = last[j]", "end",
                  "if (i gt 0) and (j gt 0)", "  let origin = last[j] + row[0] - last[0]", "end"]
+        start += row_guesses("(i eq {i}) and (j eq 0)")
         loop = ["let cj = points[j]", "let ir = inputramps[cj]", "let rdr = refdrise[cj]",
                 "let rdf = refdfall[cj]"] + start
-        loop += nutmeg.search(arc, "$&i", "$&j", "origin", rounds, body) + ["let row[j] = found", "let j = j + 1"]
+        bodies = {history: trial_body(flop, arc, trials, history=history)
+                  for history in histories(flop, arc, trials)}
+        loop += worst_search(arc, "$&i", "$&j", "origin", rounds, bodies) + ["let row[j] = found", "let j = j + 1"]
         inner += ["let j = 0", f"while j lt {count}"] + ["  " + line for line in loop] + ["end"]
         inner += ["let k = 0", f"while k lt {count}", "  let last[k] = row[k]", "  let k = k + 1", "end"]
     lines += ["  " + line for line in inner] + ["  let i = i + 1", "end"]
@@ -694,7 +789,7 @@ def preamble(flop, entry, state_count):
              f"let wins = vector({len(CLEAR_STATES) + 1}) * 0",
              f"let biasleak = vector({state_count + 1}) * 0"]
     names = ("tend", "slow", "dmax", "i", "j", "k", "im", "ip", "jm", "jn", "ci", "cj", "cr", "ir", "cl", "rr", "rf", "rdr", "rdf", "x", "step",
-             "hi", "lo", "ok", "floorok", "found", "known", "origin", "width")
+             "hi", "lo", "worsthi", "worstlo", "ok", "floorok", "found", "known", "origin", "width")
     return lines + [f"let {name} = 0" for name in names + CLEAR_STATES]
 
 
@@ -751,6 +846,18 @@ def _mean(values):
     if not values:
         raise WhipsError("char", "nothing to average")
     return sum(values) / len(values)
+
+
+def source(result, flop, arc, i, j):
+    """The history whose search ended on the entry of ARC at (I, J); the later one where two did."""
+    names = histories(flop, arc)
+    if len(names) == 1:
+        return names[0]
+    entry = nutmeg.searched(result, arc, i, j)
+    found = [name for name in names if result["s"].get((f"{arc}.{name}", i, j), (None,))[0] == entry]
+    if not found:
+        raise WhipsError("char", f"{flop.name}: no history's search gave {arc} at point ({i}, {j})")
+    return found[-1]
 
 
 def figures(flop, entry, result):
@@ -876,6 +983,10 @@ def figures(flop, entry, result):
             constraints[arc] = [[nutmeg.searched(result, arc, i, j) * 1e-3 for j in range(count)]
                                 for i in range(count)]
 
+    # the history whose search gave each entry
+    sources = {arc: [[source(result, flop, arc, i, j) for j in range(count)] for i in range(count)]
+               for arc in arcs_of(flop) if arc not in PULSES}
+
     # leakage per state at rest and at the droop, each held where its nodeset put it
     found = {}
     for _, measure, rest in LEAKAGE_SETS:
@@ -894,5 +1005,6 @@ def figures(flop, entry, result):
                       "constraint_clock": [flop.clock_transition[p] for p in flop.constraint_points],
                       "constraint_input": [flop.input_transition[p] for p in flop.constraint_points]},
             "tables": tables, "side_states": side, "power": power, "internal": internal,
-            "capacitance": capacitance, "constraints": constraints, "leakage": found["leakage"],
+            "capacitance": capacitance, "constraints": constraints, "histories": sources,
+            "leakage": found["leakage"],
             "bias_leakage": found["bias_leakage"]}
