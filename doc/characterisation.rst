@@ -43,7 +43,7 @@ over the grid itself and prints one line per result.
      - clock-to-Q and Q slew, clear-to-Q in its side states, the internal energy of every
        event and the charge of every input edge
    * - constraints
-     - fixed-step searches, one per point of each 3 by 3 table
+     - fixed-step searches after each history of D, at every point of each 3 by 3 table
      - setup and hold for D rising and falling, recovery and removal of SLP, least CLK
        pulse width high and low
    * - rails
@@ -90,7 +90,8 @@ and 80 % of VDD, as the kit's Liberty has them.
    * - constraint
      - the least offset at which Q reaches its new value within 10 % of the rails by the end
        of the slot and crosses 50 % no later than 1.1 times the clock-to-Q at that CLK
-       transition and the constraint load (5 fF); for removal, Q stays under 10 % of VDD
+       transition and the constraint load (5 fF), after either history of D (see
+       "Searches"); for removal, Q stays under 10 % of VDD
    * - least pulse width
      - both a rising and a falling Q must pass through a CLK pulse of that width; a pulse is
        never narrower than its own full ramp, so where a pulse one picosecond wider than the
@@ -157,12 +158,41 @@ Searches
 A constraint is searched with a fixed number of trials. Each trial runs one transient at
 offset x, and the offset moves by a step that halves after every trial. A round of n trials
 that starts with a step of 2\ :sup:`n-2` ps ends on a 1 ps bracket and reaches
-2\ :sup:`n-1` - 1 ps either side of its start. The first point of a table starts from the
-guess in the cell's TOML with a round of eleven trials (1023 ps either side). Every other
-point starts on the straight line through its two neighbours before it, with a round of six
-trials (31 ps). A round that brackets nothing hands over to the wide one, and a point that
-the wide round cannot bracket stops the command. ``tests/test_nutmeg.py`` runs the
-generated search in ngspice against a synthetic pass and fail boundary.
+2\ :sup:`n-1` - 1 ps either side of its start. The first D ramp of each CLK point starts
+from the cell's TOML, which keeps a guess per corner, arc and CLK point near the last
+results, with a round of six trials (31 ps). Every other point starts on the straight line
+through its two neighbours before it, with the same round. A round that brackets nothing
+hands over to a wide round of eleven trials (1023 ps), which is also where a point with no
+guess starts, and a point that the wide round cannot bracket stops the command.
+``tests/test_nutmeg.py`` runs the generated search in ngspice against a synthetic pass and
+fail boundary.
+
+A table entry holds for every path, so it must hold whatever D did before. When D took its
+old level while CLK was high, just after the edge before, whips__tspcpf_1 needs up to 23 ps
+more hold for D falling and up to 5 ps more for D rising at the middle D ramp than when D
+took it while CLK was low ("Constraint reference"). Each setup, hold, recovery and removal
+entry is therefore the worse of two histories:
+
+.. list-table::
+   :header-rows: 1
+
+   * - history
+     - D takes its starting level
+   * - early
+     - at the start of the trial, or 1 ns before the edge while CLK is low; where the trial
+       starts from a stored 0, the flop comes out of sleep one slot before the edge
+   * - late
+     - 250 ps after the edge one slot before, which stored the starting value, while CLK is
+       still high; for recovery and removal that edge comes before a sleep from slot 1.2
+
+A latch is transparent at the edge before, so in its late history D starts at the other
+level and Q follows D when it moves. Where D's starting level is the stored value, a
+flop's late history is a plain capture. The history that usually sets the entry (late for
+the holds and removal, early for the rest) is searched first. The other is tried once at
+that result and searched upwards only where it fails, first with a round of four trials
+(7 ps). Every trial also checks that Q holds the stored value from slot 1.6 to slot 1.9,
+so a history that went wrong fails the trial instead of passing it. The trials hold CLK
+high for 0.75 ns and low for 1.75 ns before the edge.
 
 Index ranges
 ------------
@@ -208,10 +238,10 @@ comes later, so a small error in Q's crossing moves the searched offset a long w
 Results
 -------
 
-The figures below come from local runs of ``whips char`` at both corners on 2026-12-21,
-on the tree of commit 5a80e54, which wrote the committed Liberty. The first columns are the
-first grid point (20 ps ramps, clock-to-Q at 0.5 fF, constraints at a 60 ps D or SLP ramp
-and 5 fF), and the last the top CLK ramp of 270 ps at 5 fF.
+The figures below come from a local ``make char`` at both corners on 2026-12-21, pinned to
+cores 0 and 1, on the tree of commit 52927c6, which wrote the committed Liberty. The first
+columns are the first grid point (20 ps ramps, clock-to-Q at 0.5 fF, constraints at a 60 ps
+D or SLP ramp and 5 fF), and the last the top CLK ramp of 270 ps at 5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -230,22 +260,22 @@ and 5 fF), and the last the top CLK ramp of 270 ps at 5 fF.
      - 41 and 262 ps
      - -10 and 368 ps
      - 63 and 382 ps
-     - -26 and 478 ps
+     - -24 and 478 ps
    * - hold, D rising and falling
-     - 24 and -204 ps
-     - 102 and -327 ps
-     - 43 and -291 ps
-     - 147 and -418 ps
+     - 25 and -190 ps
+     - 104 and -316 ps
+     - 47 and -268 ps
+     - 152 and -400 ps
    * - recovery and removal of SLP
-     - 251 and -186 ps
-     - 346 and -313 ps
-     - 360 and -255 ps
-     - 447 and -383 ps
+     - 251 and -176 ps
+     - 346 and -301 ps
+     - 360 and -240 ps
+     - 447 and -367 ps
    * - least CLK pulse, high and low
      - 79 and 219 ps
      - 451 and 451 ps
      - 119 and 328 ps
-     - 451 and 528 ps
+     - 451 and 529 ps
 
 At 270 ps a full CLK ramp takes 450 ps, and a pulse one picosecond wider already works
 except for the low pulse at ss_100C_1v60, so those entries are the ramp and not a searched
@@ -279,11 +309,11 @@ leave alone.
 Run time
 --------
 
-In the local runs above, each session pinned to one core with four sessions side by side on
-an eight-core machine, whips__tspcpf_1 took 288 s at tt_025C_1v80 and 294 s at
-ss_100C_1v60, and whips__plat_1 58 and 59 s. About 80 s of the flop's session is the
-leakage points and the delay loop, and the rest is its 450 to 490 search trials. The kit's
-flop at its datasheet point takes about 12 s per corner. "CI budget" gives the times in CI.
+In the local ``make char`` above, its two corners side by side on cores 0 and 1, the stage
+took 571.6 s. whips__tspcpf_1 took 285 s at tt_025C_1v80 and 272 s at ss_100C_1v60,
+whips__pgen_1 227 and 226 s, whips__plat_1 47 and 44 s, and the kit's flop at its datasheet
+point 7 and 11 s. About 80 s of the flop's session is the leakage points and the delay loop,
+and the rest is its 412 and 421 search trials. "CI budget" gives the times in CI.
 
 Cross-checks
 ------------
@@ -340,158 +370,168 @@ Constraint reference
 --------------------
 
 ``whips reference`` searches every constraint entry of a flop or a latch again, from the
-value of the last ``whips char`` run, with the same trial and search but at reltol 1e-4 and
-steps of at most 2 ps, one ngspice run per entry in a folder of its own. The trials read the
-clock-to-Q (and, for the latch, the D-to-Q delay) at the constraint load from the same
-run's delay tables. An entry agrees when it lies within 5 % or 2 ps of its reference,
-whichever is wider, and the command fails on any entry that does not. ``make reference``
-runs it on whips__tspcpf_1 and whips__plat_1 at every point of both Liberty corners.
+value of the last ``whips char`` run, with the same trials and search but at reltol 1e-4
+and steps of at most 2 ps. Each history of D gets a run of its own, in a folder of its own,
+and the reference is the worse of them. The trials read the clock-to-Q (and, for the latch,
+the D-to-Q delay) at the constraint load from the same run's delay tables. An entry agrees
+when it lies within 5 % or 2 ps of its reference, whichever is wider, and the command fails
+on any entry that does not. ``make reference`` runs it on whips__tspcpf_1 and whips__plat_1
+at every point of both Liberty corners.
 
-``make reference REFERENCE_JOBS=4``, run locally on 2026-12-21 on the tree of commit
-5a80e54 with the characterisation that wrote the committed Liberty, found every one of the
-198 entries of both cells at both corners within its bound, 78 of them on the reference.
-The largest difference was 5 ps, the least low CLK pulse at 270 ps at ss_100C_1v60 (528
-against 533 ps). The tables give every entry at the middle D ramp (60 ps), with the least
-pulses, which have no D ramp.
+``whips reference`` at the middle D ramp (``--input-point 1``, six runs side by side), run
+locally on 2026-12-21 on the characterisation of commit 52927c6 that wrote the committed
+Liberty, found all 78 entries of both cells at both corners within their bound, 38 of them
+on the reference. The largest difference was 4 ps, the least low CLK pulse at 270 ps at
+ss_100C_1v60 (529 against 533 ps). The run took 706 s. The tables give every entry at the
+middle D ramp (60 ps) with the result after each history, and the least pulses, which have
+no D ramp and no history. A dash marks a history that gives the same stimulus as the
+other.
 
 .. list-table::
    :header-rows: 1
 
    * - whips__tspcpf_1, CLK ramp
-     - tt_025C_1v80, table / reference (ps)
-     - ss_100C_1v60, table / reference (ps)
+     - tt_025C_1v80, table / early / late (ps)
+     - ss_100C_1v60, table / early / late (ps)
    * - setup, D rising, 20 ps
-     - 41 / 41
-     - 63 / 63
+     - 41 / 41 / 41
+     - 63 / 63 / 63
    * - setup, D rising, 90 ps
-     - 16 / 16
-     - 22 / 23
+     - 17 / 16 / 16
+     - 23 / 23 / 24
    * - setup, D rising, 270 ps
-     - -10 / -10
-     - -26 / -26
+     - -10 / -10 / -10
+     - -24 / -26 / -24
    * - setup, D falling, 20 ps
-     - 262 / 262
-     - 382 / 382
+     - 262 / 262 / -
+     - 382 / 382 / -
    * - setup, D falling, 90 ps
-     - 288 / 289
-     - 405 / 407
+     - 288 / 289 / -
+     - 405 / 407 / -
    * - setup, D falling, 270 ps
-     - 368 / 371
-     - 478 / 482
+     - 368 / 371 / -
+     - 478 / 482 / -
    * - hold, D rising, 20 ps
-     - 24 / 24
-     - 43 / 43
+     - 25 / 24 / 25
+     - 47 / 43 / 46
    * - hold, D rising, 90 ps
-     - 54 / 54
-     - 78 / 78
+     - 56 / 54 / 56
+     - 81 / 78 / 82
    * - hold, D rising, 270 ps
-     - 102 / 102
-     - 147 / 147
+     - 104 / 102 / 104
+     - 152 / 147 / 152
    * - hold, D falling, 20 ps
-     - -204 / -204
-     - -291 / -292
+     - -190 / -204 / -190
+     - -268 / -292 / -269
    * - hold, D falling, 90 ps
-     - -240 / -241
-     - -330 / -331
+     - -228 / -241 / -229
+     - -311 / -331 / -312
    * - hold, D falling, 270 ps
-     - -327 / -328
-     - -418 / -420
+     - -316 / -328 / -317
+     - -400 / -420 / -402
    * - recovery of SLP, 20 ps
-     - 251 / 251
-     - 360 / 360
+     - 251 / 251 / 233
+     - 360 / 360 / 331
    * - recovery of SLP, 90 ps
-     - 273 / 275
-     - 382 / 384
+     - 273 / 275 / 258
+     - 382 / 384 / 357
    * - recovery of SLP, 270 ps
-     - 346 / 348
-     - 447 / 450
+     - 346 / 348 / 334
+     - 447 / 450 / 427
    * - removal of SLP, 20 ps
-     - -186 / -186
-     - -255 / -255
+     - -176 / -186 / -176
+     - -240 / -255 / -240
    * - removal of SLP, 90 ps
-     - -222 / -223
-     - -290 / -291
+     - -211 / -223 / -212
+     - -275 / -291 / -276
    * - removal of SLP, 270 ps
-     - -313 / -314
-     - -383 / -385
+     - -301 / -314 / -302
+     - -367 / -385 / -369
    * - least pulse, high, 20 ps
-     - 79 / 79
-     - 119 / 119
+     - 79 / 79 / -
+     - 119 / 119 / -
    * - least pulse, high, 90 ps
-     - 151 / 151
-     - 183 / 184
+     - 151 / 151 / -
+     - 183 / 184 / -
    * - least pulse, high, 270 ps
-     - 451 / 451
-     - 451 / 451
+     - 451 / 451 / -
+     - 451 / 451 / -
    * - least pulse, low, 20 ps
-     - 219 / 219
-     - 328 / 328
+     - 219 / 219 / -
+     - 328 / 328 / -
    * - least pulse, low, 90 ps
-     - 270 / 272
-     - 376 / 378
+     - 270 / 272 / -
+     - 376 / 378 / -
    * - least pulse, low, 270 ps
-     - 451 / 451
-     - 528.4 / 533.4
+     - 451 / 451 / -
+     - 529 / 533 / -
 
 .. list-table::
    :header-rows: 1
 
    * - whips__plat_1, P ramp
-     - tt_025C_1v80, table / reference (ps)
-     - ss_100C_1v60, table / reference (ps)
+     - tt_025C_1v80, table / early / late (ps)
+     - ss_100C_1v60, table / early / late (ps)
    * - setup, D rising, 20 ps
-     - 124 / 124
-     - 187 / 188
-   * - setup, D rising, 60 ps
-     - 139 / 140
-     - 201 / 202
-   * - setup, D rising, 100 ps
-     - 158 / 158
-     - 220 / 221
+     - 124 / 124 / 124
+     - 187 / 188 / 188
+   * - setup, D rising, 70 ps
+     - 144 / 144 / 144
+     - 206 / 206 / 206
+   * - setup, D rising, 120 ps
+     - 168 / 168 / 168
+     - 230 / 230 / 230
    * - setup, D falling, 20 ps
-     - 104 / 104
-     - 132 / 133
-   * - setup, D falling, 60 ps
-     - 117 / 119
-     - 139 / 140
-   * - setup, D falling, 100 ps
-     - 137 / 139
-     - 151 / 153
+     - 104 / 104 / 104
+     - 132 / 133 / 133
+   * - setup, D falling, 70 ps
+     - 122 / 124 / 124
+     - 141 / 142 / 142
+   * - setup, D falling, 120 ps
+     - 148 / 150 / 150
+     - 161 / 164 / 164
    * - hold, D rising, 20 ps
-     - -101 / -102
-     - -150 / -151
-   * - hold, D rising, 60 ps
-     - -115 / -115
-     - -165 / -166
-   * - hold, D rising, 100 ps
-     - -128 / -129
-     - -180 / -181
+     - -101 / -102 / -102
+     - -150 / -151 / -151
+   * - hold, D rising, 70 ps
+     - -118 / -119 / -119
+     - -169 / -169 / -169
+   * - hold, D rising, 120 ps
+     - -134 / -134 / -134
+     - -187 / -188 / -188
    * - hold, D falling, 20 ps
-     - -74 / -75
-     - -95 / -95
-   * - hold, D falling, 60 ps
-     - -74 / -74
-     - -97 / -97
-   * - hold, D falling, 100 ps
-     - -68 / -68
-     - -95 / -94
+     - -74 / -75 / -75
+     - -95 / -95 / -95
+   * - hold, D falling, 70 ps
+     - -73 / -72 / -72
+     - -97 / -97 / -97
+   * - hold, D falling, 120 ps
+     - -64 / -63 / -64
+     - -92 / -92 / -92
    * - least P pulse, high, 20 ps
-     - 85 / 85
-     - 132 / 132
-   * - least P pulse, high, 60 ps
-     - 114 / 114
-     - 161 / 162
-   * - least P pulse, high, 100 ps
-     - 167.7 / 167.7
-     - 196 / 196
+     - 85 / 85 / -
+     - 132 / 132 / -
+   * - least P pulse, high, 70 ps
+     - 122 / 122 / -
+     - 170 / 171 / -
+   * - least P pulse, high, 120 ps
+     - 201 / 201 / -
+     - 213 / 214 / -
+
+For whips__tspcpf_1 the late history sets both holds and removal at every point, by 10 to
+23 ps for the hold for D falling and removal, and the early one sets recovery. The latch's
+histories lie within a picosecond of each other.
 
 The capture tests of ``tests/test_flop_views.py`` set the same definition beside the
-Liberty in decks of their own at 2 ps steps, at the top CLK ramp. Three of them are listed
-misses. The setup for D falling at a 60 ps D ramp is 368 ps, 3 ps under its reference, and
-D falling 368 ps before CLK leaves Q falling 253 ps after CLK, against 1.1 times 225.6 ps.
-The searches would need steps of 2 ps throughout to land on that boundary. The holds at a
-250 ps D ramp depend on what D did in the cycle before. The trials move D while CLK is low,
-and when D moves while CLK is high, right after the edge before, as in the tests, the flop
-needs about 4 ps more hold for D rising (88 against 84 ps) and 11 ps more for D falling
-(-402 against -413 ps). Both lie within 5 % of the table. The header's on-state leakage is
-the other listed miss of that file.
+Liberty in decks of their own at 2 ps steps. Three of them are listed misses. The setup for
+D falling at the top CLK ramp and a 60 ps D ramp is 368 ps, 3 ps under its reference, and D
+falling 368 ps before CLK leaves Q falling 253 ps after CLK, against 1.1 times 225.6 ps. The
+searches would need steps of 2 ps throughout to land on that boundary. The other two show
+that the hold for D rising grows with the time CLK was low before the edge, which every
+trial holds at 1.75 ns. At the top CLK ramp and a 250 ps D ramp, with CLK low for 2.5 ns,
+the table's 87 ps leaves Q falling 249.8 ps after CLK, against 1.1 times 225.6 ps. At
+ss_100C_1v60 with 20 ps CLK and 60 ps D ramps, decks like the tests' at 2 ps steps (local
+runs on 2026-12-21) needed 46 ps with CLK low for 1.75 ns, and 48.4, 50.4, 51.8, 53.9 and
+56.0 ps after 3.75, 8.75, 18.75, 48.75 and 98.75 ns, against 47 ps in the table. A flop
+behind a clock gate that stops CLK low therefore needs more hold for D rising than its
+Liberty gives. The header's on-state leakage is the other listed miss of that file.

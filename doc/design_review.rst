@@ -293,10 +293,11 @@ These rows are faults that were found in committed views after they landed, one 
      - severity
      - fix
      - covered by
-   * - Search trials at trtol 1 put the flop's and the latch's constraints up to 45 ps short.
+   * - Trials at trtol 1, or never moving D while CLK was high, put constraints up to 45 ps
+       short.
      - high
-     - Searches take the delay loop's reltol 3e-4 and trtol 0.15.
-     - ``make reference`` at 2 ps steps, and the capture tests at the top CLK ramp
+     - Reltol 3e-4 and trtol 0.15, after two D histories.
+     - ``make reference`` at 2 ps steps and the capture tests
    * - pgen_1's Liberty stopped at 18 fF, under its rated 22.7 fF, and at ss its P slew passed
        plat_1's 100 ps.
      - medium

@@ -308,7 +308,8 @@ for its leakage operating points and still refuses any that steps. The redrawn c
 gave clock-to-Q of 112.8 and 141.6 ps, setup of 18 and 240 ps and hold of 39 and -182 ps
 at the first grid point at tt_025C_1v80, and 172.9, 215.6, 38, 361, 61 and -269 ps at
 ss_100C_1v60, against 112.6, 141.3, 20, 241, 38, -181 and 172.6, 214.7, 41, 362, 59, -267
-ps for the earlier drawing. The Liberty in ``lib/`` is from these runs.
+ps for the earlier drawing. The Liberty in ``lib/`` comes from later runs of the same
+cell ("Characterisation", Results).
 
 Flop bench
 ----------
@@ -404,7 +405,7 @@ setup, hold, recovery, removal and pulse width at 270 ps, so no clock buffer was
 (a buffer for 16 fF of clocked gates would have cost more than the 43 ps left under the
 clock-to-Q row). A slow edge costs delay and hold. At 150 ps and 5 fF the Liberty gives a
 clock-to-Q of 199 and 198 ps at tt_025C_1v80, and the hold for D rising at a 60 ps D ramp
-grows from 24 ps at 20 ps to 102 ps at 270 ps ("Characterisation", Results).
+grows from 25 ps at 20 ps to 104 ps at 270 ps ("Characterisation", Results).
 
 The Liberty's leakage is taken at rest, with VDDV at VDD and VSSV at 0. No state then leaks
 more than 19.2 pW at tt_025C_1v80, where at the droop the X keeper's state (CLK, D and Q

@@ -44,8 +44,11 @@ doc/ci_budget.rst current.
   any change to pgen_1, plat_1 or the P load.
 - After a change to a flop's or latch's trials, its solver settings or the cell itself, run
   `make reference REFERENCE_JOBS=N` on the fresh characterisation. It searches every
-  constraint entry again at 2 ps steps and fails on any entry further than 5 % or 2 ps.
-  It takes about two core-hours and is not part of CI.
+  constraint entry again after each history of D at 2 ps steps and fails on any entry
+  further than 5 % or 2 ps. The middle D ramp alone (`--input-point 1`) took 70
+  core-minutes, so the whole run takes three to four core-hours, and it is not part of CI.
+  Then bring the cell's `guess_ps` near the new results, one per CLK point, so that every
+  row starts with the near round and characterisation stays inside its CI line.
 - `tests/cases/cells/tspcnf` is whips__tspcpf_1 without its forcing devices. Besides
   testing the generator, its extracted netlist is the reference for the flop's
   clock-to-Q penalty, so keep its devices and sizes in step with the flop's.
