@@ -365,34 +365,23 @@ def test_capture_at_the_top_ramp_with_d_moving_at_the_hold_time(tmp_path_factory
     assert delay <= 1.1 * bound, (delay, bound)
 
 
-def test_hold_at_the_fastest_clock_with_d_rising_while_clk_is_high(tmp_path_factory):
-    # the slow corner's fastest CLK, where the hold for D falling depends most on D's history: D rises
-    # 0.8 ns after the edge before, with CLK high for 1.25 ns, then falls the Liberty's hold time before
-    # the next edge, which must still take the 1
+@pytest.mark.parametrize("sense, period", [("fall", 5.0), pytest.param("rise", 20.0, marks=CLOCK_LOW_MISS)])
+def test_hold_at_the_fastest_clock_with_d_moving_while_clk_is_high(tmp_path_factory, sense, period):
+    # the slow corner's fastest CLK and middle D ramp: D takes its old level 0.8 ns after the edge
+    # before, with CLK high for 1.25 ns, and moves the Liberty's hold time after the next edge, which
+    # must still take the old level. The hold for D falling depends most on that history. For D
+    # rising CLK then stays low for 18.75 ns, as behind a stopped clock gate. At this entry the flop
+    # needed 46 ps at 2 ps steps with CLK low for 1.75 ns as in the trials, and 48.4, 50.4 and
+    # 51.8 ps after 3.75, 8.75 and 18.75 ns.
     corner = "ss_100C_1v60"
     entry = spice.corner(ROOT, corner)
     vdd = entry["vdd"]
-    clock, ramp, hold = constraint_entry("hold_rising", "fall", 1, 0, corner)
+    clock, ramp, hold = constraint_entry("hold_rising", sense, 1, 0, corner)
     assert clock == pytest.approx(0.02) and ramp == pytest.approx(0.06)
-    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 9.0 + hold, vdd, 0, vdd,
-                           "hold fall at the fastest clock", settled=4.75, corner=corner, high_ns=1.25)
-    assert delay <= 1.1 * bound, (delay, bound)
-
-
-@CLOCK_LOW_MISS
-def test_hold_at_the_fastest_clock_after_clk_stood_low(tmp_path_factory):
-    # D falls 0.8 ns after the edge before, while CLK is high, then CLK stays low for 18.75 ns, as
-    # behind a stopped clock gate, and D rises the Liberty's hold time after the next edge, which
-    # must still take the 0. At this entry the flop needed 46 ps at 2 ps steps with CLK low for
-    # 1.75 ns as in the trials, and 48.4, 50.4 and 51.8 ps after 3.75, 8.75 and 18.75 ns.
-    corner = "ss_100C_1v60"
-    entry = spice.corner(ROOT, corner)
-    vdd = entry["vdd"]
-    clock, ramp, hold = constraint_entry("hold_rising", "rise", 1, 0, corner)
-    assert clock == pytest.approx(0.02) and ramp == pytest.approx(0.06)
-    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 24.0 + hold, 0, vdd, 0,
-                           "hold rise after a stopped clock", settled=4.75, corner=corner, high_ns=1.25,
-                           period_ns=20.0)
+    old, new = (0, vdd) if sense == "rise" else (vdd, 0)
+    delay, bound = capture(tmp_path_factory, entry, clock, ramp, 4.0 + period + hold, old, new, old,
+                           f"hold {sense} at the fastest clock", settled=4.75, corner=corner, high_ns=1.25,
+                           period_ns=period)
     assert delay <= 1.1 * bound, (delay, bound)
 
 
