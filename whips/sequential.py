@@ -484,13 +484,11 @@ def _prefix(flop, stored, data_level, history="early"):
     stores D, so where D's level is the stored one the late history is a plain capture.
     """
     clock, data, clear = flop.clock, flop.data, flop.clear
-    if history not in HISTORIES:
-        raise WhipsError("char", f"unknown history {history}")
     late = history == "late"
     if clear and stored == 0 and not late:
         initial = {clock: 0, data: data_level, clear: 1}
         return [Event(clear, 0, "1*slot")], initial
-    before = (1 - data_level if flop.kind == "latch" else stored) if late else stored
+    before = 1 - data_level if late and flop.kind == "latch" else stored
     initial = {clock: 0, data: before}
     if clear:
         initial[clear] = 1
@@ -508,8 +506,6 @@ def _recovery_prefix(flop, history):
     clock, data, clear = flop.clock, flop.data, flop.clear
     if history == "early":
         return [], {clock: 0, data: 1, clear: 1}
-    if history != "late":
-        raise WhipsError("char", f"unknown history {history}")
     return [Event(clear, 0, "0.3*slot"), Event(clock, 1, "0.6*slot"), Event(data, 1, "0.7*slot"),
             Event(clock, 0, "0.9*slot"), Event(clear, 1, "1.2*slot")], {clock: 0, data: 0, clear: 1}
 
@@ -579,6 +575,8 @@ def latch_trial(flop, arc, history="early"):
 
 def trial(flop, arc, history="early"):
     """Events, end slot and checks of one trial of ARC at offset x (ps) after HISTORY."""
+    if history not in HISTORIES:
+        raise WhipsError("char", f"unknown history {history}")
     if flop.kind == "latch" and arc != "pulse_high":
         return latch_trial(flop, arc, history)
     clock, data, clear = flop.clock, flop.data, flop.clear
